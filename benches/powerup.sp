@@ -1,0 +1,87 @@
+channel from a supply ramp, vreg held above the band by the integrating capacitor
+.include cells/core.spice
+.include cells/channel.spice
+.include tests/cases/if_m15dbm_b.sp
+
+.param vpre = 1.4
+
+* supply ramp over 1 us after an interruption
+* device bypass for run time; the converter and quantizer benches run without it,
+* because it moves the null by half a point
+.options bypass=1
+
+vdd vdd 0 dc {vdd} pwl(0 0 0.1u 0 1.1u {vdd})
+ibias vdd ibias 10u
+
+* clock from a 50 ohm source, 200 ps edges
+vclk clks 0 pulse(0 {vdd} 1n 0.2n 0.2n 4.8n 10n)
+rclk clks clk 50
+
+* if from a balanced 50 ohm source, ac coupled
+xif emf0 0 if_m15dbm_b
+vac emf emf0 dc 0 ac 1
+ep ifp 0 emf 0 0.5
+en ifn 0 emf 0 -0.5
+rsp ifp sp 25
+rsn ifn sn 25
+ccp sp inp 10n
+ccn sn inn 10n
+
+cmag mag 0 22f
+csign sign 0 22f
+
+xdut vdd 0 inp inn clk ibias sign mag vreg channel
+
+* vreg forced only for the gain search
+rforce vreg vforce 1
+vforce vforce 0 dc 1.2
+.ic v(vreg)={vpre}
+
+.control
+set num_threads=1
+
+* vreg for 12 dB of vga gain: about 55 % duty at -15 dBm, well above the band
+set lo = 0.3
+set hi = 1.95
+repeat 14
+  let mid = ($lo + $hi)/2
+  set x = $&mid
+  alter vforce dc = $x
+  ac lin 1 10meg 10meg
+  let g = db((v(xdut.outp)-v(xdut.outn))/(v(inp)-v(inn)))
+  if g > 12
+    set hi = $x
+  else
+    set lo = $x
+  end
+  destroy all
+end
+alterparam vpre = $x
+reset
+alter rforce 1e15
+
+save v(mag) v(xdut.ph1e) v(vreg) v(vdd) i(vdd)
+tran 1n 19u
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.txt v(xdut.ph1e) v(mag) v(vreg)
+
+let ramp_duty = -1
+let vreg_ramp = -1
+let vreg_end = -1
+let vdd_v = -1
+meas tran ramp_duty avg v(mag) from=1.3u to=2.3u
+meas tran vreg_ramp find v(vreg) at=1.2u
+meas tran vreg_end find v(vreg) at=19u
+meas tran vdd_v find v(vdd) at=2.3u
+if ramp_duty >= 0 & vreg_ramp >= 0 & vreg_end >= 0 & vdd_v > 0
+  let start_duty_pct = 100*ramp_duty/vdd_v
+  echo "vreg_preset = $x"
+  echo "vreg_after_ramp = $&vreg_ramp"
+  echo "start_duty_pct = $&start_duty_pct"
+  echo "vreg_end = $&vreg_end"
+else
+  echo "error: a measurement failed"
+end
+.endc
+.end

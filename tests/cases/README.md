@@ -1,0 +1,24 @@
+# Test cases
+
+Every file here is written by the project's own generator, `tools/make_cases.py`, and is an ngspice include file holding one subcircuit with a single PWL voltage source between its ports `p` and `n`. `make cases` (which runs `python3 tools/make_cases.py tests/cases`) rewrites all of them, byte for byte, from the tables `RECORDS` and `STAIRS` in the generator. The first comment line of each file repeats the command that writes it alone.
+
+| File | Subcircuit | Contents | Command |
+|---|---|---|---|
+| `if_m15dbm_a.sp` | `if_m15dbm_a` | IF record, -15 dBm, 40 us | `python3 tools/make_cases.py tests/cases --only if_m15dbm_a` |
+| `if_m15dbm_b.sp` | `if_m15dbm_b` | IF record, -15 dBm, 40 us | `python3 tools/make_cases.py tests/cases --only if_m15dbm_b` |
+| `if_m20dbm_c.sp` | `if_m20dbm_c` | IF record, -20 dBm, 2 us | `python3 tools/make_cases.py tests/cases --only if_m20dbm_c` |
+| `if_m10dbm_d.sp` | `if_m10dbm_d` | IF record, -10 dBm, 2 us | `python3 tools/make_cases.py tests/cases --only if_m10dbm_d` |
+| `conv_stair.sp` | `conv_stair` | converter staircase, 30 % then 40 % MAG duty | `python3 tools/make_cases.py tests/cases --only conv_stair` |
+
+## IF records
+
+Each record is white Gaussian noise from a generator seeded by the CRC-32 of its seed name, band-limited to a flat 2 to 40 MHz by zeroing FFT bins, and scaled to the source EMF of a matched 50 ohm source that delivers the stated power into 50 ohm (EMF rms = 2 sqrt(50 P), so 79.53 mV at -15 dBm). Points are 1 ns apart and values carry four significant digits. After its last point the source holds its last value.
+
+## Converter staircase
+
+Each differential level is held for one period and changes 2.5 ns into the period, with 100 ps edges. It changes after PH2 has fallen at every corner, so no step couples through the open input switches into a decision, and it is stable from early in PH1 through the sampling instant. Levels are Gaussian with a sigma of 100 mV, and any level within 20 mV of 0 or +/-90 mV is redrawn. Each window repeats one 10-sample pattern holding exactly K levels beyond +/-90 mV, so any whole number of patterns gives a MAG duty of K/10. The comment lines at the top of the file give each window's start and end in input time, before the channel's latency of about one period and the settling of the converter's RC load.
+
+| Window | Periods | Start | End | Outer samples per pattern | MAG duty |
+|---|---|---|---|---|---|
+| a | 60 | 0 | 0.6 us | 3 | 30 % |
+| b | 50 | 0.6 us | 1.1 us | 4 | 40 % |
