@@ -7,12 +7,13 @@ vclk clks 0 pulse({vdd} 0 1n 200p 200p 4.8n 10n)
 rclk clks clk 50
 xclock vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b strobe clockgen
 
-* ladder and precharge level
-ibl vdd ibl 5u
+* bias, ladder and precharge level as in the channel
+ibias vdd ibias 10u
+xbias vdd 0 ibias ibv ibl ibc ibo vcmi vcmc bias
 xladder vdd 0 rh rm rl ibl ladder
-ibc vdd vcmc 5u
-xmc vcmc vcmc 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc vcmc 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+rlv ibv 0 100k
+rlc ibc 0 100k
+rlo ibo 0 100k
 
 * inputs, threshold plus search step, common mode at rm
 vthp thp 0 dc 0

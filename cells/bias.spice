@@ -21,7 +21,7 @@ xci VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pf
 
 * comparator precharge level
 * retune vcmc by the width of xmc
-xmc VCMC VCMC VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ sets vcmc, near 0.84 v at tt, where the latch decides
+xmc VCMC VCMC VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ sets vcmc, near 1.0 v at tt, where the latch decides
 xcc VCMC VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf against the precharge kicks
 
 c_wire_vcmi VCMI VSS 5f

@@ -32,12 +32,12 @@ xop Q s1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.
 .subckt comparator VDD VSS INP INN REFP REFN VCMC PH1 PH1B PH1E PH1EB PH2 PH2B STROBE Q QB
 
 * sampling switches
-xsipn tp PH1 INP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps the pmos below mid-rail
-xsipp tp PH1B INP VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ input sits near vdd; r x cs sets the aperture delay
+xsipn tp PH1 INP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ helps the pmos below mid-rail
+xsipp tp PH1B INP VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input sits near vdd; r x cs sets the aperture delay
 xsrpn tp PH2 REFP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the input switch
 xsrpp tp PH2B REFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the input switch
-xsinn tn PH1 INN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps the pmos below mid-rail
-xsinp tn PH1B INN VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ input sits near vdd; r x cs sets the aperture delay
+xsinn tn PH1 INN VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ helps the pmos below mid-rail
+xsinp tn PH1B INN VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input sits near vdd; r x cs sets the aperture delay
 xsrnn tn PH2 REFN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the input switch
 xsrnp tn PH2B REFN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the input switch
 
@@ -46,10 +46,11 @@ xcsp xp tp sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ four times the input gate
 xcsn xn tn sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 
 * precharge to vcmc, sample taken on the fall of ph1e
-xrsp xp PH1E VCMC VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low r: the tracking current through it skews the sample
-xrdp xp PH1EB xp VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half-size dummy
-xrsn xn PH1E VCMC VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low r: the tracking current through it skews the sample
-xrdn xn PH1EB xn VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half-size dummy
+* the pmos half keeps the switch on at 1.62 V and -40 C, where vcmc sits near 1.0 V
+xrsp xp PH1E VCMC VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low r: the tracking current through it skews the sample
+xrpp xp PH1EB VCMC VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low-vt, on with 1.0 V of source-gate
+xrsn xn PH1E VCMC VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low r: the tracking current through it skews the sample
+xrpn xn PH1EB VCMC VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low-vt, on with 1.0 V of source-gate
 
 * lewis-gray comparator
 * the latch pmos are low-vt because vtn + |vtp| of the standard devices exceeds 1.62 V at -40 C and the

@@ -7,27 +7,34 @@ Figures come from the schematic at the corner named, from the bench named, run w
 Integrator input pair in triode
 -------------------------------
 
-The first integrator used pfet_01v8 diode loads on the NMOS input pair. At 0.5 uA a long pfet_01v8 needs a
-source-gate voltage of about 1.1 V at tt and 1.2 V at ss_cold, so the pair's drains sat below its sources' headroom
-with the inputs 0.35 V below VDD, and the ``integrator`` bench found no zero crossing of the output current at
-ss_cold. The loads and output mirror are pfet_01v8_lvt (0.58 V at tt, 0.77 V at ss_cold), which leaves the pair
-0.3 V or more of drain-source voltage at every corner.
+The first integrator used pfet_01v8 diode loads on the NMOS input pair. At 0.5 uA a long pfet_01v8 needs a source-gate
+voltage of about 1.1 V at tt and 1.2 V at ss_cold, so the pair's drains sat below its sources' headroom with the
+inputs 0.35 V below VDD, and the ``integrator`` bench found no zero crossing of the output current at ss_cold. The
+loads and output mirror are pfet_01v8_lvt (0.58 V at tt, 0.77 V at ss_cold), which leaves the pair 0.3 V or more of
+drain-source voltage at every corner.
 
 Ladder span and common mode
 ---------------------------
 
 With 1 kohm units on the mirrored 43 uA the ladder spanned 86 mV instead of 90 mV and RM sat 17 mV above the VGA's
-output common mode. The units were lengthened to 1.05 kohm and the top section to 6.0 kohm. RM now lies within
-1 mV of the VGA common mode at tt and within 8 mV at ss_cold and ff_hot, and RH - RL is 90.2, 92.1 and 86.7 mV at
-tt, ss_cold and ff_hot.
+output common mode. The units were lengthened to 1.05 kohm and the top section to 6.0 kohm. RM now lies within 1 mV of
+the VGA common mode at tt and within 8 mV at ss_cold and ff_hot, and RH - RL is 90.2, 92.1 and 86.7 mV at tt, ss_cold
+and ff_hot.
 
 Precharge level too low and too soft
 ------------------------------------
 
 VCMC was first set near 0.65 V for a small Vov/Vds of the triode input devices. At that level the Lewis-Gray
-comparator did not decide, and it needs about 0.83 V. A 5 uA diode with 2.4 pF then sagged by 0.15 V under the first
-PH1E pulses and took more than 300 ns to recover, so the quantizer bench's first samples were decided wrongly. VCMC
-is now a diode on 20 uA with 5 pF, which recovers within 150 ns.
+comparator did not decide, and it needs about 0.83 V at tt. A 5 uA diode with 2.4 pF then sagged by 0.15 V under the
+first PH1E pulses and took more than 300 ns to recover, so the quantizer bench's first samples were decided wrongly.
+VCMC is now a diode on 20 uA with 5 pF, which recovers within 150 ns.
+
+At 0.80 V (ff_hot) the latch then failed to regenerate: the regeneration nodes settled together at 1.65 V, and the
+offset bench found no trip point within +/-25.6 mV. The diode was narrowed so that VCMC is 1.00, 1.02 and 0.97 V at
+tt, ss_cold and ff_hot, and the offset bench finds every trip point at all three corners. That level in turn switched
+off the NMOS reset switches at ss_cold (1.0 V of gate drive against a threshold near 0.8 V with body effect), so the
+comparator-side nodes were no longer reset, the quantizer bench judged 67 errors of 90 and the channel's MAG stayed
+low. The reset switches are now transmission gates with a low-threshold PMOS on PH1EB.
 
 Comparator memory
 -----------------
@@ -42,26 +49,60 @@ NMOS switches on a local STROBE inverter clear the latch's source nodes during r
 Aperture of the sampler
 -----------------------
 
-The tracking current of the sampling capacitors flows through the PH1E reset switch, so the comparator-side node
-was 15 mV off VCMC during fast parts of the IF and the sample was in effect taken about 0.3 ns before PH1E reached
-VDD/2. The quantizer bench still showed errors on samples 5 to 13 mV from a threshold. The reset switches were
-widened to 6 um, the input switches to 6 um (PMOS) and 2 um (NMOS), and the PH1E driver was strengthened. The
-quantizer measurement takes the sampling instant where PH1E falls through 0.75 VDD, which is where the reset switch
-opens (VCMC plus its threshold).
+The tracking current of the sampling capacitors flows through the PH1E reset switch, so the comparator-side node was
+15 mV off VCMC during fast parts of the IF and the sample was in effect taken about 0.3 ns before PH1E reached VDD/2.
+The quantizer bench still showed errors on samples 5 to 13 mV from a threshold. The reset switches were widened from 2
+to 10 um, the input switches from 2 to 10 um (PMOS) and from 0.84 to 3 um (NMOS), and the PH1E driver was
+strengthened. The quantizer measurement takes the sampling instant where PH1E falls through 0.75 VDD, which is where
+the reset switch opens (VCMC plus its threshold). The quantizer bench at tt judged 4 errors with 6 um switches, 2
+after the PH1E driver and the 0.75 VDD instant, and 1 with the 10 um switches. The one left is a sample 6.8 mV inside
+the -90 mV threshold on a slope of 39 mV/ns. With the ideal taken 0.1 ns earlier every judged sample of that run
+agrees, so a tracking lag of about 0.1 ns remains. The row stays open.
 
 Converter bench settling
 ------------------------
 
 The converter's RC load has a time constant of about 200 ns, so the mean differential output of a short window still
-carries the previous window's state. The bench repeats a 10-sample pattern, and the measurement takes the means of
-the last three whole patterns of each window and extrapolates their geometric approach to the steady state. The
-fitted ratio (0.62 and 0.70 per 100 ns at tt) is printed with the null. The staircase is driven through 1 kohm,
-because through 2.5 kohm the three sampling capacitors did not settle within PH1 and a level 24 mV beyond +90 mV was
-read as inside.
+carries the previous window's state. The bench repeats a 10-sample pattern, and the measurement takes the means of the
+last three whole patterns of each window and extrapolates their geometric approach to the steady state. The fitted
+ratio (0.62 and 0.70 per 100 ns at tt) is printed with the null. The staircase is driven through 1 kohm, because
+through 2.5 kohm the three sampling capacitors did not settle within PH1 and a level 24 mV beyond +90 mV was read as
+inside.
 
-Simulation run time
--------------------
+Simulation run time and accuracy
+--------------------------------
 
-With a 0.1 ns maximum step the core and clock generator took 1.7 s of CPU per 10 ns period. The transistor benches
-now use a 1 ns maximum step, ``bypass=1`` and ``trtol=30``. Charge is conserved at any step and the Newton
-tolerances keep their defaults, so sampled charge is not affected. The cost fell to about 0.75 s per period.
+With a 0.1 ns maximum step the core and clock generator took 1.7 s of CPU per 10 ns period. A first attempt loosened
+the step control (``trtol=30``) with device bypass, which brought the cost to about 0.75 s per period, but the
+converter bench then read levels 24 mV beyond the outer thresholds as inside and the reverse. The same stimulus run
+with a 0.05 ns maximum step decided every sample correctly, and so did a run with the default ``trtol``, so the
+loosened step control had skipped through the start of regeneration. Device bypass alone decides correctly but moved
+the converter null by 0.5 point (36.02% against 36.56% without it). The converter and quantizer benches now run with
+the default tolerances and a 1 ns maximum step. The channel and power-up benches, whose figure is a duty over 1,000
+samples judged against a band of +/-4 points, add device bypass.
+
+Staircase steps during a decision
+---------------------------------
+
+The converter staircase first changed its level 9 ns into the period, inside PH2, while the comparators were
+regenerating and the open input switches could couple the step into the sampled node. It now changes 2.5 ns into the
+period, after PH2 has fallen at every corner. The decision errors seen at that time were traced to the loosened step
+control above, and no run with default step control was made with the old phase, so the phase alone is not shown to
+have caused errors.
+Loop time constant
+------------------
+
+With a 1 uA tail (gm about 3.5 uS) and 15 pF the first channel runs at tt and ff_hot were still drifting toward lock
+10 us after the start, with VREG moving about 2 mV/us, so the MAG duty over the last 1,000 samples read 33.4% (tt) and
+32.8% (ff_hot), low against the 36.6% null. The tail is now 3 uA (gm about 11 uS at tt, 9.4 uS at ff_hot) with the
+same capacitor, which should bring the loop time constant near 1.5 us at tt. That figure is an estimate from gm, C
+and the duty's slope against VREG seen in the first run, not a measurement.
+
+Power-up from a full interruption
+---------------------------------
+
+The power-up bench first ramped VDD from 0 V with VREG preset to 1.36 V. With VDD at 0 the integrator's output PMOS
+drain is forward biased to its n-well, and VREG fell to 0.80 V before the supply returned, below the band, so the loop
+started from below and did not reach the band within the run (MAG duty 0% over the last 1,000 samples). A supply
+that collapses fully cannot keep VREG above the band in this design. The bench now models an interruption that dips
+to 1.0 V, which keeps VREG within 0.4 V of VDD, and a start from below the band is the channel bench's case.
