@@ -9,9 +9,9 @@ channel from a supply ramp, vreg held above the band by the integrating capacito
 * because it moves the null by half a point
 .options bypass=1
 
-* supply dip to 1.0 V and a 1 us ramp back; a dip to 0 V forward-biases the integrator's output
-* pmos drain and leaves vreg near 0.8 V, below the band, which the channel bench already covers
-vdd vdd 0 dc {vdd} pwl(0 1.0 0.1u 1.0 1.1u {vdd})
+* supply interruption: a dip to 1.0 V for 0.5 us and a 1 us ramp back. a dip to 0 V forward-biases
+* the integrator's output pmos drain and leaves vreg near 0.8 V, below the band, the channel bench's case
+vdd vdd 0 dc {vdd} pwl(0 {vdd} 0.1u {vdd} 0.2u 1.0 0.7u 1.0 1.7u {vdd})
 ibias vdd ibias 10u
 
 * clock from a 50 ohm source, 200 ps edges
@@ -71,10 +71,10 @@ let ramp_duty = -1
 let vreg_ramp = -1
 let vreg_end = -1
 let vdd_v = -1
-meas tran ramp_duty avg v(mag) from=1.3u to=2.3u
-meas tran vreg_ramp find v(vreg) at=1.2u
+meas tran ramp_duty avg v(mag) from=1.9u to=2.9u
+meas tran vreg_ramp find v(vreg) at=1.8u
 meas tran vreg_end find v(vreg) at=19u
-meas tran vdd_v find v(vdd) at=2.3u
+meas tran vdd_v find v(vdd) at=2.9u
 if ramp_duty >= 0 & vreg_ramp >= 0 & vreg_end >= 0 & vdd_v > 0
   let start_duty_pct = 100*ramp_duty/vdd_v
   echo "vreg_preset = $x"

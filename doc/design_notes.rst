@@ -104,5 +104,11 @@ Power-up from a full interruption
 The power-up bench first ramped VDD from 0 V with VREG preset to 1.36 V. With VDD at 0 the integrator's output PMOS
 drain is forward biased to its n-well, and VREG fell to 0.80 V before the supply returned, below the band, so the loop
 started from below and did not reach the band within the run (MAG duty 0% over the last 1,000 samples). A supply
-that collapses fully cannot keep VREG above the band in this design. The bench now models an interruption that dips
-to 1.0 V, which keeps VREG within 0.4 V of VDD, and a start from below the band is the channel bench's case.
+that collapses fully cannot keep VREG above the band in this design.
+
+The bench was then started at a steady 1.0 V and ramped to 1.8 V. VREG held at 1.36 V, but the VGA passed almost no
+signal for the rest of the run (5 mV rms at its output) and MAG stayed low while VREG ran to the rail. The steady
+state at 1.0 V had charged the two 10 nF off-chip coupling capacitors to a VCMI of 0.4 V, and VCMI, fed through
+60 kohm, needs about a millisecond to pull them to its 1.19 V after the ramp. The bench now starts at 1.8 V and dips to
+1.0 V for 0.5 us before the 1 us ramp back, which is the interruption the row describes. A start from a long outage
+would need a low-impedance VCMI buffer, which this channel does not have.

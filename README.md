@@ -27,7 +27,30 @@ its column, from the bench named in the last column run with `signoff sim signof
 on this revision. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 125 C, res
 and cap low). A row marked *open* stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Met | Bench |
+|---|---|---|---|---|---|---|
+| null | 35.8 to 37.8 % | 36.52 | 36.43 | 36.44 | yes on the schematic; the extracted layout is *open* | `converter` |
+| null_stretch (stretch) | 36.3 to 37.3 % | 36.52 | 36.43 | 36.44 | yes on the schematic | `converter` |
+| null_mismatch | 35.8 to 37.8 %, 30 samples at tt | see CI | | | extracted layout *open* | `converter` |
+| null_mismatch_stretch (stretch) | 36.3 to 37.3 %, 30 samples at tt | see CI | | | | `converter` |
+| resolve | 3.0 ns at 1.62 V and -40 C | 1.34 | 1.43 | 1.38 | yes on the schematic; the extracted layout is *open* | `comparator_speed` |
+| offset_pos | sigma 4.0 mV, 30 samples at tt | 8.53 | | | no, *open* | `comparator_offset` |
+| offset_zero | sigma 4.0 mV, 30 samples at tt | no value in 1 of 30 samples | | | no, *open* | `comparator_offset` |
+| offset_neg | sigma 4.0 mV, 30 samples at tt | 7.42 | | | no, *open* | `comparator_offset` |
+| quantization | 0 errors of 100 | 3 | 4 | 0 | no, *open* | `quantizer` |
+| vga_range | 16 dB or more | 28.11 | 32.08 | 22.74 | yes | `vga` |
+| loop_settle | 200 us | not built | | | *open* (model) | `loop_model` |
+| loop_stability | 60 deg or more | not built | | | *open* (model) | `loop_model` |
+| model_agreement | 0.3 points | not built | | | *open* (model, layout) | `loop_model` |
+| power | 2.0 mW at tt | 1.886 | (1.40) | (2.62) | yes at tt, the row's only corner | `channel` |
+| function_typical | 32.8 to 40.8 % at tt | 0 | | | no, *open* | `powerup` |
+| function | 32.8 to 40.8 % | 35.3 | 35.2 | 34.9 | yes | `channel` |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | | *open* (logic) | |
+| integrator_offset (the project's row) | sigma 1.0 mV, 30 samples at every corner | 0.57 | 0.62 | 0.56 | yes | `integrator` |
+
+The channel runs start 8 or more points below the band (MAG duty over their first microsecond: 23.0% at tt, 9.0% at
+ss_cold, 14.0% at ff_hot) and judge the last 1,000 samples of 18 us. The power figures in parentheses are printed
+by the same bench at corners where no row applies.
 
 ## Commands
 
@@ -81,7 +104,20 @@ its own pytest tests in `tests/`, and the test inputs that the project writes (I
 staircase) are in `tests/cases/` with the generator `tools/make_cases.py`. The planted faults are patches in
 `tests/faults/`.
 
-RUN_TIMES
+### Transistor runs
+
+The first whole-channel run simulated 2,000 samples in 32 minutes, about 62 samples per minute, and every run was
+sized from it. Times below are wall times of single runs on this machine while other runs shared its 8 cores.
+
+| Bench | Simulated | Time of one run | Runs in CI |
+|---|---|---|---|
+| `channel` | 18 us, 1,800 samples | 27 to 30 min | 3 |
+| `powerup` | 19 us | 30 min | 1 |
+| `converter` | 1.1 us, 110 samples | 3 to 4 min | 36 (3 corners, 30 mismatch samples, 3 under a planted fault) |
+| `quantizer` | AC search, then 1.5 us | 5 min | 6 (3 corners, 3 under a planted fault) |
+| `comparator_offset` | nine 9 ns bisection steps | 40 s | 33 (3 corners, 30 mismatch samples) |
+| `comparator_speed` | ten bisection steps, then two decisions | 80 s | 3 |
+| `vga`, `integrator` | DC and AC | a few seconds | 3 and 93 |
 
 The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in
 `doc/design_review.rst`.
