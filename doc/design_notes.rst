@@ -112,3 +112,17 @@ state at 1.0 V had charged the two 10 nF off-chip coupling capacitors to a VCMI 
 60 kohm, needs about a millisecond to pull them to its 1.19 V after the ramp. The bench now starts at 1.8 V and dips to
 1.0 V for 0.5 us before the 1 us ramp back, which is the interruption the row describes. A start from a long outage
 would need a low-impedance VCMI buffer, which this channel does not have.
+
+Comparator offset (open)
+------------------------
+
+The 30-sample mismatch run at tt gives an offset sigma of 8.5 mV (+90 mV comparator) and 7.4 mV (-90 mV comparator),
+against 4.0 mV, and in one sample the sign comparator's trip point lies outside the +/-25.6 mV search. The first cut of
+this Lewis-Gray comparator, with VCMC at 0.84 V and before the reset and equalizing devices were added, measured 3.9 to
+4.5 mV. Raising VCMC to 1.0 V, which the ff_hot corner needs for the latch to regenerate, brought the latch and clock
+switches' mismatch to the input at a larger factor. The same offsets move the outer thresholds enough that in one
+mismatch sample of the converter bench a staircase level 20 mV beyond a threshold was read on the wrong side, and no
+null could be found there. A StrongARM comparator with the same sampler, tried outside the project, reached 2.6 to 3.1
+mV sigma at 0.15 mW for three comparators, but the specification calls for Lewis-Gray comparators, so the fix is to be
+found within that topology (a larger input pair with a longer channel, and smaller latch devices) and the rows stay
+open.

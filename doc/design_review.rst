@@ -22,8 +22,8 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - serious
      - The common mode sits about 0.35 V below VDD at the null: 0.22 V across the shared resistor and 0.12 V across
        R1 and R2, so only about 0.05 V moves with the resistor corner.
-     - ``integrator`` bench prints the tail node (``tail_v``) at every corner; rows function and integrator_offset.
-       Covered now on the schematic.
+     - ``integrator`` bench prints the tail node (``tail_v``: 0.77, 0.56 and 0.99 V at tt, ss_cold and ff_hot);
+       rows function and integrator_offset. Covered now on the schematic.
    * - DR2
      - A five-transistor OTA cannot drive VREG below its own tail node (0.3 V at tt, 0.55 V at ff_hot), so the VGA
        range swept from 0.2 V to VDD - 0.2 V was never reachable, and the loop model had no output limit.
@@ -51,15 +51,18 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - serious
      - Every matched device is budgeted, latch devices are 20 um2 or more and VCMC is low so that Vov/Vds stays
        near 1.
-     - Rows offset_pos, offset_zero, offset_neg, resolve and power, covered now on the schematic (resolve on the
-       extracted layout *waits* for the drawn core).
+     - Rows offset_pos, offset_zero, offset_neg, resolve and power, run now on the schematic. Resolve and power
+       are met. The offset rows are not (sigma 8.5 and 7.4 mV on the outer comparators at tt) and stand open: at the
+       VCMC that the ff_hot corner needs, the latch and clock switches still reach the input at 1 to 1.5 times their
+       mismatch. Resolve on the extracted layout *waits* for the drawn core.
    * - DR6
      - Both planted circuit faults sat in the drawn core, so once the core is extracted a schematic patch either
        changes nothing or breaks the extraction match.
      - serious
      - One fault is in the ladder, which stays schematic (RH and RL exchanged). The R1/R2 fault patches the
        schematic now and will patch the layout script once the core is drawn.
-     - The faults check, covered now for the schematic. The layout half *waits* for the drawn core.
+     - The faults check. The R1/R2 fault is caught by row null at every corner. The ladder fault is run but cannot
+       be caught while row quantization already fails, and stands open. The layout half *waits* for the drawn core.
    * - DR7
      - A power-up from VREG at a rail needs 6,000 to 14,000 periods, beyond the 30-minute run limit, and the run
        times summed past the CI budget.
@@ -80,7 +83,9 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - PH1E resets the comparator-side node 0.3 ns before PH2 falls, while the input node is still on its
        reference, so that charge goes into the taps and cancels. The VGA is sized for three time constants in PH1.
        The quantizer's ideal is the VGA output at the sampling instant.
-     - Row quantization, covered now; the quantizer bench prints the samples judged at each threshold.
+     - Row quantization, run now and open: 3, 4 and 0 errors at tt, ss_cold and ff_hot, each 5 to 9 mV from a
+       threshold on a steep part of the IF, from the sampler's remaining tracking lag. The bench prints the samples
+       judged at each threshold. The largest error of the sampled value against the ideal is not printed yet.
    * - DR10
      - The loop gain spreads about 13 times across lock points and corners, so an RC pole placed from the slowest
        case lands inside the fastest loop's band.
@@ -93,13 +98,14 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
        points.
      - moderate
      - Units of about 4.1 kohm at 2 um width, 19 units (12 in R1, 7 in R2), converter current about 6.6 uA.
-     - Rows null_mismatch and null_mismatch_stretch on the schematic now; on the extracted layout they *wait* for
-       the drawn core.
+     - Rows null_mismatch and null_mismatch_stretch, run now on the schematic: 36.45 to 36.64% in 29 of 30
+       samples. In sample 7 the comparators' offsets exceeded the staircase's clearance and no null was found, so
+       the row is open. On the extracted layout they *wait* for the drawn core.
    * - DR12
      - With a true offset sigma of 4.0 mV a 30-sample estimate exceeds 4.0 mV for 47% of seed sets.
      - moderate
      - Design for 3.2 mV or less.
-     - Rows offset_pos, offset_zero, offset_neg, covered now.
+     - Rows offset_pos, offset_zero, offset_neg, run now and open (see DR5).
    * - DR13
      - With VREG held at one value the comparators see 100 mV rms at tt but about 40 mV at another corner, so few of
        the 100 samples test the outer thresholds.

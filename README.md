@@ -22,35 +22,39 @@ capacitor is needed. The channel runs from 1.62 to 1.98 V and -40 to 125 C on a 
 
 ## Results
 
-Every figure below is from the schematic (junction areas and estimated wire loads, no extraction), at the corner of
-its column, from the bench named in the last column run with `signoff sim signoff/digitizer.toml BENCH --corner C`
-on this revision. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 125 C, res
-and cap low). A row marked *open* stands in `signoff/pending` with its reason.
+Every figure below is from the schematic (junction areas and estimated wire loads, no extraction), from the whole
+`signoff run signoff/digitizer.toml` made by `make test` on a fresh clone of this revision (52 minutes on 8 cores),
+at the corner of its column. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V,
+125 C, res and cap low). That run ended SIGNOFF FAIL on two items that were then added to `signoff/pending`
+(null_mismatch and the ladder fault, below). A row marked *open* stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Met | Bench |
 |---|---|---|---|---|---|---|
 | null | 35.8 to 37.8 % | 36.52 | 36.43 | 36.44 | yes on the schematic; the extracted layout is *open* | `converter` |
 | null_stretch (stretch) | 36.3 to 37.3 % | 36.52 | 36.43 | 36.44 | yes on the schematic | `converter` |
-| null_mismatch | 35.8 to 37.8 %, 30 samples at tt | see CI | | | extracted layout *open* | `converter` |
-| null_mismatch_stretch (stretch) | 36.3 to 37.3 %, 30 samples at tt | see CI | | | | `converter` |
+| null_mismatch | 35.8 to 37.8 %, 30 samples at tt | 36.45 to 36.64 in 29 samples, no value in sample 7 | | | no, *open* | `converter` |
+| null_mismatch_stretch (stretch) | 36.3 to 37.3 %, 30 samples at tt | as null_mismatch | | | not measured | `converter` |
 | resolve | 3.0 ns at 1.62 V and -40 C | 1.34 | 1.43 | 1.38 | yes on the schematic; the extracted layout is *open* | `comparator_speed` |
 | offset_pos | sigma 4.0 mV, 30 samples at tt | 8.53 | | | no, *open* | `comparator_offset` |
-| offset_zero | sigma 4.0 mV, 30 samples at tt | no value in 1 of 30 samples | | | no, *open* | `comparator_offset` |
+| offset_zero | sigma 4.0 mV, 30 samples at tt | no value in sample 29 | | | no, *open* | `comparator_offset` |
 | offset_neg | sigma 4.0 mV, 30 samples at tt | 7.42 | | | no, *open* | `comparator_offset` |
 | quantization | 0 errors of 100 | 3 | 4 | 0 | no, *open* | `quantizer` |
 | vga_range | 16 dB or more | 28.11 | 32.08 | 22.74 | yes | `vga` |
 | loop_settle | 200 us | not built | | | *open* (model) | `loop_model` |
 | loop_stability | 60 deg or more | not built | | | *open* (model) | `loop_model` |
 | model_agreement | 0.3 points | not built | | | *open* (model, layout) | `loop_model` |
-| power | 2.0 mW at tt | 1.886 | (1.40) | (2.62) | yes at tt, the row's only corner | `channel` |
-| function_typical | 32.8 to 40.8 % at tt | 0 | | | no, *open* | `powerup` |
+| power | 2.0 mW at tt | 1.886 | | | yes | `channel` |
+| function_typical | 32.8 to 40.8 % at tt | 35.3 | | | yes | `powerup` |
 | function | 32.8 to 40.8 % | 35.3 | 35.2 | 34.9 | yes | `channel` |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | | *open* (logic) | |
 | integrator_offset (the project's row) | sigma 1.0 mV, 30 samples at every corner | 0.57 | 0.62 | 0.56 | yes | `integrator` |
 
-The channel runs start 8 or more points below the band (MAG duty over their first microsecond: 23.0% at tt, 9.0% at
-ss_cold, 14.0% at ff_hot) and judge the last 1,000 samples of 18 us. The power figures in parentheses are printed
-by the same bench at corners where no row applies.
+Of the planted faults, R1 and R2 exchanged is caught (row null). The ladder's RH and RL exchanged cannot be caught
+while its row, quantization, already fails, and is *open*.
+
+The channel runs start 8 or more points below the band (MAG duty over their first microsecond in single runs of the
+same benches: 23.0% at tt, 9.0% at ss_cold, 14.0% at ff_hot) and judge the last 1,000 samples of 18 us. The power-up
+run starts at 1.8 V with VREG preset for 12 dB of gain, dips to 1.0 V for 0.5 us and ramps back over 1 us.
 
 ## Commands
 
@@ -75,7 +79,7 @@ under `build/`) and then calls `make test`.
 | INP, INN | in | IF, AC coupled off chip, -20 to -10 dBm into the on-chip 50 ohm termination |
 | CLK | in | 100 MHz, CMOS levels |
 | IBIAS | in | 10 uA sunk by the channel |
-| SIGN, MAG | out | CMOS levels, change about 0.3 ns after PH2 falls and hold for a period |
+| SIGN, MAG | out | CMOS levels, change once a period shortly after PH2 falls and hold for a period |
 | VREG | out | gain control voltage, high impedance, for observation |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -111,7 +115,7 @@ sized from it. Times below are wall times of single runs on this machine while o
 
 | Bench | Simulated | Time of one run | Runs in CI |
 |---|---|---|---|
-| `channel` | 18 us, 1,800 samples | 27 to 30 min | 3 |
+| `channel` | 18 us, 1,800 samples | 27 to 31 min | 3 |
 | `powerup` | 19 us | 30 min | 1 |
 | `converter` | 1.1 us, 110 samples | 3 to 4 min | 36 (3 corners, 30 mismatch samples, 3 under a planted fault) |
 | `quantizer` | AC search, then 1.5 us | 5 min | 6 (3 corners, 3 under a planted fault) |
