@@ -119,8 +119,9 @@ Comparator offset (open)
 The 30-sample mismatch run at tt gives an offset sigma of 8.5 mV (+90 mV comparator) and 7.4 mV (-90 mV comparator),
 against 4.0 mV, and in one sample the sign comparator's trip point lies outside the +/-25.6 mV search. The first cut of
 this Lewis-Gray comparator, with VCMC at 0.84 V and before the reset and equalizing devices were added, measured 3.9 to
-4.5 mV. Raising VCMC to 1.0 V, which the ff_hot corner needs for the latch to regenerate, brought the latch and clock
-switches' mismatch to the input at a larger factor. The same offsets move the outer thresholds enough that in one
+4.5 mV. Raising VCMC to 1.0 V, which the ff_hot corner needs for the latch to regenerate, raises the input devices' Vov/Vds
+and with it the factor at which the latch pair's mismatch reaches the input (the design review's DR5), so it is the
+likely cause, but no run has isolated it from the other changes. The same offsets move the outer thresholds enough that in one
 mismatch sample of the converter bench a staircase level 20 mV beyond a threshold was read on the wrong side, and no
 null could be found there. A StrongARM comparator with the same sampler, tried outside the project, reached 2.6 to 3.1
 mV sigma at 0.15 mW for three comparators, but the specification calls for Lewis-Gray comparators, so the fix is to be

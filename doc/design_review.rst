@@ -52,9 +52,8 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - Every matched device is budgeted, latch devices are 20 um2 or more and VCMC is low so that Vov/Vds stays
        near 1.
      - Rows offset_pos, offset_zero, offset_neg, resolve and power, run now on the schematic. Resolve and power
-       are met. The offset rows are not (sigma 8.5 and 7.4 mV on the outer comparators at tt) and stand open: at the
-       VCMC that the ff_hot corner needs, the latch and clock switches still reach the input at 1 to 1.5 times their
-       mismatch. Resolve on the extracted layout *waits* for the drawn core.
+       are met. The offset rows are not (sigma 8.5 and 7.4 mV on the outer comparators at tt) and stand open. The
+       VCMC of 1.0 V that the ff_hot corner needs for regeneration is the likely cause (not isolated by a run). Resolve on the extracted layout *waits* for the drawn core.
    * - DR6
      - Both planted circuit faults sat in the drawn core, so once the core is extracted a schematic patch either
        changes nothing or breaks the extraction match.
