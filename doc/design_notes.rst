@@ -127,3 +127,13 @@ null could be found there. A StrongARM comparator with the same sampler, tried o
 mV sigma at 0.15 mW for three comparators, but the specification calls for Lewis-Gray comparators, so the fix is to be
 found within that topology (a larger input pair with a longer channel, and smaller latch devices) and the rows stay
 open.
+
+Crossing runs
+-------------
+
+``make crossings`` was run once, outside CI, and stopped at its first failure. At ss_cold_reslow (ss, 1.62 V, -40 C,
+res and cap low) the vga bench gave a gain range of 27.3 dB over the integrator's reach (0.005 to 1.61 V) and the
+integrator bench an offset of 0.27 mV, a gm of 11.4 uS and a tail node at 0.56 V. The converter bench found no null
+there: both windows read a MAG duty of 40.1%, so at that crossing a level of window a that should lie inside the
+thresholds was decided outside. The comparator offset bench at that crossing and every bench at ff_hot_lowvdd were
+not run. The converter failure is listed in ``signoff/pending`` under ``crossings``.
