@@ -3,7 +3,7 @@
 
 * 3 uA tail from the 5 uA bias input
 xmb IBO IBO VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 ua diode
-xmt tail IBO VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 ua tail, loop time constant near 1.5 us
+xmt tail IBO VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 ua tail, aimed at a 1.5 us loop time constant
 
 * input pair in weak inversion, 160 um2 each for about 0.4 mV sigma
 xm1 da VCP tail VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ vcp side

@@ -137,3 +137,10 @@ integrator bench an offset of 0.27 mV, a gm of 11.4 uS and a tail node at 0.56 V
 there: both windows read a MAG duty of 40.1%, so at that crossing a level of window a that should lie inside the
 thresholds was decided outside. The comparator offset bench at that crossing and every bench at ff_hot_lowvdd were
 not run. The converter failure is listed in ``signoff/pending`` under ``crossings``.
+
+Gain search on a PWL source
+---------------------------
+
+The quantizer, channel and power-up benches find VREG with an AC search at 10 MHz. The IF record is a PWL source with
+no AC magnitude, so the first search divided by a zero input and every step failed. A zero-volt source with an AC
+magnitude of 1 now sits in series with the record's EMF, and the transient is unaffected.
