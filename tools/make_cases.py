@@ -115,15 +115,29 @@ def write_pwl(path, name, comments, time, values):
         handle.write("\n".join(lines) + "\n")
 
 
+def write_bpwl(path, name, comments, time, values):
+    # a behavioural source sets no breakpoint at each corner, which saves about a tenth of a channel
+    # run; its pwl extrapolates past the last point, so time is clamped there to hold the last value
+    lines = [f"* {line}" for line in comments]
+    lines.append(f".subckt {name} p n")
+    lines.append(f"b1 p n v=pwl(min(time, {nanoseconds(time[-1])}),")
+    lines += [f"+ {nanoseconds(t)}, {number(v)}," for t, v in zip(time[:-1], values[:-1])]
+    lines.append(f"+ {nanoseconds(time[-1])}, {number(values[-1])}")
+    lines.append("+ )")
+    lines.append(f".ends {name}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def read_pwl(path):
-    """Times and values of a PWL include written by write_pwl, with its comment lines."""
+    """Times and values of an include written by write_pwl or write_bpwl, with its comment lines."""
     comments, time, values = [], [], []
     with open(path) as handle:
         for line in handle:
             if line.startswith("*"):
                 comments.append(line[1:].strip())
             elif line.startswith("+ ") and line.strip() != "+ )":
-                t, v = line[2:].split()
+                t, v = line[2:].replace(",", " ").split()
                 time.append(float(t.removesuffix("n")) * 1e-9)
                 values.append(float(v))
     return np.array(time), np.array(values), comments
@@ -142,7 +156,7 @@ def write_record(folder, name, dbm, seed_name, length):
         f"seed name {seed_name}",
     ]
     path = os.path.join(folder, name + ".sp")
-    write_pwl(path, name, comments, time, values)
+    write_bpwl(path, name, comments, time, values)
     return path
 
 
