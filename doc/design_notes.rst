@@ -144,3 +144,16 @@ Gain search on a PWL source
 The quantizer, channel and power-up benches find VREG with an AC search at 10 MHz. The IF record is a PWL source with
 no AC magnitude, so the first search divided by a zero input and every step failed. A zero-volt source with an AC
 magnitude of 1 now sits in series with the record's EMF, and the transient is unaffected.
+
+False operating point at ss_cold
+--------------------------------
+
+The channel bench's gain search now checks the gain it ends on, and at ss_cold it ended 93 dB from its 3 dB target.
+The whole channel's operating point there had left dynamic gmin stepping for true gmin stepping, which reported
+success on a solution that does not satisfy the circuit: IBIAS at 10 mV with 10 uA flowing into it, VCMI at 25 mV
+below its 60 kohm pull-up, and a VGA that passed nothing (-90 dB at every VREG). The search then ran VREG to the top
+of its range, so the landed ss_cold channel run started from an unintended preset. Source stepping finds the right
+point at ss_cold (IBIAS 0.77 V, VCMI 0.96 V) but fails at tt. A shunt of 1 Tohm on every node
+(``rshunt=1e12`` in the configuration's spice options) lets dynamic gmin stepping converge at all three corners
+(IBIAS 0.736, 0.774 and 0.693 V, VCMI 1.19, 0.96 and 1.42 V at tt, ss_cold and ff_hot). It leaks at most 2 pA, which
+moves a sampled node of 170 fF by less than a nanovolt in a period.
