@@ -40,7 +40,7 @@ vforce vforce 0 dc 0.9
 .control
 set num_threads=1
 
-* vreg for 3 dB of vga gain: about 15 % duty at -15 dBm, well below the band
+* vreg for 2 dB of vga gain: about 15 % duty at -15 dBm, well below the band
 set lo = 0.3
 set hi = 1.9
 repeat 14
@@ -49,40 +49,51 @@ repeat 14
   alter vforce dc = $x
   ac lin 1 10meg 10meg
   let g = db((v(xdut.outp)-v(xdut.outn))/(v(inp)-v(inn)))
-  if g > 3
+  if g > 2
     set hi = $x
   else
     set lo = $x
   end
   destroy all
 end
+
+* a search that missed its gain would start the loop from an unknown duty, so the run stops
+alter vforce dc = $x
+ac lin 1 10meg 10meg
+let gain_error = abs(db((v(xdut.outp)-v(xdut.outn))/(v(inp)-v(inn))) - 2)
+set gain_ok = 1
+if gain_error > 0.5
+  echo "error: the gain search ended $&gain_error dB from 2 dB"
+  set gain_ok = 0
+end
+destroy all
+
+if $gain_ok
 alterparam vpre = $x
 reset
 alter rforce 1e15
 
 save v(mag) v(xdut.ph1e) v(vreg) v(vdd) i(vdd)
-tran 1n 18u
+tran 1n 17u
 set wr_singlescale
 set wr_vecnames
 wrdata channel.txt v(xdut.ph1e) v(mag) v(vreg)
 
-let start_duty = -1
+* power over the samples that the duty counts
 let iavg = 1
 let vdd_v = -1
 let vreg_end = -1
-meas tran start_duty avg v(mag) from=0.2u to=1.2u
-meas tran iavg avg i(vdd) from=8u to=18u
-meas tran vdd_v avg v(vdd) from=8u to=18u
-meas tran vreg_end find v(vreg) at=18u
-if start_duty >= 0 & iavg < 0 & vdd_v > 0 & vreg_end >= 0
-  let start_duty_pct = 100*start_duty/vdd_v
+meas tran iavg avg i(vdd) from=7u to=17u
+meas tran vdd_v avg v(vdd) from=7u to=17u
+meas tran vreg_end find v(vreg) at=17u
+if iavg < 0 & vdd_v > 0 & vreg_end >= 0
   let power_mw = -iavg*vdd_v*1e3
   echo "vreg_preset = $x"
-  echo "start_duty_pct = $&start_duty_pct"
   echo "vreg_end = $&vreg_end"
   echo "power_mw = $&power_mw"
 else
   echo "error: a measurement failed"
+end
 end
 .endc
 .end

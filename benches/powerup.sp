@@ -41,7 +41,7 @@ vforce vforce 0 dc 1.2
 .control
 set num_threads=1
 
-* vreg for 12 dB of vga gain: about 55 % duty at -15 dBm, well above the band
+* vreg for 21 dB of vga gain: the dip pulls it down by about 0.1 V, and the duty after the ramp must still lie well above the band
 set lo = 0.3
 set hi = 1.95
 repeat 14
@@ -50,39 +50,47 @@ repeat 14
   alter vforce dc = $x
   ac lin 1 10meg 10meg
   let g = db((v(xdut.outp)-v(xdut.outn))/(v(inp)-v(inn)))
-  if g > 12
+  if g > 21
     set hi = $x
   else
     set lo = $x
   end
   destroy all
 end
+
+* a search that missed its gain would start the loop from an unknown duty, so the run stops
+alter vforce dc = $x
+ac lin 1 10meg 10meg
+let gain_error = abs(db((v(xdut.outp)-v(xdut.outn))/(v(inp)-v(inn))) - 21)
+set gain_ok = 1
+if gain_error > 0.5
+  echo "error: the gain search ended $&gain_error dB from 21 dB"
+  set gain_ok = 0
+end
+destroy all
+
+if $gain_ok
 alterparam vpre = $x
 reset
 alter rforce 1e15
 
 save v(mag) v(xdut.ph1e) v(vreg) v(vdd) i(vdd)
-tran 1n 19u
+tran 1n 18u
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.txt v(xdut.ph1e) v(mag) v(vreg)
 
-let ramp_duty = -1
 let vreg_ramp = -1
 let vreg_end = -1
-let vdd_v = -1
-meas tran ramp_duty avg v(mag) from=1.9u to=2.9u
-meas tran vreg_ramp find v(vreg) at=1.8u
-meas tran vreg_end find v(vreg) at=19u
-meas tran vdd_v find v(vdd) at=2.9u
-if ramp_duty >= 0 & vreg_ramp >= 0 & vreg_end >= 0 & vdd_v > 0
-  let start_duty_pct = 100*ramp_duty/vdd_v
+meas tran vreg_ramp find v(vreg) at=1.7u
+meas tran vreg_end find v(vreg) at=18u
+if vreg_ramp >= 0 & vreg_end >= 0
   echo "vreg_preset = $x"
   echo "vreg_after_ramp = $&vreg_ramp"
-  echo "start_duty_pct = $&start_duty_pct"
   echo "vreg_end = $&vreg_end"
 else
   echo "error: a measurement failed"
+end
 end
 .endc
 .end

@@ -95,21 +95,22 @@ def test_duty_counts_the_last_samples(tmp_path, monkeypatch, early, late, expect
     decisions += [1] * int(late * 40) + [0] * int((1 - late) * 40)
     time, waves = channel_waves(decisions)
     write_wrdata(tmp_path / "channel.txt", time, {"ph1e": waves["ph1e"], "mag": waves["mag"]})
-    figures = measured(monkeypatch, "channel", tmp_path, "--last", "40")
+    figures = measured(monkeypatch, "channel", tmp_path, "--last", "40", "--end", str(time[-1]))
     assert figures == {"duty_pct": pytest.approx(expected), "duty_samples": 40}
 
 
 def test_duty_reads_the_decision_one_instant_later(tmp_path, monkeypatch):
     time, waves = channel_waves([0] * 30 + [1] * 10)
     write_wrdata(tmp_path / "powerup.txt", time, waves)
-    figures = measured(monkeypatch, "channel", tmp_path, "--file", "powerup.txt", "--last", "10")
+    figures = measured(monkeypatch, "channel", tmp_path, "--file", "powerup.txt", "--last", "10",
+                       "--end", str(time[-1]))
     assert figures["duty_pct"] == pytest.approx(100.0)
 
 
 def test_duty_needs_enough_samples(tmp_path):
     time, waves = channel_waves([1, 0] * 20)
     write_wrdata(tmp_path / "channel.txt", time, waves)
-    assert_fails(run("channel", tmp_path)[0], "1000 needed")
+    assert_fails(run("channel", tmp_path, "--end", str(time[-1]))[0], "1000 needed")
 
 
 # quantizer
@@ -235,7 +236,7 @@ def valid_file(valid_folder, folder, module):
 
 
 MODULES = {
-    "channel": ("channel.txt", ["--last", "100"]),
+    "channel": ("channel.txt", ["--last", "100", "--end", "1.215e-06"]),
     "quantizer": ("quantizer.txt", []),
     "converter": ("converter.txt", ["--window", "0.5e-6:1e-6", "--window", "1.5e-6:2e-6"]),
 }
