@@ -19,4 +19,9 @@ xms1 RL IBL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 xch RH VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcm RM VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcl RL VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* span decoupling, 4 pF
+* the sampling charge leaves RH and enters RL in the same edge, so a capacitor across the span holds
+* rh - rl four times better per area than the capacitors to VDD; sized for a decision droop under 1 mV
+xcx RH RL sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 .ends ladder
