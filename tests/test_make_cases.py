@@ -96,3 +96,38 @@ def test_staircase_patterns(tmp_path, windows):
 def test_staircase_in_cases_is_the_generator_output(tmp_path):
     make_cases.main([str(tmp_path), "--only", "conv_stair"])
     assert (tmp_path / "conv_stair.sp").read_bytes() == (CASES / "conv_stair.sp").read_bytes()
+
+
+# quantizer probes
+
+def test_probe_case_is_the_generator_output(tmp_path):
+    make_cases.main([str(tmp_path), "--only", "quantizer_probe"])
+    assert (tmp_path / "quantizer_probe.sp").read_bytes() == (CASES / "quantizer_probe.sp").read_bytes()
+
+
+def test_probes_then_the_record():
+    name, lead, pattern, crossing, full_scale, record_name, part, place = make_cases.PROBES[0]
+    time, values, comments = make_cases.read_pwl(CASES / f"{name}.sp")
+    assert comments[0].startswith("written by tools/make_cases.py")
+    assert np.all(np.diff(time) > 0)
+
+    # full scale at the crossing instant, ramps through zero there at the record's steepest slope
+    _, dbm, seed_name, length = next(entry for entry in make_cases.RECORDS if entry[0] == record_name)
+    record_time, record_values = make_cases.record(dbm, seed_name, length)
+    chosen = (record_time >= part[0] - 0.5e-9) & (record_time < part[1] - 0.5e-9)
+    steepest = np.abs(np.diff(record_values[chosen])).max() / 1e-9
+    assert 15e6 < steepest < 30e6
+    for index, kind in enumerate(pattern):
+        centre = lead + index * 10e-9 + crossing
+        level = np.interp(centre, time, values)
+        slope = (np.interp(centre + 0.5e-9, time, values) - np.interp(centre - 0.5e-9, time, values)) / 1e-9
+        expected = {"P": (full_scale, 0.0), "N": (-full_scale, 0.0), "R": (0.0, steepest), "F": (0.0, -steepest)}
+        # values are written to four digits
+        assert level == pytest.approx(expected[kind][0], abs=1e-5)
+        assert slope == pytest.approx(expected[kind][1], rel=1e-3, abs=1e3)
+
+    # quiet lead-in, then the record's part from its place on
+    assert np.all(values[time <= lead] == 0)
+    after = time >= place
+    assert np.allclose(values[after], record_values[chosen], rtol=1e-3, atol=1e-6)
+    assert np.allclose(time[after], place + np.arange(np.count_nonzero(chosen)) * 1e-9, atol=1e-15)

@@ -29,6 +29,12 @@ STAIRS = [
     ("conv_stair", [(60, 3), (50, 4)], 10, 0.1, 2.5e-9, "converter-stair"),
 ]
 
+# name, quiet lead-in, probe pattern, zero crossing in the period, full scale, record, its part and where it goes
+PROBES = [
+    ("quantizer_probe", 0.2e-6, "NPRPNRNPFPNF", 5.0e-9, 90e-3, "if_m20dbm_c", (0.4e-6, 1.47e-6), 0.33e-6),
+]
+RAMP_HALF = 3e-9
+
 
 def seed(name):
     return zlib.crc32(name.encode())
@@ -161,6 +167,51 @@ def write_stair(folder, name, windows, pattern, sigma, phase, seed_name):
     return path
 
 
+def probe_points(lead, pattern, crossing, full_scale, slope):
+    """Full-scale levels and ramps through zero, one a period, after a quiet lead-in."""
+    time, values = [0.0, lead], [0.0, 0.0]
+    for index, kind in enumerate(pattern):
+        centre = lead + index * PERIOD + crossing
+        if kind in "PN":
+            level = full_scale if kind == "P" else -full_scale
+            time += [centre - 3e-9, centre + 1.5e-9]
+            values += [level, level]
+        else:
+            rise = slope * RAMP_HALF if kind == "R" else -slope * RAMP_HALF
+            time += [centre - RAMP_HALF, centre + RAMP_HALF]
+            values += [-rise, rise]
+    return time, values
+
+
+def probed_record(lead, pattern, crossing, full_scale, record_name, part, place):
+    """Aperture probes, then part of an IF record placed at place, ramps at the record's steepest slope."""
+    _, dbm, seed_name, length = next(entry for entry in RECORDS if entry[0] == record_name)
+    record_time, record_values = record(dbm, seed_name, length)
+    chosen = (record_time >= part[0] - STEP / 2) & (record_time < part[1] - STEP / 2)
+    segment = record_values[chosen]
+    slope = np.abs(np.diff(segment)).max() / STEP
+    time, values = probe_points(lead, pattern, crossing, full_scale, slope)
+    if place <= time[-1] or round(place / PERIOD) * PERIOD != place:
+        raise ValueError(f"the record must start on a period boundary after the probes, not at {place:g} s")
+    time = np.concatenate([time, place + np.arange(segment.size) * STEP])
+    values = np.concatenate([values, segment])
+    return time, values, slope
+
+
+def write_probe(folder, name, lead, pattern, crossing, full_scale, record_name, part, place):
+    time, values, slope = probed_record(lead, pattern, crossing, full_scale, record_name, part, place)
+    comments = [
+        written_by(name),
+        f"quiet to {lead * 1e6:g} us, then one probe a period: {pattern} (P and N full scale {full_scale * 1e3:g} mV, "
+        f"R and F ramps of {slope * 1e-6:.4g} mV/ns through zero {crossing * 1e9:g} ns into the period, the "
+        f"record's steepest slope)",
+        f"from {place * 1e6:g} us: {record_name} from {part[0] * 1e6:g} to {part[1] * 1e6:g} us",
+    ]
+    path = os.path.join(folder, name + ".sp")
+    write_pwl(path, name, comments, time, values)
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the IF records and converter staircases")
     parser.add_argument("folder", nargs="?", default=CASES)
@@ -169,6 +220,7 @@ def main(argv=None):
 
     cases = {entry[0]: (write_record, entry) for entry in RECORDS}
     cases.update({entry[0]: (write_stair, entry) for entry in STAIRS})
+    cases.update({entry[0]: (write_probe, entry) for entry in PROBES})
     unknown = set(args.only or []) - set(cases)
     if unknown:
         parser.error(f"no case named {', '.join(sorted(unknown))}; cases are {', '.join(cases)}")

@@ -1,6 +1,6 @@
 # Test cases
 
-Every file here is written by the project's own generator, `tools/make_cases.py`, and is an ngspice include file holding one subcircuit with a single PWL voltage source between its ports `p` and `n`. `make cases` (which runs `python3 tools/make_cases.py tests/cases`) rewrites all of them, byte for byte, from the tables `RECORDS` and `STAIRS` in the generator. The first comment line of each file repeats the command that writes it alone.
+Every file here is written by the project's own generator, `tools/make_cases.py`, and is an ngspice include file holding one subcircuit with a single PWL voltage source between its ports `p` and `n`. `make cases` (which runs `python3 tools/make_cases.py tests/cases`) rewrites all of them, byte for byte, from the tables `RECORDS`, `STAIRS` and `PROBES` in the generator. The first comment line of each file repeats the command that writes it alone.
 
 | File | Subcircuit | Contents | Command |
 |---|---|---|---|
@@ -9,6 +9,7 @@ Every file here is written by the project's own generator, `tools/make_cases.py`
 | `if_m20dbm_c.sp` | `if_m20dbm_c` | IF record, -20 dBm, 2 us | `python3 tools/make_cases.py tests/cases --only if_m20dbm_c` |
 | `if_m10dbm_d.sp` | `if_m10dbm_d` | IF record, -10 dBm, 2 us | `python3 tools/make_cases.py tests/cases --only if_m10dbm_d` |
 | `conv_stair.sp` | `conv_stair` | converter staircase, 30 % then 40 % MAG duty | `python3 tools/make_cases.py tests/cases --only conv_stair` |
+| `quantizer_probe.sp` | `quantizer_probe` | aperture probes, then part of the -20 dBm record | `python3 tools/make_cases.py tests/cases --only quantizer_probe` |
 
 ## IF records
 
@@ -22,3 +23,15 @@ Each differential level is held for one period and changes 2.5 ns into the perio
 |---|---|---|---|---|---|
 | a | 60 | 0 | 0.6 us | 3 | 30 % |
 | b | 50 | 0.6 us | 1.1 us | 4 | 40 % |
+
+## Quantizer probes
+
+The quantizer case is quiet for 0.2 us, while the precharge level settles, and then carries one probe a period in the
+order NPRPNRNPFPNF. P and N are full-scale levels of +/-90 mV EMF (about 200 mV at the VGA output at 13 dB), held
+flat from 3 ns before to 1.5 ns after the probe's instant. R and F are ramps rising and falling through zero at that
+instant, 6 ns long, at the steepest slope of the record part that follows (21.93 mV/ns EMF, about 49 mV/ns at the VGA
+output). Each ramp follows full-scale levels of both signs, and every direction is probed once after each sign. The
+probe's instant is 5.0 ns into the period, about 1.8 ns ahead of the sampling instant at tt, because the VGA delays
+the ramp by about 1.55 ns at every corner. The sampling instant moves by 0.4 ns across corners (6.64 ns into the
+period at ff_hot, 7.06 ns at ss_cold), well within the ramp. From 0.33 us the case holds `if_m20dbm_c` from 0.4
+to 1.47 us on the same 1 ns grid, so the IF samples keep their phase to the clock.
