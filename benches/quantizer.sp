@@ -1,6 +1,6 @@
 quantizer against ideal four-level quantization, vreg held
 .include cells/core.spice
-.include tests/cases/if_m20dbm_c.sp
+.include tests/cases/quantizer_probe.sp
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -13,8 +13,8 @@ vclk clks 0 pulse(0 {vdd} 1n 0.2n 0.2n 4.8n 10n)
 rclk clks clk 50
 xclk vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b strobe clockgen
 
-* if from a balanced 50 ohm source, ac coupled
-xif emf0 0 if_m20dbm_c
+* aperture probes then the if, from a balanced 50 ohm source, ac coupled
+xif emf0 0 quantizer_probe
 vac emf emf0 dc 0 ac 1
 ep ifp 0 emf 0 0.5
 en ifn 0 emf 0 -0.5
@@ -57,10 +57,11 @@ end
 alter vreg dc = $x
 echo "vreg_held = $x"
 
-save v(ph1e) v(outp) v(outn) v(rh) v(rl) v(sign) v(mag)
-tran 1n 1.52u
+* the sign comparator's sampled nodes give the aperture and the sampled values
+save v(ph1e) v(strobe) v(outp) v(outn) v(rh) v(rl) v(xcore.xzero.xp) v(xcore.xzero.xn) v(sign) v(mag)
+tran 1n 1.37u
 set wr_singlescale
 set wr_vecnames
-wrdata quantizer.txt v(ph1e) v(outp) v(outn) v(rh) v(rl) v(sign) v(mag)
+wrdata quantizer.txt v(ph1e) v(strobe) v(outp) v(outn) v(rh) v(rl) v(xcore.xzero.xp) v(xcore.xzero.xn) v(sign) v(mag)
 .endc
 .end

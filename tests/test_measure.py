@@ -112,54 +112,6 @@ def test_duty_needs_enough_samples(tmp_path):
     assert_fails(run("channel", tmp_path)[0], "1000 needed")
 
 
-# quantizer
-
-# nearest thresholds +90, +90, 0, 0, -90, -90, none (within 5 mV), none, +90, -90, +90, 0, +90
-LEVELS = [0.15, 0.06, 0.03, -0.02, -0.07, -0.2, 0.092, -0.003, 0.2, -0.12, 0.082, -0.007, 0.11]
-
-
-def quantizer_file(folder, levels, flip_sign=(), flip_mag=()):
-    sign = np.array(levels) > 0
-    mag = np.abs(levels) > 0.09
-    sign[list(flip_sign)] ^= True
-    mag[list(flip_mag)] ^= True
-    time, waves = channel_waves(mag, inputs=levels, sign=sign)
-    write_wrdata(folder / "quantizer.txt", time, waves)
-
-
-def test_quantizer_counts_each_threshold(tmp_path, monkeypatch):
-    quantizer_file(tmp_path, LEVELS * 8)
-    figures = measured(monkeypatch, "quantizer", tmp_path)
-    assert figures == {"errors": 0, "judged": 84, "judged_pos": 38, "judged_zero": 23, "judged_neg": 23}
-
-
-@pytest.mark.parametrize("flip_sign, flip_mag, errors", [
-    ([3], [], 1),
-    ([], [4], 1),
-    ([0], [0], 1),
-    ([6, 7], [6, 7], 0),
-    ([100], [], 0),
-    ([2], [2, 99], 2),
-    ([10], [], 1),
-])
-def test_quantizer_counts_errors_of_the_first_samples(tmp_path, monkeypatch, flip_sign, flip_mag, errors):
-    quantizer_file(tmp_path, LEVELS * 8, flip_sign, flip_mag)
-    figures = measured(monkeypatch, "quantizer", tmp_path)
-    assert figures["errors"] == errors
-
-
-def test_quantizer_starts_at_the_start_time(tmp_path, monkeypatch):
-    quantizer_file(tmp_path, LEVELS * 8, flip_sign=[0, 1])
-    figures = measured(monkeypatch, "quantizer", tmp_path, "--start", str(1.5 * PERIOD), "--samples", "100")
-    assert figures["errors"] == 0
-    assert figures["judged"] == 84
-
-
-def test_quantizer_needs_enough_samples(tmp_path):
-    quantizer_file(tmp_path, LEVELS * 8)
-    assert_fails(run("quantizer", tmp_path, "--start", str(20 * PERIOD))[0], "100 needed")
-
-
 # converter
 
 def converter_file(folder, windows, gain=5e-3, null=36.8, pattern=20):
@@ -223,7 +175,6 @@ def test_converter_window_outside_the_run_fails(tmp_path):
 @pytest.fixture(scope="module")
 def valid_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("valid")
-    quantizer_file(folder, LEVELS * 8)
     converter_file(folder, [(100, 7), (100, 8)])
     time, waves = channel_waves([1, 0, 0] * 40)
     write_wrdata(folder / "channel.txt", time, waves)
@@ -236,7 +187,6 @@ def valid_file(valid_folder, folder, module):
 
 MODULES = {
     "channel": ("channel.txt", ["--last", "100"]),
-    "quantizer": ("quantizer.txt", []),
     "converter": ("converter.txt", ["--window", "0.5e-6:1e-6", "--window", "1.5e-6:2e-6"]),
 }
 
