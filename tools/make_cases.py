@@ -31,7 +31,7 @@ STAIRS = [
 
 # name, quiet lead-in, probe pattern, zero crossing in the period, full scale, record, its part and where it goes
 PROBES = [
-    ("quantizer_probe", 0.2e-6, "NPRPNRNPFPNF", 5.0e-9, 90e-3, "if_m20dbm_c", (0.4e-6, 1.47e-6), 0.33e-6),
+    ("quantizer_probe", 0.2e-6, "NPRPNRNPFPNF", 4.4e-9, 90e-3, "if_m20dbm_c", (0.4e-6, 1.47e-6), 0.33e-6),
 ]
 RAMP_HALF = 3e-9
 

@@ -1,34 +1,34 @@
 * written by tools/make_cases.py: python3 tools/make_cases.py tests/cases --only quantizer_probe
-* quiet to 0.2 us, then one probe a period: NPRPNRNPFPNF (P and N full scale 90 mV, R and F ramps of 21.93 mV/ns through zero 5 ns into the period, the record's steepest slope)
+* quiet to 0.2 us, then one probe a period: NPRPNRNPFPNF (P and N full scale 90 mV, R and F ramps of 21.93 mV/ns through zero 4.4 ns into the period, the record's steepest slope)
 * from 0.33 us: if_m20dbm_c from 0.4 to 1.47 us
 .subckt quantizer_probe p n
 v1 p n pwl(
 + 0n 0
 + 200n 0
-+ 202n -0.09
-+ 206.5n -0.09
-+ 212n 0.09
-+ 216.5n 0.09
-+ 222n -0.06578
-+ 228n 0.06578
-+ 232n 0.09
-+ 236.5n 0.09
-+ 242n -0.09
-+ 246.5n -0.09
-+ 252n -0.06578
-+ 258n 0.06578
-+ 262n -0.09
-+ 266.5n -0.09
-+ 272n 0.09
-+ 276.5n 0.09
-+ 282n 0.06578
-+ 288n -0.06578
-+ 292n 0.09
-+ 296.5n 0.09
-+ 302n -0.09
-+ 306.5n -0.09
-+ 312n 0.06578
-+ 318n -0.06578
++ 201.4n -0.09
++ 205.9n -0.09
++ 211.4n 0.09
++ 215.9n 0.09
++ 221.4n -0.06578
++ 227.4n 0.06578
++ 231.4n 0.09
++ 235.9n 0.09
++ 241.4n -0.09
++ 245.9n -0.09
++ 251.4n -0.06578
++ 257.4n 0.06578
++ 261.4n -0.09
++ 265.9n -0.09
++ 271.4n 0.09
++ 275.9n 0.09
++ 281.4n 0.06578
++ 287.4n -0.06578
++ 291.4n 0.09
++ 295.9n 0.09
++ 301.4n -0.09
++ 305.9n -0.09
++ 311.4n 0.06578
++ 317.4n -0.06578
 + 330n 0.01027
 + 331n 0.00445
 + 332n -0.001984

@@ -27,11 +27,12 @@ Each differential level is held for one period and changes 2.5 ns into the perio
 ## Quantizer probes
 
 The quantizer case is quiet for 0.2 us, while the precharge level settles, and then carries one probe a period in the
-order NPRPNRNPFPNF. P and N are full-scale levels of +/-90 mV EMF (about 200 mV at the VGA output at 13 dB), held
+order NPRPNRNPFPNF. P and N are full-scale levels of +/-90 mV EMF (150 to 200 mV at the VGA output at 13 dB), held
 flat from 3 ns before to 1.5 ns after the probe's instant. R and F are ramps rising and falling through zero at that
-instant, 6 ns long, at the steepest slope of the record part that follows (21.93 mV/ns EMF, about 49 mV/ns at the VGA
-output). Each ramp follows full-scale levels of both signs, and every direction is probed once after each sign. The
-probe's instant is 5.0 ns into the period, about 1.8 ns ahead of the sampling instant at tt, because the VGA delays
-the ramp by about 1.55 ns at every corner. The sampling instant moves by 0.4 ns across corners (6.64 ns into the
-period at ff_hot, 7.06 ns at ss_cold), well within the ramp. From 0.33 us the case holds `if_m20dbm_c` from 0.4
-to 1.47 us on the same 1 ns grid, so the IF samples keep their phase to the clock.
+instant, 6 ns long, at the steepest slope of the record part that follows (21.93 mV/ns EMF). Each ramp follows
+full-scale levels of both signs, and every direction is probed once after each sign. The probe's instant is 4.4 ns
+into the period, about 2.4 ns ahead of the sampling instant at tt, because a ramp reaches zero at the VGA output about
+2 ns after it does at the source and the sampler takes its sample 0.2 to 0.7 ns before PH1E falls. The sampling
+instant moves by 0.4 ns across corners (6.64 ns into the period at ff_hot, 7.06 ns at ss_cold), well within the ramp.
+From 0.33 us the case holds `if_m20dbm_c` from 0.4 to 1.47 us on the same 1 ns grid, so the IF samples keep their
+phase to the clock.
