@@ -134,7 +134,7 @@ def aperture(time, x, instants, held, pattern, passes=3):
     for _ in range(passes):
         gain, offset = sampler_gain(sample(time, x, instants[full] + delay), held[full])
 
-        # each direction is averaged over probes after either sign, so the comparator's memory cancels
+        # each direction is averaged over probes after either sign, so the previous decision cancels
         delays, slopes = {}, []
         for kind, direction in (("R", "rising"), ("F", "falling")):
             found = []
