@@ -57,7 +57,132 @@ strengthened. The quantizer measurement takes the sampling instant where PH1E fa
 the reset switch opens (VCMC plus its threshold). The quantizer bench at tt judged 4 errors with 6 um switches, 2
 after the PH1E driver and the 0.75 VDD instant, and 1 with the 10 um switches. The one left is a sample 6.8 mV inside
 the -90 mV threshold on a slope of 39 mV/ns. With the ideal taken 0.1 ns earlier every judged sample of that run
-agrees, so a tracking lag of about 0.1 ns remains. The row stays open.
+agrees, so a tracking lag of about 0.1 ns remains. The instant is now measured in each run (see the quantizer
+reference instant below).
+
+Ladder droop during the decision
+--------------------------------
+
+The +90 mV and -90 mV comparators each put one sampling capacitor on RH and one on RL, so every period the capacitors
+take a charge of about 2 Cs (RH - VCM) from RH and give the same charge to RL, VCM being the VGA output common mode.
+By the capacitive divider of the sampled node, about a quarter of it moves as PH2 connects the capacitors to the taps,
+before STROBE, and the rest when PH1E resets the comparator-side nodes at the end of PH2. With only 2 pF from each tap
+to VDD, rh - rl fell from 88.0 mV at the sample to 85.2 mV at STROBE (``quantizer`` bench at tt, schematic, a 0.12 us
+run with the sampled nodes saved). The outer comparators decide against the span at STROBE, so the ideal and the
+comparators disagreed by more than half of the 5 mV guard.
+
+A 4 pF MIM capacitor (45 x 45 um) is now placed across RH and RL. The charge leaves one tap and enters the other on
+the same edge, so a capacitor across the span holds rh - rl four times better for its area than capacitors to VDD. The
+quantizer bench prints the droop as the largest departure of rh - rl from its value at the sample during the 1.5 ns
+after STROBE rises: 0.61, 0.47 and 0.69 mV at tt, ss_cold and ff_hot (runs in the table below). The taps' DC values
+and the ladder current are unchanged. The mean charge (about 1.5 uA from RH into RL, by hand calculation) still lowers
+the span by 3 to 4 mV against the operating point (87.0 mV against 90.2 mV at tt), so the bench judges each sample
+against the span at its own sampling instant.
+
+Quantizer reference instant
+---------------------------
+
+The quantizer first took its ideal where PH1E falls through 0.75 VDD, a fraction fitted on one tt run. The sample is
+taken by a transmission gate whose two halves open at different points of the PH1E and PH1EB edges at each corner, and
+it lags the VGA output through the input and reset switches, so the true instant moves with the corner. Judged at the
+fixed fraction, the quantizer bench found 3, 4 and 0 errors at tt, ss_cold and ff_hot in the whole sign-off run of
+the landed design, all on samples 5 to 9 mV from a threshold on steep parts of the IF.
+
+The bench now measures the aperture in the same run, on the sign comparator, whose references (RM on both sides) the
+ladder fault does not touch. The input is quiet for 0.2 us and then carries twelve probe periods from
+``tests/cases/quantizer_probe.sp``: full-scale levels of either sign and ramps through zero at the IF record's
+steepest slope, every ramp direction once after each sign. During PH2, before STROBE, the comparator's differential
+sampled node holds xp - xn = offset - g x(ta), where x is the VGA output and ta the aperture instant. It is read as
+STROBE rises through 0.1 VDD. The full-scale probes give g and the offset, and each ramp gives the instant at which x
+equalled the value it held. The rising and falling results are averaged, so an error in the offset cancels. The 100 IF
+samples that follow are judged at the fall of PH1E through VDD/2 plus the measured delay, against rh - rl at the same
+instant. The same held value, scaled by g, gives each IF sample's sampled value, and its largest difference from the
+ideal is printed.
+
+The VGA output is kicked by about 5% of x within 0.3 ns after PH1E falls, as the comparators' switches open. The
+full-scale probes are therefore read at the found aperture, which lies ahead of the kick, and g is fitted again (three
+passes). The ramps leave the source at 21.9 mV/ns, the record's steepest slope, and pass the aperture at 29 to 42
+mV/ns at the VGA output, against 38 to 42 mV/ns for the steepest judged IF sample.
+
+Figures from ``signoff sim signoff/digitizer.toml quantizer --corner C``, schematic, with the ladder capacitor above.
+The fault rows are the same command run in a copy of the project with the ladder fault applied. CPU time is the user
+time of the whole command, while other runs shared the machine.
+
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - aperture from PH1E at VDD/2, mean of both ramp directions (ns)
+     - -0.378
+     - -0.693
+     - -0.178
+   * - rising and falling ramps alone (ns)
+     - -0.379, -0.378
+     - -0.699, -0.687
+     - -0.177, -0.178
+   * - sampler gain g
+     - 0.774
+     - 0.776
+     - 0.759
+   * - ramp slope at the aperture, steepest IF sample (mV/ns)
+     - 34.0, 40.9
+     - 29.0, 38.3
+     - 42.2, 42.3
+   * - largest sampled-value error (mV)
+     - 0.53
+     - 2.23
+     - 0.17
+   * - droop of rh - rl during the decision (mV)
+     - 0.61
+     - 0.47
+     - 0.69
+   * - mean rh - rl at the samples (mV)
+     - 87.0
+     - 89.9
+     - 82.6
+   * - samples judged (near +, 0, -)
+     - 90 (33, 26, 31)
+     - 90 (28, 29, 33)
+     - 90 (33, 27, 30)
+   * - errors
+     - 0
+     - 0
+     - 0
+   * - CPU time (s)
+     - 264
+     - 268
+     - 214
+   * - errors with the ladder fault
+     - 52
+     - 56
+     - 52
+   * - CPU time with the ladder fault (s)
+     - 294
+     - 297
+     - 261
+
+Under the ladder fault every figure is printed, and the aperture, gain and droop agree with the runs without it within
+2 ps, 0.1% and 0.01 mV, because they come from the sign comparator and from rh - rl, whose magnitude the fault does not
+change.
+
+Probe ramps behind the sampling instant
+---------------------------------------
+
+The first probe record put each ramp's zero crossing 6.4 ns into the period, 0.4 ns ahead of the sampling instant at
+tt, with ramps 3 ns long. The VGA delays a ramp by about 1.55 ns, and right after PH1 closes its output is still
+recovering from the sampling capacitors' kick, so a ramp that followed a full-scale level of the other sign had not
+yet reached its slope. At ss_cold no ramp passed its held value within 1.5 ns of the sampling instant and the run
+printed no figure. At tt and ff_hot the ramps passed it on the previous level's falling edge, far from zero, where an
+error of a few percent in g moved the result by 0.2 ns. The ramps now last 6 ns, and their zero crossing was moved
+to 5.0 ns and then to 4.4 ns into the period. At 5.0 ns the VGA output still crossed zero 0.4 to 0.9 ns after the
+aperture, and the largest sampled-value error at ss_cold was 2.4 mV. At 4.4 ns the held ramps lie within 39 mV of
+zero at every corner (within 11 mV for a ramp after a level of the other sign), and the aperture found at 5.0 and
+4.4 ns agrees within 10 ps at every corner.
 
 Converter bench settling
 ------------------------
