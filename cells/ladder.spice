@@ -20,8 +20,8 @@ xch RH VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcm RM VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcl RL VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* span decoupling, 4 pF
-* the sampling charge leaves RH and enters RL in the same edge, so a capacitor across the span holds
-* rh - rl four times better per area than the capacitors to VDD; sized for a decision droop under 1 mV
-xcx RH RL sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* span decoupling
+* the sampling charge leaves RH and enters RL on the same edge, so a capacitor across the span holds
+* rh - rl four times better for its area than capacitors to VDD
+xcx RH RL sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, droop of rh - rl under 1 mV during the decision
 .ends ladder
