@@ -19,4 +19,9 @@ xms1 RL IBL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 xch RH VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcm RM VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcl RL VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* span decoupling
+* the sampling charge leaves RH and enters RL on the same edge, so a capacitor across the span holds
+* rh - rl four times better for its area than capacitors to VDD
+xcx RH RL sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, droop of rh - rl under 1 mV during the decision
 .ends ladder
