@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -63,36 +64,98 @@ def test_record_is_stable_for_a_seed_name(tmp_path):
     assert (tmp_path / "one" / "if_m20dbm_c.sp").read_bytes() != written
 
 
-def levels_at_samples(path, periods):
-    time, values, comments = make_cases.read_pwl(path)
-    return np.interp(np.arange(periods) * 10e-9 + 4.6e-9, time, values), time, comments
+def sampled_inputs(path, count):
+    """Flip-flop inputs at each sample's clock edge, 2 ns into its period, as 0 or 1."""
+    comments, sources = make_cases.read_patterns(path)
+    instants = np.arange(count) * 10e-9 + 2e-9
+    return comments, {node: np.interp(instants, *wave) for node, wave in sources.items()}, sources
 
 
-@pytest.mark.parametrize("windows", [[(100, 7), (100, 8)], [(60, 8), (100, 7)]])
-def test_staircase_patterns(tmp_path, windows):
-    make_cases.write_stair(tmp_path, "conv_stair", windows, 20, 0.1, 7.5e-9, "converter-stair")
-    periods = sum(count for count, _ in windows)
-    levels, time, comments = levels_at_samples(tmp_path / "conv_stair.sp", periods)
-
-    distance = np.minimum(np.abs(levels), np.abs(np.abs(levels) - 0.09))
-    assert distance.min() >= 0.02
-    assert 0.05 < np.std(levels) < 0.2
-
-    start = 0
-    for label, (count, outer) in zip("ab", windows):
-        window = levels[start:start + count].reshape(-1, 20)
-        assert np.all(np.count_nonzero(np.abs(window) > 0.09, axis=1) == outer)
-        assert np.all(window == window[0])
-        end = start + count
-        assert f"window {label}: {start * 1e-8:.6g} to {end * 1e-8:.6g} s, MAG duty {5 * outer:g} %" in comments
-        start = end
-
-    # levels change 7.5 ns into the period, in 100 ps
-    changes = time[1:-1:2]
-    assert np.allclose(changes % 10e-9, 7.5e-9, atol=1e-15)
-    assert np.allclose(time[2:-1:2] - changes, 100e-12, atol=1e-15)
+def window_lines(comments):
+    form = re.compile(r"window (\w+): samples (\d+) to (\d+), pattern (\d+), high (\d+), toggles (\d+), jumps (\d+)$")
+    found = [form.match(line) for line in comments if line.startswith("window ")]
+    assert all(found)
+    return [(match.group(1), *(int(part) for part in match.groups()[1:])) for match in found]
 
 
-def test_staircase_in_cases_is_the_generator_output(tmp_path):
-    make_cases.main([str(tmp_path), "--only", "conv_stair"])
-    assert (tmp_path / "conv_stair.sp").read_bytes() == (CASES / "conv_stair.sp").read_bytes()
+def test_patterns_in_cases_are_the_generator_output(tmp_path):
+    make_cases.main([str(tmp_path), "--only", "conv_patterns"])
+    assert (tmp_path / "conv_patterns.sp").read_bytes() == (CASES / "conv_patterns.sp").read_bytes()
+
+
+def test_pattern_windows_hold_their_stated_counts():
+    comments, _ = make_cases.read_patterns(CASES / "conv_patterns.sp")
+    assert comments[0].startswith("written by tools/make_cases.py")
+    levels = np.array([{"+": 1, "0": 0, "-": -1}[c] for c in comments[-1].removeprefix("levels ")])
+    windows = window_lines(comments)
+    assert [window[0] for window in windows] == ["a", "b", "c"]
+    patterns = {}
+    for label, first, end, length, high, toggles, jumps in windows:
+        pattern = levels[first:first + length]
+        assert np.array_equal(levels[first:end], np.tile(pattern, (end - first) // length))
+        assert make_cases.level_counts(pattern) == (high, toggles, jumps)
+        assert make_cases.side_toggles(pattern) == (toggles // 2, toggles // 2)
+        patterns[label] = (pattern, high / length, toggles / length)
+
+    # two duties bracketing 36.8 %, toggles near the IF's 0.46 a sample
+    assert patterns["a"][1] < 0.368 < patterns["b"][1]
+    for label in "ab":
+        assert 0.38 <= patterns[label][2] <= 0.5
+
+    # window c regroups window b's levels, so only its toggles differ
+    assert sorted(patterns["c"][0]) == sorted(patterns["b"][0])
+    assert patterns["c"][2] < patterns["b"][2] - 0.2
+
+
+def test_pattern_sources_follow_the_levels():
+    comments, sampled, sources = sampled_inputs(CASES / "conv_patterns.sp", 231)
+    levels = np.array([{"+": 1, "0": 0, "-": -1}[c] for c in comments[-1].removeprefix("levels ")])
+    assert levels.size == 231
+    assert np.array_equal(sampled["a"], levels == 1)
+    assert np.array_equal(sampled["b"], levels != -1)
+    assert np.array_equal(sampled["ab"], levels != 1)
+    assert np.array_equal(sampled["bb"], levels == -1)
+
+    # inputs change 8.5 ns into the period, in 100 ps
+    for time, _ in sources.values():
+        changes = time[1:-1:2]
+        assert np.allclose(changes % 10e-9, 8.5e-9, atol=1e-15)
+        assert np.allclose(time[2:-1:2] - changes, 100e-12, atol=1e-15)
+
+
+@pytest.mark.parametrize("high, toggles, jumps", [(8, 10, 1), (10, 12, 2), (17, 22, 1)])
+def test_drawn_pattern_has_the_counts_asked_for(high, toggles, jumps):
+    length = 25 if high < 12 else 50
+    pattern = make_cases.draw_pattern(length, high, toggles, jumps, "test-seed")
+    assert make_cases.level_counts(pattern) == (high, toggles, jumps)
+    assert make_cases.side_toggles(pattern) == (toggles // 2, toggles // 2)
+    assert np.array_equal(pattern, make_cases.draw_pattern(length, high, toggles, jumps, "test-seed"))
+    assert not np.array_equal(pattern, make_cases.draw_pattern(length, high, toggles, jumps, "other-seed"))
+
+
+def test_level_counts_known_answer_both_ways():
+    # cyclic: the last sample's toggle into the first counts
+    assert make_cases.level_counts([1, 0, -1, -1, 1, 0]) == (4, 4, 1)
+    assert make_cases.level_counts([0, 1, -1, 0, 0, 0]) == (2, 2, 1)
+    assert make_cases.level_counts([-1, 1, 0, 0, 1, 1]) == (4, 2, 2)
+
+
+def test_side_toggles_known_answer():
+    assert make_cases.side_toggles([1, 0, -1, -1, 1, 0]) == (3, 1)
+    assert make_cases.side_toggles([0, -1, 0, 1, -1, 0]) == (1, 3)
+
+
+@pytest.mark.parametrize("high, toggles, jumps", [(8, 11, 1), (8, 10, 2), (3, 10, 1)])
+def test_impossible_counts_are_refused(high, toggles, jumps):
+    with pytest.raises(ValueError):
+        make_cases.draw_pattern(25, high, toggles, jumps, "converter-pattern-a")
+
+
+def test_regroup_keeps_the_levels_in_two_runs():
+    pattern = np.array([1, 0, -1, 0, 0, 1, 0, -1, 0, 0, 1, 0, 0, -1, 0, 0])
+    grouped = make_cases.regroup(pattern)
+    assert sorted(grouped) == sorted(pattern)
+    assert make_cases.level_counts(grouped) == (6, 4, 2)
+    assert make_cases.side_toggles(grouped) == (2, 2)
+    with pytest.raises(ValueError):
+        make_cases.regroup(np.array([1, 0, 0, -1, 0]))

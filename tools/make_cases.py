@@ -2,6 +2,7 @@
 """Write the project's own test inputs into tests/cases/ as ngspice include files."""
 import argparse
 import os
+import statistics
 import sys
 import zlib
 
@@ -14,8 +15,6 @@ BAND = (2e6, 40e6)
 LOAD = 50.0
 PERIOD = 10e-9
 EDGE = 100e-12
-THRESHOLD = 90e-3
-CLEARANCE = 20e-3
 
 RECORDS = [
     ("if_m15dbm_a", -15, "record-a", 40e-6),
@@ -24,9 +23,21 @@ RECORDS = [
     ("if_m10dbm_d", -10, "record-d", 2e-6),
 ]
 
-# name, windows of (periods, outer samples per pattern), pattern, sigma, phase, seed name
-STAIRS = [
-    ("conv_stair", [(60, 3), (50, 4)], 10, 0.1, 2.5e-9, "converter-stair"),
+# flip-flop inputs change during PH2, where the comparators' latches settle
+CHANGE = 8.5e-9
+
+# name, lead-in samples, windows of (label, pattern length, MAG high, MAG toggles, direct jumps, repeats, seed name
+# or the label of the window whose levels it regroups, MAG-high samples before it)
+# toggles and jumps follow a flat 2 to 40 MHz IF sampled at 100 MS/s at each duty: 0.43 and 0.03 a sample at 32 %,
+# 0.47 and 0.05 at 40 %
+# window c holds window b's levels in two runs, so the two differ in toggles alone
+# three MAG-high samples before window b move the load from window a's settled state to near window b's
+PATTERNS = [
+    ("conv_patterns", 2, [
+        ("a", 25, 8, 10, 1, 3, "converter-pattern-a", 0),
+        ("b", 25, 10, 12, 2, 3, "converter-pattern-b", 3),
+        ("c", 25, 10, 4, 2, 3, "b", 0),
+    ]),
 ]
 
 
@@ -55,44 +66,107 @@ def record(dbm, seed_name, length):
     return np.arange(count) * STEP, values
 
 
-def stair_levels(count, outer, sigma, rng):
-    """A pattern of count Gaussian levels, exactly outer of them beyond the threshold, all clear of every threshold."""
-    inner_levels, outer_levels = [], []
-    while len(inner_levels) < count - outer or len(outer_levels) < outer:
-        # round as written, so the clearance holds in the file
-        level = float(number(sigma * rng.standard_normal()))
-        distance = min(abs(level), abs(abs(level) - THRESHOLD))
-        if distance < CLEARANCE:
-            continue
-        chosen = outer_levels if abs(level) > THRESHOLD else inner_levels
-        wanted = outer if chosen is outer_levels else count - outer
-        if len(chosen) < wanted:
-            chosen.append(level)
-    pattern = np.array(inner_levels + outer_levels)
-    return pattern[rng.permutation(count)]
+def level_counts(levels):
+    """MAG-high samples, MAG toggles and direct jumps between the outer comparators of a cyclic pattern."""
+    levels = np.asarray(levels)
+    following = np.roll(levels, -1)
+    high = levels != 0
+    toggles = int(np.count_nonzero(high != (following != 0)))
+    jumps = int(np.count_nonzero(np.abs(levels - following) == 2))
+    return int(np.count_nonzero(high)), toggles, jumps
 
 
-def staircase(windows, pattern, sigma, phase, seed_name):
-    """Levels held for a period each, and the windows (start, end, duty) that they make."""
+def side_toggles(levels):
+    """MAG toggles made by the upper comparator (between 0 and +1) and by the lower one (between 0 and -1)."""
+    levels = np.asarray(levels)
+    pair = levels + np.roll(levels, -1)
+    inner = (levels == 0) | (np.roll(levels, -1) == 0)
+    return int(np.count_nonzero(inner & (pair == 1))), int(np.count_nonzero(inner & (pair == -1)))
+
+
+def draw_pattern(length, high, toggles, jumps, seed_name):
+    """First cyclic run of a flat-band Gaussian IF, sampled once a period, with exactly the counts asked for and as
+    many upper as lower comparator toggles.
+
+    The thresholds sit at the Gaussian quantile of the duty, so the pattern keeps the IF's own sample statistics.
+    """
+    if toggles % 2 or (toggles // 2 - jumps) % 2 or toggles > 2 * min(high, length - high):
+        raise ValueError(f"a cyclic {length}-sample pattern cannot hold {high} high with {toggles} toggles shared "
+                         f"equally by the outer comparators and {jumps} jumps")
+    duty = high / length
+    threshold = statistics.NormalDist().inv_cdf(1 - duty / 2)
     rng = np.random.default_rng(seed(seed_name))
-    levels, spans = [], []
-    for periods, outer in windows:
-        if periods % pattern:
-            raise ValueError(f"a window of {periods} periods is not a whole number of {pattern}-sample patterns")
-        repeat = stair_levels(pattern, outer, sigma, rng)
-        start = len(levels) * PERIOD
-        levels.extend(np.tile(repeat, periods // pattern))
-        spans.append((start, len(levels) * PERIOD, 100.0 * outer / pattern))
+    samples = round(PERIOD / STEP)
+    for _ in range(100):
+        values = band_limited(samples * 4096, STEP, BAND, rng)[::samples]
+        values /= np.std(values)
+        levels = np.where(values > threshold, 1, np.where(values < -threshold, -1, 0))
+        for start in range(levels.size - length):
+            part = levels[start:start + length]
+            upper, lower = side_toggles(part)
+            if level_counts(part) == (high, toggles, jumps) and upper == lower:
+                return part
+    raise ValueError(f"no {length}-sample pattern with {high} high, {toggles} toggles shared equally by the outer "
+                     f"comparators and {jumps} jumps in the records of seed name {seed_name}")
 
-    # level i holds from phase in period i - 1 to phase in period i
-    time, values = [0.0], [levels[0]]
-    for i in range(1, len(levels)):
-        change = (i - 1) * PERIOD + phase
-        time += [change, change + EDGE]
-        values += [levels[i - 1], levels[i]]
-    time.append(len(levels) * PERIOD)
-    values.append(levels[-1])
-    return np.array(time), np.array(values), np.array(levels), spans
+
+def regroup(levels):
+    """The same levels in two MAG-high runs, one leaving +1 for -1 and one the reverse, so four toggles shared
+    equally by the outer comparators and two direct jumps."""
+    upper = int(np.count_nonzero(levels == 1))
+    lower = int(np.count_nonzero(levels == -1))
+    inner = int(np.count_nonzero(levels == 0))
+    if min(upper, lower, inner) < 2:
+        raise ValueError(f"cannot regroup {upper} upper, {lower} lower and {inner} inner levels into two runs")
+    first = [1] * (upper - upper // 2) + [-1] * (lower - lower // 2)
+    second = [-1] * (lower // 2) + [1] * (upper // 2)
+    return np.array(first + [0] * (inner - inner // 2) + second + [0] * (inner // 2))
+
+
+def pattern_schedule(lead, windows):
+    """Sample levels of the whole run (+1 upper, 0 inner, -1 lower) and each window's first sample and counts."""
+    drawn, levels, spans = {}, [], []
+    for label, length, high, toggles, jumps, repeats, source, before in windows:
+        if source in drawn:
+            pattern = regroup(drawn[source])
+        else:
+            pattern = draw_pattern(length, high, toggles, jumps, source)
+        if level_counts(pattern) != (high, toggles, jumps) or len(set(side_toggles(pattern))) != 1:
+            raise ValueError(f"window {label} counts {level_counts(pattern)} with {side_toggles(pattern)} upper and "
+                             f"lower toggles, not {(high, toggles, jumps)} shared equally")
+        drawn[label] = pattern
+
+        # the last lead-in samples continue the first pattern, so the flip-flops see it as cyclic
+        if not levels:
+            levels.extend(pattern[length - lead:])
+        levels.extend([1] * before)
+        spans.append((label, len(levels), length, repeats, high, toggles, jumps))
+        levels.extend(np.tile(pattern, repeats))
+
+    # one more sample, so that the last window ends on a clock edge inside the run
+    levels.append(levels[-1])
+    return np.array(levels), spans
+
+
+def flop_inputs(levels):
+    """Logic levels of a, ab, b, bb for each sample: a above +90 mV, b above -90 mV, ab and bb their complements."""
+    upper = levels == 1
+    above_lower = levels != -1
+    return {"a": upper, "ab": ~upper, "b": above_lower, "bb": ~above_lower}
+
+
+def digital_pwl(bits):
+    """Corner times and logic values (0 or 1) of a pattern that changes CHANGE into each period, bit k held
+    from CHANGE in period k - 1 to CHANGE in period k."""
+    time, values = [0.0], [int(bits[0])]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            change = (k - 1) * PERIOD + CHANGE
+            time += [change, change + EDGE]
+            values += [int(bits[k - 1]), int(bits[k])]
+    time.append(len(bits) * PERIOD)
+    values.append(int(bits[-1]))
+    return np.array(time), np.array(values)
 
 
 def number(value):
@@ -146,29 +220,58 @@ def write_record(folder, name, dbm, seed_name, length):
     return path
 
 
-def write_stair(folder, name, windows, pattern, sigma, phase, seed_name):
-    time, values, _, spans = staircase(windows, pattern, sigma, phase, seed_name)
+def write_patterns(folder, name, lead, windows):
+    levels, spans = pattern_schedule(lead, windows)
     comments = [
         written_by(name),
-        f"differential levels held {PERIOD * 1e9:g} ns, changing {phase * 1e9:g} ns into the period with "
-        f"{EDGE * 1e12:g} ps edges, sigma {sigma * 1e3:g} mV, {CLEARANCE * 1e3:g} mV clear of 0 and +/-90 mV, "
-        f"pattern of {pattern} samples, seed name {seed_name}",
+        f"inputs a, ab, b, bb of the converter's retiming flip-flops, one sample a {PERIOD * 1e9:g} ns period, "
+        f"changing {CHANGE * 1e9:g} ns into the period with {EDGE * 1e12:g} ps edges, levels 0 and vdd",
+        "the upper and lower comparators make equally many MAG toggles in every pattern",
     ]
-    for label, (start, end, duty) in zip("abcdefgh", spans):
-        comments.append(f"window {label}: {start:.6g} to {end:.6g} s, MAG duty {duty:g} %")
+    for label, first, length, repeats, high, toggles, jumps in spans:
+        comments.append(f"window {label}: samples {first} to {first + length * repeats}, pattern {length}, "
+                        f"high {high}, toggles {toggles}, jumps {jumps}")
+    comments.append("levels " + "".join("+0-"[1 - level] for level in levels))
+
+    lines = [f"* {line}" for line in comments]
+    lines.append(f".subckt {name} a ab b bb")
+    for node, bits in flop_inputs(levels).items():
+        time, values = digital_pwl(bits)
+        lines.append(f"v{node} {node} 0 pwl(")
+        lines += [f"+ {nanoseconds(t)} {'{vdd}' if v else '0'}" for t, v in zip(time, values)]
+        lines.append("+ )")
+    lines.append(f".ends {name}")
     path = os.path.join(folder, name + ".sp")
-    write_pwl(path, name, comments, time, values)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
     return path
 
 
+def read_patterns(path):
+    """Comment lines and, for each source, corner times and values (vdd read as 1) of a file from write_patterns."""
+    comments, sources, node = [], {}, None
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("*"):
+                comments.append(line[1:].strip())
+            elif line.startswith("v"):
+                node = line.split()[1]
+                sources[node] = ([], [])
+            elif line.startswith("+ ") and line.strip() != "+ )":
+                t, v = line[2:].split()
+                sources[node][0].append(float(t.removesuffix("n")) * 1e-9)
+                sources[node][1].append(1 if v == "{vdd}" else float(v))
+    return comments, {node: (np.array(t), np.array(v)) for node, (t, v) in sources.items()}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the IF records and converter staircases")
+    parser = argparse.ArgumentParser(description="write the IF records and converter patterns")
     parser.add_argument("folder", nargs="?", default=CASES)
     parser.add_argument("--only", action="append", metavar="NAME", help="write this case alone; can repeat")
     args = parser.parse_args(argv)
 
     cases = {entry[0]: (write_record, entry) for entry in RECORDS}
-    cases.update({entry[0]: (write_stair, entry) for entry in STAIRS})
+    cases.update({entry[0]: (write_patterns, entry) for entry in PATTERNS})
     unknown = set(args.only or []) - set(cases)
     if unknown:
         parser.error(f"no case named {', '.join(sorted(unknown))}; cases are {', '.join(cases)}")

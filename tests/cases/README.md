@@ -1,6 +1,6 @@
 # Test cases
 
-Every file here is written by the project's own generator, `tools/make_cases.py`, and is an ngspice include file holding one subcircuit with a single PWL voltage source between its ports `p` and `n`. `make cases` (which runs `python3 tools/make_cases.py tests/cases`) rewrites all of them, byte for byte, from the tables `RECORDS` and `STAIRS` in the generator. The first comment line of each file repeats the command that writes it alone.
+Every file here is written by the project's own generator, `tools/make_cases.py`, and is an ngspice include file holding one subcircuit of PWL voltage sources. `make cases` (which runs `python3 tools/make_cases.py tests/cases`) rewrites all of them, byte for byte, from the tables `RECORDS` and `PATTERNS` in the generator. The first comment line of each file repeats the command that writes it alone.
 
 | File | Subcircuit | Contents | Command |
 |---|---|---|---|
@@ -8,17 +8,22 @@ Every file here is written by the project's own generator, `tools/make_cases.py`
 | `if_m15dbm_b.sp` | `if_m15dbm_b` | IF record, -15 dBm, 40 us | `python3 tools/make_cases.py tests/cases --only if_m15dbm_b` |
 | `if_m20dbm_c.sp` | `if_m20dbm_c` | IF record, -20 dBm, 2 us | `python3 tools/make_cases.py tests/cases --only if_m20dbm_c` |
 | `if_m10dbm_d.sp` | `if_m10dbm_d` | IF record, -10 dBm, 2 us | `python3 tools/make_cases.py tests/cases --only if_m10dbm_d` |
-| `conv_stair.sp` | `conv_stair` | converter staircase, 30 % then 40 % MAG duty | `python3 tools/make_cases.py tests/cases --only conv_stair` |
+| `conv_patterns.sp` | `conv_patterns` | converter flip-flop inputs, 32 % then 40 % MAG duty, then 40 % with fewer toggles | `python3 tools/make_cases.py tests/cases --only conv_patterns` |
 
 ## IF records
 
 Each record is white Gaussian noise from a generator seeded by the CRC-32 of its seed name, band-limited to a flat 2 to 40 MHz by zeroing FFT bins, and scaled to the source EMF of a matched 50 ohm source that delivers the stated power into 50 ohm (EMF rms = 2 sqrt(50 P), so 79.53 mV at -15 dBm). Points are 1 ns apart and values carry four significant digits. After its last point the source holds its last value.
 
-## Converter staircase
+## Converter patterns
 
-Each differential level is held for one period and changes 2.5 ns into the period, with 100 ps edges. It changes after PH2 has fallen at every corner, so no step couples through the open input switches into a decision, and it is stable from early in PH1 through the sampling instant. Levels are Gaussian with a sigma of 100 mV, and any level within 20 mV of 0 or +/-90 mV is redrawn. Each window repeats one 10-sample pattern holding exactly K levels beyond +/-90 mV, so any whole number of patterns gives a MAG duty of K/10. The comment lines at the top of the file give each window's start and end in input time, before the channel's latency of about one period and the settling of the converter's RC load.
+The subcircuit `conv_patterns` has the ports `a`, `ab`, `b` and `bb`, one PWL source to ground on each, which the converter bench feeds through 5 kohm into the D inputs of the retiming flip-flops. Each sample is one level of the IF against the outer thresholds: +1 sets `a` (above +90 mV), -1 clears `b` (below -90 mV), and `ab` and `bb` are the complements. MAG is high for +1 and -1. Each input changes 8.5 ns into the period with 100 ps edges, inside PH2 as the comparators' SR latches do, and the flip-flops pass sample k to the converter at the k-th fall of PH2.
 
-| Window | Periods | Start | End | Outer samples per pattern | MAG duty |
-|---|---|---|---|---|---|
-| a | 60 | 0 | 0.6 us | 3 | 30 % |
-| b | 50 | 0.6 us | 1.1 us | 4 | 40 % |
+Each window repeats one pattern three times. The patterns of windows a and b are the first cyclic runs of a Gaussian IF record (flat 2 to 40 MHz, 1 ns points, sampled every 10 ns, thresholds at the Gaussian quantile of the duty, generator seeded by the CRC-32 of the seed name) that hold exactly the stated counts, with the upper and lower comparators making equally many MAG toggles. Window c holds window b's levels regrouped into two MAG-high runs, one stepping from +1 to -1 and one the reverse, so it differs from window b in its toggles alone. The comment lines give each window's first and last sample, pattern length and counts, and the `levels` line gives every sample as `+`, `0` or `-`. The measurement reads both.
+
+| Window | Samples | Pattern | MAG high | MAG toggles | Direct jumps | Seed name |
+|---|---|---|---|---|---|---|
+| a | 2 to 77 | 25 | 8 (32 %) | 10 (0.40 a sample) | 1 | `converter-pattern-a` |
+| b | 80 to 155 | 25 | 10 (40 %) | 12 (0.48 a sample) | 2 | `converter-pattern-b` |
+| c | 155 to 230 | 25 | 10 (40 %) | 4 (0.16 a sample) | 2 | window b regrouped |
+
+A flat 2 to 40 MHz IF makes 0.43 MAG toggles and 0.03 direct jumps a sample at 32 % duty, 0.46 and 0.04 at 36.8 %, and 0.47 and 0.05 at 40 %. The two samples before window a repeat the end of its pattern. The three MAG-high samples before window b move the converter's load from window a's settled state to near window b's.
