@@ -162,60 +162,222 @@ def test_quantizer_needs_enough_samples(tmp_path):
 
 # converter
 
-def converter_file(folder, windows, gain=5e-3, null=36.8, pattern=20):
-    """MAG in patterns of the given outer counts, with the differential output linear in the window's duty."""
-    decisions, difference = [], []
-    for periods, outer in windows:
-        decisions += ([1] * outer + [0] * (pattern - outer)) * (periods // pattern)
-        difference.append(gain * (100 * outer / pattern - null))
-    time, waves = channel_waves(decisions)
-    edges = np.cumsum([0] + [periods for periods, _ in windows]) * PERIOD + OUTPUT_CHANGE
-
-    # ripple with a whole number of cycles in every window averages to zero
-    ripple = 0.02 * np.sin(2 * np.pi * time / (pattern * PERIOD))
-    level = np.interp(time, *steps(difference[0], edges[1:-1], difference[1:]))
-    waves["vcp"] = 1.45 + level / 2 + ripple
-    waves["vcn"] = 1.45 - level / 2
-    write_wrdata(folder / "converter.txt", time, waves)
-    return [f"{start:.9e}:{end:.9e}" for start, end in zip(edges[:-1], edges[1:])]
+CLOCK_EDGE = 2e-9
+TAU = 240e-9
+TAIL = 6.6e-6
 
 
-@pytest.mark.parametrize("outer_a, outer_b", [(7, 8), (8, 7), (6, 9)])
-@pytest.mark.parametrize("gain", [5e-3, -5e-3])
-def test_converter_null_between_two_duties(tmp_path, monkeypatch, outer_a, outer_b, gain):
-    windows = converter_file(tmp_path, [(100, outer_a), (100, outer_b)], gain=gain)
-    figures = measured(monkeypatch, "converter", tmp_path, "--window", windows[0], "--window", windows[1])
-    assert figures["null_pct"] == pytest.approx(36.8, abs=1e-3)
-    assert figures["duty_a_pct"] == pytest.approx(5 * outer_a, abs=1e-3)
-    assert figures["duty_b_pct"] == pytest.approx(5 * outer_b, abs=1e-3)
-    assert figures["diff_a_mv"] == pytest.approx(gain * 1e3 * (5 * outer_a - 36.8), abs=1e-3)
+def level_counts(pattern):
+    high = sum(level != 0 for level in pattern)
+    toggles = sum((pattern[k] != 0) != (pattern[k - 1] != 0) for k in range(len(pattern)))
+    jumps = sum(abs(pattern[k] - pattern[k - 1]) == 2 for k in range(len(pattern)))
+    return high, toggles, jumps
+
+
+# 30 % and 40 % duty, and the second regrouped into two runs
+LOW = [1, 0, 0, -1, 0, 0, 0, 0, 1, -1, 0, 0, 0, 0, 0, 0, -1, -1, 0, 0]
+HIGH = [1, 0, -1, 1, 0, 0, 1, 0, 0, -1, 0, 0, 1, -1, 0, 0, 0, 1, 0, 0]
+GROUPED = [1, 1, 1, 1, -1, -1, 0, 0, 0, 0, 0, 0, -1, -1, 0, 0, 0, 0, 0, 0]
+OTHER = [1, 1, 1, -1, -1, 0, 0, 0, 0, 0, 0, 0, -1, -1, 0, 0, 0, 0, 0, 0]
+
+
+def pattern_case(folder, windows, lead=2):
+    """A pattern file as tools/make_cases.py writes it, from windows of (label, pattern, repeats, samples before)."""
+    levels = list(windows[0][1][-lead:])
+    lines = ["* written by the test"]
+    for label, pattern, repeats, before in windows:
+        levels += [1] * before
+        high, toggles, jumps = level_counts(pattern)
+        lines.append(f"* window {label}: samples {len(levels)} to {len(levels) + len(pattern) * repeats}, "
+                     f"pattern {len(pattern)}, high {high}, toggles {toggles}, jumps {jumps}")
+        levels += list(pattern) * repeats
+    levels.append(levels[-1])
+    lines.append("* levels " + "".join("+0-"[1 - level] for level in levels))
+    lines += [".subckt conv_patterns a ab b bb", ".ends conv_patterns"]
+    path = folder / "conv_patterns.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, levels
+
+
+def converter_run(folder, levels, null=36.8, gain=-0.5, charge=0.0, start=0.0, flip=None):
+    """PH2, MAG, the load's outputs and the tail current of a first-order converter model.
+
+    Each sample steers the tail from the clock edge that ends its period, and each MAG toggle adds charge / TAIL
+    of MAG-high time.
+    """
+    count = len(levels)
+    edges = np.arange(count) * PERIOD + CLOCK_EDGE
+    end = edges[-1] + PERIOD / 2
+    clock_changes = np.sort(np.concatenate((edges, edges + PERIOD / 2)))
+    mag_bits = np.array([level != 0 for level in levels], dtype=float)
+    if flip is not None:
+        mag_bits[flip] = 1 - mag_bits[flip]
+    waves = {
+        "ph2": steps(VDD, clock_changes, np.resize([0.0, VDD], clock_changes.size)),
+        "mag": steps(0.0, edges + 0.3e-9, VDD * mag_bits),
+    }
+    time = np.unique(np.concatenate([np.linspace(0, end, 20 * count), edges, edges + 0.3e-9,
+                                     np.clip(waves["ph2"][0], 0, end)]))
+    vectors = {name: np.interp(time, *wave) for name, wave in waves.items()}
+
+    # exact first-order update between grid points, the drive held over each step
+    high = np.array([levels[k] != 0 for k in range(count)])
+    sample = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, count - 1)
+    toggled = np.concatenate(([False], high[1:] != high[:-1]))
+    output = np.empty_like(time)
+    output[0] = start
+    for k in range(1, time.size):
+        target = gain * (float(high[sample[k - 1]]) - null / 100)
+        output[k] = target + (output[k - 1] - target) * np.exp(-(time[k] - time[k - 1]) / TAU)
+        if sample[k] != sample[k - 1] and toggled[sample[k]]:
+            output[k] += gain * charge / TAIL / TAU
+    vectors["vcp"] = 1.45 + output / 2
+    vectors["vcn"] = 1.45 - output / 2
+    vectors["iconv"] = TAIL + 1e-7 * np.sin(2 * np.pi * time / PERIOD)
+    write_wrdata(folder / "converter.txt", time, vectors)
+
+
+def converter_args(case):
+    return ["--case", str(case), "--supply", "iconv"]
+
+
+def test_level_counts():
+    assert level_counts(LOW) == (6, 8, 1)
+    assert level_counts(HIGH) == (8, 12, 2)
+    assert level_counts(GROUPED) == (8, 4, 1)
+
+
+@pytest.mark.parametrize("first, second", [(LOW, HIGH), (HIGH, LOW)])
+@pytest.mark.parametrize("gain", [-0.5, 0.5])
+def test_converter_null_in_counted_duty(tmp_path, monkeypatch, first, second, gain):
+    case, levels = pattern_case(tmp_path, [("a", first, 3, 0), ("b", second, 3, 3), ("c", GROUPED, 3, 0)])
+    converter_run(tmp_path, levels, gain=gain)
+    figures = measured(monkeypatch, "converter", tmp_path, *converter_args(case))
+    assert figures["null_pct"] == pytest.approx(36.8, abs=0.01)
     assert figures["null_bracketed"] == 1
+    assert figures["duty_a_pct"] == 5 * level_counts(first)[0]
+    assert figures["duty_b_pct"] == 5 * level_counts(second)[0]
+    assert figures["diff_a_mv"] == pytest.approx(gain * (5 * level_counts(first)[0] - 36.8) * 10, abs=0.05)
+    assert figures["toggles_c"] == pytest.approx(0.2)
+    assert figures["charge_per_toggle_fc"] == pytest.approx(0, abs=0.01)
+    assert figures["tail_ua"] == pytest.approx(6.6, abs=1e-3)
+    assert 0 < figures["settle_ratio_a"] < 1
 
 
-def test_converter_windows_in_either_order(tmp_path, monkeypatch):
-    windows = converter_file(tmp_path, [(100, 7), (100, 8)], null=37.4)
-    figures = measured(monkeypatch, "converter", tmp_path, "--window", windows[1], "--window", windows[0])
-    assert figures["null_pct"] == pytest.approx(37.4, abs=1e-3)
-    assert figures["duty_a_pct"] == pytest.approx(40.0, abs=1e-3)
+@pytest.mark.parametrize("charge", [0.5e-15, -0.3e-15])
+def test_converter_charge_per_toggle(tmp_path, monkeypatch, charge):
+    # each window's duty reads high by its toggle rate times charge / (I T)
+    case, levels = pattern_case(tmp_path, [("a", LOW, 3, 0), ("b", HIGH, 3, 3), ("c", GROUPED, 3, 0)])
+    converter_run(tmp_path, levels, charge=charge)
+    figures = measured(monkeypatch, "converter", tmp_path, *converter_args(case))
+    assert figures["charge_per_toggle_fc"] == pytest.approx(charge * 1e15, abs=0.02)
+    shift = 100 * charge / (TAIL * PERIOD)
+    rates = np.array([8, 12]) / 20
+    duties = np.array([30, 40]) + rates * shift
+    expected = 30 + (36.8 - duties[0]) * 10 / (duties[1] - duties[0])
+    assert figures["null_pct"] == pytest.approx(expected, abs=0.01)
+    assert abs(figures["null_pct"] - 36.8) > 0.15
 
 
-def test_converter_refuses_equal_duties(tmp_path):
-    windows = converter_file(tmp_path, [(100, 7), (100, 7)])
-    assert_fails(run("converter", tmp_path, "--window", windows[0], "--window", windows[1])[0], "the same duty")
+def test_converter_null_does_not_follow_the_starting_state(tmp_path, monkeypatch):
+    case, levels = pattern_case(tmp_path, [("a", LOW, 3, 0), ("b", HIGH, 3, 3), ("c", GROUPED, 3, 0)])
+    found = []
+    for start in (-0.03, 0.0, 0.03):
+        converter_run(tmp_path, levels, start=start)
+        found.append(measured(monkeypatch, "converter", tmp_path, *converter_args(case)))
+    nulls = [figures["null_pct"] for figures in found]
+    assert max(nulls) - min(nulls) < 0.01
+    unsettled = [figures["null_last_pattern_pct"] for figures in found]
+    assert max(unsettled) - min(unsettled) > 0.01
 
 
-@pytest.mark.parametrize("outer, null", [((8, 9), 36.8), ((3, 4), 63.2), ((4, 3), 63.2)])
-def test_converter_extrapolates_an_unbracketed_null(tmp_path, monkeypatch, outer, null):
-    windows = converter_file(tmp_path, [(100, outer[0]), (100, outer[1])], null=null)
-    figures = measured(monkeypatch, "converter", tmp_path, "--window", windows[0], "--window", windows[1])
-    # extrapolating eight times the windows' spread magnifies the ripple's residue
-    assert figures["null_pct"] == pytest.approx(null, abs=0.01)
+@pytest.mark.parametrize("first, second", [((LOW, HIGH)), ((HIGH, LOW))])
+def test_converter_extrapolates_an_unbracketed_null(tmp_path, monkeypatch, first, second):
+    case, levels = pattern_case(tmp_path, [("a", first, 3, 0), ("b", second, 3, 3), ("c", GROUPED, 3, 0)])
+    converter_run(tmp_path, levels, null=63.2)
+    figures = measured(monkeypatch, "converter", tmp_path, *converter_args(case))
+    assert figures["null_pct"] == pytest.approx(63.2, abs=0.05)
     assert figures["null_bracketed"] == 0
 
 
-def test_converter_window_outside_the_run_fails(tmp_path):
-    windows = converter_file(tmp_path, [(100, 7), (100, 8)])
-    assert_fails(run("converter", tmp_path, "--window", windows[0], "--window", "1e-6:9e-6")[0], "outside")
+def test_converter_mag_must_follow_the_pattern(tmp_path):
+    case, levels = pattern_case(tmp_path, [("a", LOW, 3, 0), ("b", HIGH, 3, 3), ("c", GROUPED, 3, 0)])
+    converter_run(tmp_path, levels, flip=40)
+    assert_fails(run("converter", tmp_path, *converter_args(case))[0], "MAG reads 1 at sample 40")
+
+
+def test_converter_needs_a_toggle_window_of_shared_duty(tmp_path):
+    case, levels = pattern_case(tmp_path, [("a", LOW, 3, 0), ("b", HIGH, 3, 3), ("c", OTHER, 3, 0)])
+    converter_run(tmp_path, levels)
+    assert_fails(run("converter", tmp_path, *converter_args(case))[0], "shares neither")
+
+
+def test_converter_refuses_equal_duties(tmp_path):
+    case, levels = pattern_case(tmp_path, [("a", HIGH, 3, 0), ("b", HIGH, 3, 3), ("c", GROUPED, 3, 0)])
+    converter_run(tmp_path, levels)
+    assert_fails(run("converter", tmp_path, *converter_args(case))[0], "the same duty")
+
+
+@pytest.mark.parametrize("how, message", [
+    ("missing", "not found"),
+    ("counts", "its levels give"),
+    ("levels", "no levels line"),
+    ("garbled levels", "unreadable levels"),
+    ("garbled window", "unreadable window"),
+    ("two windows", "2 windows"),
+    ("short levels", "runs past"),
+])
+def test_converter_case_file_must_be_whole(tmp_path, how, message):
+    case, levels = pattern_case(tmp_path, [("a", LOW, 3, 0), ("b", HIGH, 3, 3), ("c", GROUPED, 3, 0)])
+    converter_run(tmp_path, levels)
+    lines = case.read_text().splitlines(keepends=True)
+    if how == "missing":
+        case.unlink()
+    elif how == "counts":
+        lines[1] = lines[1].replace("high 6", "high 7")
+    elif how == "levels":
+        lines = [line for line in lines if "levels" not in line]
+    elif how == "garbled levels":
+        lines[4] = lines[4].replace("0", "x", 1)
+    elif how == "garbled window":
+        lines[2] = lines[2].replace("pattern 20", "pattern twenty")
+    elif how == "two windows":
+        del lines[3]
+    elif how == "short levels":
+        lines[4] = lines[4][:100] + "\n"
+    if how != "missing":
+        case.write_text("".join(lines))
+    assert_fails(run("converter", tmp_path, *converter_args(case))[0], message)
+
+
+def test_clock_edges_must_come_once_a_period():
+    from measure.converter import WaveformError, clock_edges
+    time = np.linspace(0, 100e-9, 2001)
+    clock = np.where((time % 10e-9) < 5e-9, 0.0, 1.8)
+    edges, period = clock_edges(time, clock, 0.9)
+    assert period == pytest.approx(10e-9, rel=1e-3)
+    clock[(time > 46e-9) & (time < 47e-9)] = 0.0
+    with pytest.raises(WaveformError, match="comes"):
+        clock_edges(time, clock, 0.9)
+
+
+@pytest.mark.parametrize("one, two", [((0.4, -1e-3), (0.08, -2e-3)), ((0.08, -2e-3), (0.4, -1e-3))])
+def test_charge_per_toggle_known_answer_in_both_orders(one, two):
+    from measure.converter import charge_per_toggle
+    # 1 mV over 0.32 toggles a sample at -0.5 V a unit duty is 0.625 % a toggle, times 66 fC
+    charge = charge_per_toggle(*one, *two, gain=-0.5, current=6.6e-6, period=10e-9)
+    assert charge == pytest.approx(-0.4125e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("args", [
+    dict(rate_one=0.4, rate_two=0.38, gain=-0.5, current=6.6e-6),
+    dict(rate_one=0.4, rate_two=0.08, gain=0.0, current=6.6e-6),
+    dict(rate_one=0.4, rate_two=0.08, gain=-0.5, current=-6.6e-6),
+])
+def test_charge_per_toggle_refuses_what_cannot_give_it(args):
+    from measure.converter import WaveformError, charge_per_toggle
+    with pytest.raises(WaveformError):
+        charge_per_toggle(diff_one=-1e-3, diff_two=-2e-3, period=10e-9, **args)
 
 
 # missing, truncated and garbled files
@@ -224,7 +386,8 @@ def test_converter_window_outside_the_run_fails(tmp_path):
 def valid_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("valid")
     quantizer_file(folder, LEVELS * 8)
-    converter_file(folder, [(100, 7), (100, 8)])
+    case, levels = pattern_case(folder, [("a", LOW, 3, 0), ("b", HIGH, 3, 3), ("c", GROUPED, 3, 0)])
+    converter_run(folder, levels)
     time, waves = channel_waves([1, 0, 0] * 40)
     write_wrdata(folder / "channel.txt", time, waves)
     return folder
@@ -232,12 +395,14 @@ def valid_folder(tmp_path_factory):
 
 def valid_file(valid_folder, folder, module):
     shutil.copy(valid_folder / MODULES[module][0], folder)
+    if module == "converter":
+        shutil.copy(valid_folder / "conv_patterns.sp", folder)
 
 
 MODULES = {
     "channel": ("channel.txt", ["--last", "100"]),
     "quantizer": ("quantizer.txt", []),
-    "converter": ("converter.txt", ["--window", "0.5e-6:1e-6", "--window", "1.5e-6:2e-6"]),
+    "converter": ("converter.txt", ["--supply", "iconv"]),
 }
 
 
@@ -268,7 +433,10 @@ def damage(path, how):
 @pytest.mark.parametrize("module", MODULES)
 def test_valid_files_pass(tmp_path, valid_folder, module):
     valid_file(valid_folder, tmp_path, module)
-    done, figures = run(module, tmp_path, *MODULES[module][1])
+    args = MODULES[module][1]
+    if module == "converter":
+        args = args + ["--case", str(tmp_path / "conv_patterns.sp")]
+    done, figures = run(module, tmp_path, *args)
     assert done.returncode == 0, done.stderr
     assert figures
 
@@ -287,6 +455,8 @@ def test_valid_files_pass(tmp_path, valid_folder, module):
 def test_damaged_file_fails_without_figures(tmp_path, valid_folder, module, how, message):
     valid_file(valid_folder, tmp_path, module)
     file, args = MODULES[module]
+    if module == "converter":
+        args = args + ["--case", str(tmp_path / "conv_patterns.sp")]
     damage(tmp_path / file, how)
     assert_fails(run(module, tmp_path, *args)[0], message)
 
@@ -311,43 +481,23 @@ def test_settled_mean_recovers_an_exponential(ratio, sign):
 def test_settled_mean_of_a_settled_window_is_its_last_mean():
     from measure.converter import settled_mean
     assert settled_mean([0.2, 0.2, 0.2]) == (0.2, 0.0)
+    assert settled_mean([0.1, 0.2, 0.2 + 1e-7]) == (0.2 + 1e-7, 0.0)
 
 
-@pytest.mark.parametrize("means", [[0.1, 0.2, 0.1], [0.1, 0.2, 0.35], [0.1, 0.2]])
-def test_settled_mean_refuses_what_is_not_settling(means):
+@pytest.mark.parametrize("means", [
+    [0.1, 0.2, 0.1],
+    [0.1, 0.2, 0.17],
+    [0.1, 0.2, 0.199],
+    [0.1, 0.2, 0.3],
+    [0.1, 0.2, 0.295],
+    [0.1, 0.2, 0.35],
+    [0.1, 0.1, 0.2],
+    [0.1, 0.2],
+])
+def test_settled_mean_refuses_a_ratio_outside_zero_to_one(means):
     from measure.converter import WaveformError, settled_mean
     with pytest.raises(WaveformError):
         settled_mean(means)
-
-
-@pytest.mark.parametrize("outer_a, outer_b", [(7, 8), (8, 7)])
-def test_converter_null_from_an_rc_load_still_settling(tmp_path, monkeypatch, outer_a, outer_b):
-    gain, tau, pattern = 5e-3, 200e-9, 20
-    windows = [(100, outer_a), (80, outer_b)]
-    decisions, levels = [], []
-    for periods, outer in windows:
-        pattern_bits = [1] * outer + [0] * (pattern - outer)
-        decisions += pattern_bits * (periods // pattern)
-    time, waves = channel_waves(decisions)
-
-    # first-order load driven by the decision: the mean of each pattern settles with ratio exp(-T/tau)
-    mag = waves["mag"] > VDD / 2
-    drive = np.where(mag, gain * (100 - 36.8), gain * (0 - 36.8))
-    output = np.zeros_like(time)
-    for k in range(1, time.size):
-        step = time[k] - time[k - 1]
-        output[k] = output[k - 1] + (drive[k - 1] - output[k - 1]) * (1 - np.exp(-step / tau))
-    waves["vcp"] = 1.45 - output / 2
-    waves["vcn"] = 1.45 + output / 2
-    write_wrdata(tmp_path / "converter.txt", time, waves)
-
-    edges = np.cumsum([0] + [periods for periods, _ in windows]) * PERIOD + OUTPUT_CHANGE
-    spans = [f"{edges[0] + 40 * PERIOD:.9e}:{edges[1]:.9e}", f"{edges[1] + 20 * PERIOD:.9e}:{edges[2]:.9e}"]
-    figures = measured(monkeypatch, "converter", tmp_path, "--window", spans[0], "--window", spans[1],
-                       "--pattern", str(pattern * PERIOD))
-    plain = measured(monkeypatch, "converter", tmp_path, "--window", spans[0], "--window", spans[1])
-    assert figures["null_pct"] == pytest.approx(36.8, abs=0.05)
-    assert abs(plain["null_pct"] - 36.8) > 0.1
 
 
 def test_sampling_level_moves_the_instant_to_where_ph1e_is_higher():
