@@ -1,41 +1,69 @@
-converter null from two duties bracketing the target
+converter null from flip-flop patterns of two duties bracketing the target
 .include cells/core.spice
-.include tests/cases/conv_stair.sp
+.include tests/cases/conv_patterns.sp
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 xbias vdd 0 ibias ibv ibl ibc ibo vcmi vcmc bias
-xladder vdd 0 rh rm rl ibl ladder
 rlv ibv 0 100k
+rll ibl 0 100k
 
 * clock from a 50 ohm source, 200 ps edges
 vclk clks 0 pulse(0 {vdd} 1n 0.2n 0.2n 4.8n 10n)
 rclk clks clk 50
 xclk vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b strobe clockgen
 
-* staircase about the ladder's middle tap; 1 kohm lets the three sampling capacitors settle within ph1
-xstair lev 0 conv_stair
-ep sp 0 value = {v(rm) + 0.5*v(lev)}
-en sn 0 value = {v(rm) - 0.5*v(lev)}
-rsp sp inp 1k
-rsn sn inn 1k
+* reference switches of the three comparators and the two sign flip-flops on ph2 and ph2b
+cph2 ph2 0 12f
+cph2b ph2b 0 20f
 
-xcore vdd 0 inp inn rh rm rl vcmc ph1 ph1b ph1e ph1eb ph2 ph2b strobe ibc vcp vcn sign mag core
+* latch outputs from the patterns, through about the nand latch's output resistance
+xpattern pa pab pb pbb conv_patterns
+rpa pa da 5k
+rpab pab dab 5k
+rpb pb db 5k
+rpbb pbb dbb 5k
+
+* retiming flip-flops as in the outer comparators
+xfa vdd 0 da ph2 ph2b a comparator_flop
+xfab vdd 0 dab ph2 ph2b ab comparator_flop
+xfb vdd 0 db ph2 ph2b b comparator_flop
+xfbb vdd 0 dbb ph2 ph2b bb comparator_flop
+
+* converter on its own supply branch, so that its tail current can be read
+vconv vdd vddc 0
+xconv vddc 0 a ab b bb vcp vcn ibc converter
+
+* mag gate and buffer as in the core
+xmn1 magb a 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmn2 magb bb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmp1 mp1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmp2 magb bb mp1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmag vdd 0 magb mag core_buffer
+cmag mag 0 22f
+
+* wire loads of the core
+ca a 0 8f
+cab ab 0 8f
+cb b 0 8f
+cbb bb 0 8f
 
 * integrator input as the converter's load
 xint vdd 0 vcp vcn vreg ibo integrator
 vreg_hold vreg_h 0 0.9
 rreg vreg vreg_h 1k
 
-cmag mag 0 22f
-csign sign 0 22f
+* load near window a's settled state at tt, 24 mV differential
+* start_mv moves the starting differential, to show that the null does not follow it
+.param start_mv=0
+.ic v(vcp)={vdd - 0.309 + 0.5e-3*start_mv} v(vcn)={vdd - 0.333 - 0.5e-3*start_mv}
 
 .control
 set num_threads=1
-save v(mag) v(vcp) v(vcn) v(ph1e)
-tran 1n 1.11u
+save v(ph2) v(mag) v(vcp) v(vcn) i(vconv)
+tran 1n 2.32u
 set wr_singlescale
 set wr_vecnames
-wrdata converter.txt v(ph1e) v(mag) v(vcp) v(vcn)
+wrdata converter.txt v(ph2) v(mag) v(vcp) v(vcn) i(vconv)
 .endc
 .end
