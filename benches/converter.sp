@@ -56,12 +56,13 @@ rreg vreg vreg_h 1k
 * load near window a's settled state at tt, 24 mV differential
 * start_mv moves the starting differential, to show that the null does not follow it
 .param start_mv=0
-.ic v(vcp)={vdd - 0.309 + 0.5e-3*start_mv} v(vcn)={vdd - 0.333 - 0.5e-3*start_mv}
+.param start_diff={start_mv}
+.ic v(vcp)={vdd - 0.309 + 0.5e-3*start_diff} v(vcn)={vdd - 0.333 - 0.5e-3*start_diff}
 
 .control
 set num_threads=1
 save v(ph2) v(mag) v(vcp) v(vcn) i(vconv)
-tran 1n 2.32u
+tran 1n 2.57u
 set wr_singlescale
 set wr_vecnames
 wrdata converter.txt v(ph2) v(mag) v(vcp) v(vcn) i(vconv)

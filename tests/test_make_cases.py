@@ -108,9 +108,9 @@ def test_pattern_windows_hold_their_stated_counts():
 
 
 def test_pattern_sources_follow_the_levels():
-    comments, sampled, sources = sampled_inputs(CASES / "conv_patterns.sp", 231)
+    comments, sampled, sources = sampled_inputs(CASES / "conv_patterns.sp", 256)
     levels = np.array([{"+": 1, "0": 0, "-": -1}[c] for c in comments[-1].removeprefix("levels ")])
-    assert levels.size == 231
+    assert levels.size == 256
     assert np.array_equal(sampled["a"], levels == 1)
     assert np.array_equal(sampled["b"], levels != -1)
     assert np.array_equal(sampled["ab"], levels != 1)

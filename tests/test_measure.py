@@ -250,7 +250,7 @@ def test_level_counts():
 @pytest.mark.parametrize("first, second", [(LOW, HIGH), (HIGH, LOW)])
 @pytest.mark.parametrize("gain", [-0.5, 0.5])
 def test_converter_null_in_counted_duty(tmp_path, monkeypatch, first, second, gain):
-    case, levels = pattern_case(tmp_path, [("a", first, 3, 0), ("b", second, 3, 3), ("c", GROUPED, 3, 0)])
+    case, levels = pattern_case(tmp_path, [("a", first, 3, 0), ("b", second, 4, 3), ("c", GROUPED, 3, 0)])
     converter_run(tmp_path, levels, gain=gain)
     figures = measured(monkeypatch, "converter", tmp_path, *converter_args(case))
     assert figures["null_pct"] == pytest.approx(36.8, abs=0.01)

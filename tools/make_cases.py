@@ -31,11 +31,12 @@ CHANGE = 8.5e-9
 # toggles and jumps follow a flat 2 to 40 MHz IF sampled at 100 MS/s at each duty: 0.43 and 0.03 a sample at 32 %,
 # 0.47 and 0.05 at 40 %
 # window c holds window b's levels in two runs, so the two differ in toggles alone
-# three MAG-high samples before window b move the load from window a's settled state to near window b's
+# three MAG-high samples before window b move the load from window a's settled state to near window b's, and
+# window b's first pattern is a lead-in, as its start still depends on the corner's time constant
 PATTERNS = [
     ("conv_patterns", 2, [
         ("a", 25, 8, 10, 1, 3, "converter-pattern-a", 0),
-        ("b", 25, 10, 12, 2, 3, "converter-pattern-b", 3),
+        ("b", 25, 10, 12, 2, 4, "converter-pattern-b", 3),
         ("c", 25, 10, 4, 2, 3, "b", 0),
     ]),
 ]

@@ -2,9 +2,9 @@
 * inputs a, ab, b, bb of the converter's retiming flip-flops, one sample a 10 ns period, changing 8.5 ns into the period with 100 ps edges, levels 0 and vdd
 * the upper and lower comparators make equally many MAG toggles in every pattern
 * window a: samples 2 to 77, pattern 25, high 8, toggles 10, jumps 1
-* window b: samples 80 to 155, pattern 25, high 10, toggles 12, jumps 2
-* window c: samples 155 to 230, pattern 25, high 10, toggles 4, jumps 2
-* levels 0+000-++000--0000000+000-0+000-++000--0000000+000-0+000-++000--0000000+000-0++++0-00+0000000--++-000+0-0+0-00+0000000--++-000+0-0+0-00+0000000--++-000+0-0++++---00000000--++0000000+++---00000000--++0000000+++---00000000--++00000000
+* window b: samples 80 to 180, pattern 25, high 10, toggles 12, jumps 2
+* window c: samples 180 to 255, pattern 25, high 10, toggles 4, jumps 2
+* levels 0+000-++000--0000000+000-0+000-++000--0000000+000-0+000-++000--0000000+000-0++++0-00+0000000--++-000+0-0+0-00+0000000--++-000+0-0+0-00+0000000--++-000+0-0+0-00+0000000--++-000+0-0++++---00000000--++0000000+++---00000000--++0000000+++---00000000--++00000000
 .subckt conv_patterns a ab b bb
 va a 0 pwl(
 + 0n 0
@@ -94,14 +94,22 @@ va a 0 pwl(
 + 1508.6n 0
 + 1538.5n 0
 + 1538.6n {vdd}
-+ 1578.5n {vdd}
-+ 1578.6n 0
-+ 1708.5n 0
-+ 1708.6n {vdd}
-+ 1728.5n {vdd}
-+ 1728.6n 0
-+ 1798.5n 0
-+ 1798.6n {vdd}
++ 1548.5n {vdd}
++ 1548.6n 0
++ 1588.5n 0
++ 1588.6n {vdd}
++ 1598.5n {vdd}
++ 1598.6n 0
++ 1688.5n 0
++ 1688.6n {vdd}
++ 1708.5n {vdd}
++ 1708.6n 0
++ 1748.5n 0
++ 1748.6n {vdd}
++ 1758.5n {vdd}
++ 1758.6n 0
++ 1788.5n 0
++ 1788.6n {vdd}
 + 1828.5n {vdd}
 + 1828.6n 0
 + 1958.5n 0
@@ -116,7 +124,15 @@ va a 0 pwl(
 + 2208.6n {vdd}
 + 2228.5n {vdd}
 + 2228.6n 0
-+ 2310n 0
++ 2298.5n 0
++ 2298.6n {vdd}
++ 2328.5n {vdd}
++ 2328.6n 0
++ 2458.5n 0
++ 2458.6n {vdd}
++ 2478.5n {vdd}
++ 2478.6n 0
++ 2560n 0
 + )
 vab ab 0 pwl(
 + 0n {vdd}
@@ -206,14 +222,22 @@ vab ab 0 pwl(
 + 1508.6n {vdd}
 + 1538.5n {vdd}
 + 1538.6n 0
-+ 1578.5n 0
-+ 1578.6n {vdd}
-+ 1708.5n {vdd}
-+ 1708.6n 0
-+ 1728.5n 0
-+ 1728.6n {vdd}
-+ 1798.5n {vdd}
-+ 1798.6n 0
++ 1548.5n 0
++ 1548.6n {vdd}
++ 1588.5n {vdd}
++ 1588.6n 0
++ 1598.5n 0
++ 1598.6n {vdd}
++ 1688.5n {vdd}
++ 1688.6n 0
++ 1708.5n 0
++ 1708.6n {vdd}
++ 1748.5n {vdd}
++ 1748.6n 0
++ 1758.5n 0
++ 1758.6n {vdd}
++ 1788.5n {vdd}
++ 1788.6n 0
 + 1828.5n 0
 + 1828.6n {vdd}
 + 1958.5n {vdd}
@@ -228,7 +252,15 @@ vab ab 0 pwl(
 + 2208.6n 0
 + 2228.5n 0
 + 2228.6n {vdd}
-+ 2310n {vdd}
++ 2298.5n {vdd}
++ 2298.6n 0
++ 2328.5n 0
++ 2328.6n {vdd}
++ 2458.5n {vdd}
++ 2458.6n 0
++ 2478.5n 0
++ 2478.6n {vdd}
++ 2560n {vdd}
 + )
 vb b 0 pwl(
 + 0n {vdd}
@@ -316,14 +348,22 @@ vb b 0 pwl(
 + 1518.6n 0
 + 1528.5n 0
 + 1528.6n {vdd}
-+ 1578.5n {vdd}
-+ 1578.6n 0
-+ 1608.5n 0
-+ 1608.6n {vdd}
-+ 1688.5n {vdd}
-+ 1688.6n 0
-+ 1708.5n 0
-+ 1708.6n {vdd}
++ 1558.5n {vdd}
++ 1558.6n 0
++ 1568.5n 0
++ 1568.6n {vdd}
++ 1668.5n {vdd}
++ 1668.6n 0
++ 1688.5n 0
++ 1688.6n {vdd}
++ 1708.5n {vdd}
++ 1708.6n 0
++ 1718.5n 0
++ 1718.6n {vdd}
++ 1768.5n {vdd}
++ 1768.6n 0
++ 1778.5n 0
++ 1778.6n {vdd}
 + 1828.5n {vdd}
 + 1828.6n 0
 + 1858.5n 0
@@ -340,7 +380,15 @@ vb b 0 pwl(
 + 2188.6n 0
 + 2208.5n 0
 + 2208.6n {vdd}
-+ 2310n {vdd}
++ 2328.5n {vdd}
++ 2328.6n 0
++ 2358.5n 0
++ 2358.6n {vdd}
++ 2438.5n {vdd}
++ 2438.6n 0
++ 2458.5n 0
++ 2458.6n {vdd}
++ 2560n {vdd}
 + )
 vbb bb 0 pwl(
 + 0n 0
@@ -428,14 +476,22 @@ vbb bb 0 pwl(
 + 1518.6n {vdd}
 + 1528.5n {vdd}
 + 1528.6n 0
-+ 1578.5n 0
-+ 1578.6n {vdd}
-+ 1608.5n {vdd}
-+ 1608.6n 0
-+ 1688.5n 0
-+ 1688.6n {vdd}
-+ 1708.5n {vdd}
-+ 1708.6n 0
++ 1558.5n 0
++ 1558.6n {vdd}
++ 1568.5n {vdd}
++ 1568.6n 0
++ 1668.5n 0
++ 1668.6n {vdd}
++ 1688.5n {vdd}
++ 1688.6n 0
++ 1708.5n 0
++ 1708.6n {vdd}
++ 1718.5n {vdd}
++ 1718.6n 0
++ 1768.5n 0
++ 1768.6n {vdd}
++ 1778.5n {vdd}
++ 1778.6n 0
 + 1828.5n 0
 + 1828.6n {vdd}
 + 1858.5n {vdd}
@@ -452,6 +508,14 @@ vbb bb 0 pwl(
 + 2188.6n {vdd}
 + 2208.5n {vdd}
 + 2208.6n 0
-+ 2310n 0
++ 2328.5n 0
++ 2328.6n {vdd}
++ 2358.5n {vdd}
++ 2358.6n 0
++ 2438.5n 0
++ 2438.6n {vdd}
++ 2458.5n {vdd}
++ 2458.6n 0
++ 2560n 0
 + )
 .ends conv_patterns

@@ -66,7 +66,7 @@ the pending list.
 |---|---|
 | `make run` | the main job: the whole channel at tt, closed loop at -15 dBm from below the band; prints MAG duty (`duty_pct`), VREG (`vreg_end`) and power (`power_mw`) |
 | `make test` | the tests: pytest on the measurement code, then `signoff run signoff/digitizer.toml` whole, after printing `signoff/pending` |
-| `make cases` | rewrites the IF records and the converter staircase under `tests/cases/` |
+| `make cases` | rewrites the IF records and the converter patterns under `tests/cases/` |
 | `make crossings` | the shortest benches at the crossings of the supply, temperature and passive ranges, outside CI |
 
 `.ci/run` installs what the tests use (Debian's make and patch, and numpy, scipy and pytest in a virtual environment
@@ -94,7 +94,8 @@ and `core` and `channel` are included by the benches.
 | `ladder` | res_high_po string from VDD on 43 uA mirrored from the bench current, taps RH, RM, RL 45 mV apart, RM at the VGA output common mode |
 | `bias` | NMOS diode for IBIAS, 5 uA outputs IBV, IBL, IBC, IBO, VCMI and the precharge level VCMC |
 | `clockgen` | input buffer, delay taps, non-overlapping PH1 and PH2, early PH1E, STROBE |
-| `comparator` | MIM sampling with threshold subtraction, Lewis-Gray comparator, NAND SR latch, retiming flip-flops on the fall of PH2 |
+| `comparator` | MIM sampling with threshold subtraction, Lewis-Gray comparator, NAND SR latch, two `comparator_flop` retiming stages |
+| `comparator_flop` | master-slave retiming flip-flop on the fall of PH2, also driven directly by the converter bench |
 | `converter` | current-steering OR of A and BB into R1 (12 units) and NOR into R2 (7 units), shared common-mode resistor, self-cascoded tail, RC load |
 | `core` | three comparators on +90, 0 and -90 mV, the converter, MAG and SIGN gates and buffers |
 | `integrator` | NMOS-input balanced OTA with low-threshold PMOS mirrors and a 15 pF MIM integrating capacitor |
@@ -105,7 +106,7 @@ and `core` and `channel` are included by the benches.
 The benches are plain ngspice decks in `benches/`. Those that read waveforms write them with `wrdata`, and the
 measurement code in `measure/` turns them into figures (MAG duty, ideal quantization, converter null). The code has
 its own pytest tests in `tests/`, and the test inputs that the project writes (IF records and the converter
-staircase) are in `tests/cases/` with the generator `tools/make_cases.py`. The planted faults are patches in
+patterns) are in `tests/cases/` with the generator `tools/make_cases.py`. The planted faults are patches in
 `tests/faults/`.
 
 ### Transistor runs
@@ -117,7 +118,7 @@ sized from it. Times below are wall times of single runs on this machine while o
 |---|---|---|---|
 | `channel` | 18 us, 1,800 samples | 27 to 31 min | 3 |
 | `powerup` | 19 us | 30 min | 1 |
-| `converter` | 1.1 us, 110 samples | 3 to 4 min | 36 (3 corners, 30 mismatch samples, 3 under a planted fault) |
+| `converter` | converter and retiming flip-flops alone, 2.57 us, 256 samples | 3 to 3.5 min (1.5 to 2.2 min of CPU) | 36 (3 corners, 30 mismatch samples, 3 under a planted fault) |
 | `quantizer` | AC search, then 1.5 us | 5 min | 6 (3 corners, 3 under a planted fault) |
 | `comparator_offset` | nine 9 ns bisection steps | 40 s | 33 (3 corners, 30 mismatch samples) |
 | `comparator_speed` | ten bisection steps, then two decisions | 80 s | 3 |
