@@ -62,7 +62,7 @@ rreg vreg vreg_h 1k
 .control
 set num_threads=1
 save v(ph2) v(mag) v(vcp) v(vcn) i(vconv)
-tran 1n 2.57u
+tran 1n 2.59u
 set wr_singlescale
 set wr_vecnames
 wrdata converter.txt v(ph2) v(mag) v(vcp) v(vcn) i(vconv)

@@ -108,9 +108,9 @@ def test_pattern_windows_hold_their_stated_counts():
 
 
 def test_pattern_sources_follow_the_levels():
-    comments, sampled, sources = sampled_inputs(CASES / "conv_patterns.sp", 256)
+    comments, _ = make_cases.read_patterns(CASES / "conv_patterns.sp")
     levels = np.array([{"+": 1, "0": 0, "-": -1}[c] for c in comments[-1].removeprefix("levels ")])
-    assert levels.size == 256
+    comments, sampled, sources = sampled_inputs(CASES / "conv_patterns.sp", levels.size)
     assert np.array_equal(sampled["a"], levels == 1)
     assert np.array_equal(sampled["b"], levels != -1)
     assert np.array_equal(sampled["ab"], levels != 1)
@@ -159,3 +159,31 @@ def test_regroup_keeps_the_levels_in_two_runs():
     assert make_cases.side_toggles(grouped) == (2, 2)
     with pytest.raises(ValueError):
         make_cases.regroup(np.array([1, 0, 0, -1, 0]))
+
+
+@pytest.mark.parametrize("pattern", [[1, 0, 0, 0, -1, 0, 0, 0, 0, 0], [1, 1, 1, 0, 0, 0, 0, 0, 0, 0]])
+def test_settled_states_repeat_and_average_to_the_duty(pattern):
+    states = make_cases.settled_states(pattern, samples=4.0)
+    decay = np.exp(-1 / 4.0)
+    state = states[0]
+    for level in pattern:
+        high = float(level != 0)
+        state = high + (state - high) * decay
+    assert state == pytest.approx(states[0], abs=1e-12)
+    # a state rises through a high sample and falls through a low one
+    drive = np.array(pattern) != 0
+    assert np.all(np.diff(np.append(states, states[0]))[drive] > 0)
+    assert np.all(np.diff(np.append(states, states[0]))[~drive] < 0)
+
+
+def test_each_window_starts_near_its_settled_state():
+    levels, spans = make_cases.pattern_schedule(*make_cases.PATTERNS[0][1:])
+    decay = np.exp(-1 / make_cases.LOAD_SAMPLES)
+    state, trace = spans[0][4] / spans[0][2], []
+    for level in levels:
+        trace.append(state)
+        high = float(level != 0)
+        state = high + (state - high) * decay
+    for label, first, length, *_ in spans:
+        settled = make_cases.settled_states(levels[first:first + length])[0]
+        assert abs(trace[first] - settled) < 0.005, label

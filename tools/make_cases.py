@@ -26,18 +26,21 @@ RECORDS = [
 # flip-flop inputs change during PH2, where the comparators' latches settle
 CHANGE = 8.5e-9
 
+# converter load time constant in samples, about 260 ns at tt
+LOAD_SAMPLES = 26.0
+MOST_BEFORE = 8
+
 # name, lead-in samples, windows of (label, pattern length, MAG high, MAG toggles, direct jumps, repeats, seed name
-# or the label of the window whose levels it regroups, MAG-high samples before it)
+# or the label of the window whose levels it regroups)
 # toggles and jumps follow a flat 2 to 40 MHz IF sampled at 100 MS/s at each duty: 0.43 and 0.03 a sample at 32 %,
 # 0.47 and 0.05 at 40 %
 # window c holds window b's levels in two runs, so the two differ in toggles alone
-# three MAG-high samples before window b move the load from window a's settled state to near window b's, and
 # window b's first pattern is a lead-in, as its start still depends on the corner's time constant
 PATTERNS = [
     ("conv_patterns", 2, [
-        ("a", 25, 8, 10, 1, 3, "converter-pattern-a", 0),
-        ("b", 25, 10, 12, 2, 4, "converter-pattern-b", 3),
-        ("c", 25, 10, 4, 2, 3, "b", 0),
+        ("a", 25, 8, 10, 1, 3, "converter-pattern-a"),
+        ("b", 25, 10, 12, 2, 4, "converter-pattern-b"),
+        ("c", 25, 10, 4, 2, 3, "b"),
     ]),
 ]
 
@@ -124,10 +127,30 @@ def regroup(levels):
     return np.array(first + [0] * (inner - inner // 2) + second + [0] * (inner // 2))
 
 
+def settled_states(pattern, samples=LOAD_SAMPLES):
+    """Load state at the start of each sample once a repeating pattern has settled, on a first-order model
+    scaled from 0 (MAG always low) to 1 (always high)."""
+    decay = np.exp(-1 / samples)
+    drive = (np.asarray(pattern) != 0).astype(float)
+    state = 0.0
+    for high in drive:
+        state = high + (state - high) * decay
+    states = [state / (1 - decay ** drive.size)]
+    for high in drive[:-1]:
+        states.append(high + (states[-1] - high) * decay)
+    return np.array(states)
+
+
 def pattern_schedule(lead, windows):
-    """Sample levels of the whole run (+1 upper, 0 inner, -1 lower) and each window's first sample and counts."""
-    drawn, levels, spans = {}, [], []
-    for label, length, high, toggles, jumps, repeats, source, before in windows:
+    """Sample levels of the whole run (+1 upper, 0 inner, -1 lower) and each window's first sample and counts.
+
+    Each pattern is rotated, and MAG-high samples put before it, so that the load starts each window near the state
+    that the window's own settling would reach at that point of its pattern. The run starts from an initial
+    condition at the first window's settled mean.
+    """
+    decay = np.exp(-1 / LOAD_SAMPLES)
+    drawn, levels, spans, state = {}, [], [], None
+    for label, length, high, toggles, jumps, repeats, source in windows:
         if source in drawn:
             pattern = regroup(drawn[source])
         else:
@@ -136,13 +159,21 @@ def pattern_schedule(lead, windows):
             raise ValueError(f"window {label} counts {level_counts(pattern)} with {side_toggles(pattern)} upper and "
                              f"lower toggles, not {(high, toggles, jumps)} shared equally")
         drawn[label] = pattern
+        states = settled_states(pattern)
 
-        # the last lead-in samples continue the first pattern, so the flip-flops see it as cyclic
-        if not levels:
-            levels.extend(pattern[length - lead:])
+        if state is None:
+            # the lead-in continues the pattern, so its start must sit at the settled mean
+            rotation = int(np.argmin(np.abs(np.roll(states, lead) - high / length)))
+            before = 0
+            levels.extend(np.roll(pattern, -rotation)[length - lead:])
+        else:
+            moved = 1 + (state - 1) * decay ** np.arange(MOST_BEFORE + 1)
+            error = np.abs(moved[:, None] - states[None, :])
+            before, rotation = (int(index) for index in np.unravel_index(np.argmin(error), error.shape))
         levels.extend([1] * before)
         spans.append((label, len(levels), length, repeats, high, toggles, jumps))
-        levels.extend(np.tile(pattern, repeats))
+        levels.extend(np.tile(np.roll(pattern, -rotation), repeats))
+        state = states[rotation]
 
     # one more sample, so that the last window ends on a clock edge inside the run
     levels.append(levels[-1])

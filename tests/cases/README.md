@@ -23,7 +23,7 @@ Each window repeats one pattern, three times in windows a and c and four times i
 | Window | Samples | Pattern | MAG high | MAG toggles | Direct jumps | Seed name |
 |---|---|---|---|---|---|---|
 | a | 2 to 77 | 25 | 8 (32 %) | 10 (0.40 a sample) | 1 | `converter-pattern-a` |
-| b | 80 to 180 | 25 | 10 (40 %) | 12 (0.48 a sample) | 2 | `converter-pattern-b` |
-| c | 180 to 255 | 25 | 10 (40 %) | 4 (0.16 a sample) | 2 | window b regrouped |
+| b | 82 to 182 | 25 | 10 (40 %) | 12 (0.48 a sample) | 2 | `converter-pattern-b` |
+| c | 182 to 257 | 25 | 10 (40 %) | 4 (0.16 a sample) | 2 | window b regrouped |
 
-A flat 2 to 40 MHz IF makes 0.43 MAG toggles and 0.03 direct jumps a sample at 32 % duty, 0.46 and 0.04 at 36.8 %, and 0.47 and 0.05 at 40 %. The two samples before window a repeat the end of its pattern. The three MAG-high samples before window b move the converter's load from window a's settled state to near window b's.
+A flat 2 to 40 MHz IF makes 0.43 MAG toggles and 0.03 direct jumps a sample at 32 % duty, 0.46 and 0.04 at 36.8 %, and 0.47 and 0.05 at 40 %. Each pattern is rotated so that the converter's load starts the window near the state that the window's own settling reaches at that point of its pattern, on a first-order model with a time constant of 26 samples (about 260 ns, tt). The two samples before window a repeat the end of its rotated pattern and start from the bench's initial condition at window a's settled mean. The five MAG-high samples before window b move the load from window a's state to window b's.
