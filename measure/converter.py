@@ -8,7 +8,8 @@ import numpy as np
 from .waveforms import WaveformError, crossings, read_wrdata, run_folder, run_main, supply
 
 MIN_SPREAD = 0.5
-SETTLED = 1e-6
+# steps below this are below the simulator's repeatability (0.004 point of duty)
+SETTLED = 20e-6
 MAX_RATIO = 0.9
 EDGE_SPREAD = 0.01
 
@@ -113,7 +114,7 @@ def pattern_means(time, values, edges, first, length, repeats):
 
 def settled_mean(means):
     """Steady-state mean of a single-pole settling from its last three pattern means (Aitken's extrapolation),
-    with the ratio of successive steps.
+    with the ratio of successive steps, or the last mean and a ratio of 0 once the last step is below SETTLED.
 
     A linear RC load driven by a repeating pattern has pattern means m_k = m + a r^k with 0 < r < 1.
     """
