@@ -62,12 +62,14 @@ agrees, so a tracking lag of about 0.1 ns remains. The row stays open.
 Converter bench settling
 ------------------------
 
-The converter's RC load has a time constant of about 200 ns, so the mean differential output of a short window still
-carries the previous window's state. The bench repeats a 10-sample pattern, and the measurement takes the means of the
-last three whole patterns of each window and extrapolates their geometric approach to the steady state. The fitted
-ratio (0.62 and 0.70 per 100 ns at tt) is printed with the null. The staircase is driven through 1 kohm, because
-through 2.5 kohm the three sampling capacitors did not settle within PH1 and a level 24 mV beyond +90 mV was read as
-inside.
+The converter's RC load has a time constant of about 260 ns at tt, so the mean differential output of a short window
+still carries the previous window's state. Each window repeats one pattern, and the measurement takes the means of the
+last three whole patterns and extrapolates their geometric approach to the steady state. The ratio of successive steps
+is printed with the null, and a ratio outside 0 to 0.9 voids the run. Once the windows started near their settled
+states, the three pattern means of window c at ss_cold differed by 2 to 3 uV, the simulator's own scatter, and gave a
+ratio of -0.78, which voided the run. Steps below 20 uV (0.004 point) now count as settled, and the ratio is then
+printed as 0. The first bench, an analog staircase through the comparators, was driven through 1 kohm, because through
+2.5 kohm the three sampling capacitors did not settle within PH1 and a level 24 mV beyond +90 mV was read as inside.
 
 Simulation run time and accuracy
 --------------------------------
@@ -85,10 +87,96 @@ Staircase steps during a decision
 ---------------------------------
 
 The converter staircase first changed its level 9 ns into the period, inside PH2, while the comparators were
-regenerating and the open input switches could couple the step into the sampled node. It now changes 2.5 ns into the
-period, after PH2 has fallen at every corner. The decision errors seen at that time were traced to the loosened step
-control above, and no run with default step control was made with the old phase, so the phase alone is not shown to
-have caused errors.
+regenerating and the open input switches could couple the step into the sampled node. It was moved to 2.5 ns into the
+period, after PH2 has fallen at every corner, before the staircase itself was replaced (see below). The decision
+errors seen at that time were traced to the loosened step control above, and no run with default step control was made
+with the old phase, so the phase alone is not shown to have caused errors.
+
+Converter staircase read through the comparators
+------------------------------------------------
+
+The staircase's levels lay 20 mV from the nominal +/-90 mV thresholds. The outer comparators' offsets (sigma 7 to 9
+mV) moved the thresholds by that much, so in mismatch sample 7 at tt, and at the ss_cold_reslow crossing, a level of
+the 30 % window was decided outside and both windows read 40 %, which gave no null. The staircase also started from a
+different output state at each corner, and a run of 110 samples took 3 to 4 minutes.
+
+The converter is now driven from its own retiming flip-flops (``comparator_flop``, clocked on the fall of PH2 from the
+``clockgen`` cell), whose D inputs are digital patterns through 5 kohm with 100 ps edges. MAG is made by the core's
+NOR gate and buffer, and each of a, ab, b and bb carries the core's 8 fF wire load. The null is given in counted
+duty, the high samples of each pattern over its length, and the measurement reads MAG midway between PH2 falls on
+every sample and voids the run if it differs from the pattern. Comparator offsets no longer enter the bench, which
+matches the specification's row, a property of the converter alone.
+
+The flip-flop was moved from the ``comparator`` file into a cell of its own, because signoff supplies a cell's file
+only to a deck that instantiates that cell. The ``comparator_speed`` bench gave the same resolve_ns (1.3294 to 1.3365
+ns, tt) before and after the move.
+
+Converter patterns and results
+------------------------------
+
+Each MAG toggle moves charge q between the R1 and R2 branches, which reads as an extra duty of f q / (I T) at f
+toggles a sample (I T is about 63 fC), so the patterns are drawn at the IF's own statistics. Windows a and b hold 32 %
+and 40 % duty at 0.40 and 0.48 toggles a sample, with direct jumps between the outer comparators, and the null is
+interpolated between them. Window c holds window b's levels regrouped into two runs (0.16 toggles a sample), and the
+settled outputs of windows b and c give q.
+
+The first patterns put no limit on which comparator made the toggles. Window c then had a different share of upper
+and lower toggles from window b, and q read 0.56 fC with 50-sample patterns and 0.14 fC with 25-sample patterns
+(``converter`` bench, tt, schematic). Every pattern now has as many upper as lower comparator toggles. Step control
+also moves q: the same 25-sample run with ``trtol=20`` read 0.24 fC, and a run with ``reltol=1e-4`` read 0.27 fC
+against 0.29 fC at the default tolerance, so q is known to about 0.1 fC. The null moved by 0.01 point between those
+tolerances, and the bench keeps the defaults.
+
+The first bench with 50-sample patterns (455 samples) took 3 minutes 27 seconds of CPU at tt. The patterns are now
+25 samples long, which puts the whole run at 258 samples.
+
+.. list-table:: ``converter`` bench on the schematic, nominal devices
+   :header-rows: 1
+
+   * - Corner
+     - null_pct
+     - Charge per toggle (fC)
+     - Tail (uA)
+     - Settling ratio a, b, c
+     - CPU time
+   * - tt
+     - 36.77
+     - 0.28
+     - 6.34
+     - 0.33, 0.33, 0.34
+     - 1 min 57 s
+   * - ss_cold
+     - 36.77
+     - 0.32
+     - 6.09
+     - 0.22, 0.47, 0
+     - 1 min 56 s
+   * - ff_hot
+     - 36.74
+     - 0.36
+     - 6.54
+     - 0.23, 0.28, 0.26
+     - 1 min 50 s
+
+CPU times were taken while other simulations shared the machine's cores. Under the R1/R2 fault the bench reads
+62.6 % at tt, outside the row.
+
+Converter starting state
+------------------------
+
+The first windows started from an initial condition at window a's mean and from three MAG-high samples after window a,
+and the null moved by 0.038 point at tt when window b's start was moved by about 12 mV. The mean is the right start
+only where the pattern's own ripple passes through it, and window c's first pattern mean lay 31 mV from its settled
+value, because its long MAG runs make a large ripple. The generator now rotates each pattern and sets the MAG-high
+samples before it on a first-order model of the load (26 samples), so that each window starts at the state that its
+own settling reaches at that point of its pattern. The extrapolation then moves the null by 0.004 point at tt.
+
+With the starting differential moved by 20 mV (``--at start_mv=-20``) the null moved from 36.773 % to 36.772 %, and
+with one MAG-high sample fewer before window b (its start about 12 mV off, a scratch copy of the bench) it moved to
+36.760 %, both at tt on the schematic. The null therefore moves by less than 0.015 point when the starting state
+changes, while the null of the last patterns alone, without extrapolation, moved by 0.12 point. The charge per toggle
+is less steady and read 0.37 fC in the second of those runs.
+
 Loop time constant
 ------------------
 
