@@ -519,3 +519,25 @@ def test_sampling_level_outside_the_supply_fails(level):
     from measure.waveforms import WaveformError
     with pytest.raises(WaveformError):
         sampling_instants(np.array([0.0, 1e-9]), np.array([VDD, 0.0]), VDD, level)
+
+
+@pytest.mark.parametrize("pattern, counts", [
+    ([1, 0, -1, -1, 1, 0], (4, 4, 1)),
+    ([0, 1, -1, -1, 0, 1], (4, 4, 1)),
+    ([-1, 1, 0, 0, 1, 1], (4, 2, 2)),
+])
+def test_pattern_counts_known_answer(pattern, counts):
+    from measure.converter import pattern_counts
+    assert pattern_counts(pattern) == counts
+    assert pattern_counts(pattern[::-1]) == counts
+
+
+def test_mean_of_a_ramp_and_an_interval_outside_the_run():
+    from measure.converter import WaveformError, mean
+    time = np.array([0.0, 1.0, 2.0, 4.0])
+    values = np.array([0.0, 1.0, 2.0, 0.0])
+    assert mean(time, values, 0.5, 1.5) == pytest.approx(1.0)
+    assert mean(time, values, 0.0, 4.0) == pytest.approx(1.0)
+    assert mean(time, values, 1.0, 3.0) == pytest.approx(1.5)
+    with pytest.raises(WaveformError, match="outside"):
+        mean(time, values, 3.0, 5.0)
