@@ -8,8 +8,8 @@ import numpy as np
 from .waveforms import WaveformError, crossings, read_wrdata, run_folder, run_main, supply
 
 MIN_SPREAD = 0.5
-# steps below this are below the simulator's repeatability (0.004 point of duty)
-SETTLED = 20e-6
+# 0.01 point of duty: smaller steps are the simulator's scatter or a second, faster mode, and no longer move the null
+SETTLED = 50e-6
 MAX_RATIO = 0.9
 EDGE_SPREAD = 0.01
 

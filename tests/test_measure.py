@@ -482,14 +482,15 @@ def test_settled_mean_of_a_settled_window_is_its_last_mean():
     from measure.converter import settled_mean
     assert settled_mean([0.2, 0.2, 0.2]) == (0.2, 0.0)
     assert settled_mean([0.1, 0.2, 0.2 + 1e-7]) == (0.2 + 1e-7, 0.0)
-    # steps of a few microvolts either way are the simulator's own scatter
+    # steps of a few tens of microvolts either way are the simulator's own scatter
     assert settled_mean([-0.0162339, -0.0162313, -0.0162333]) == (-0.0162333, 0.0)
+    assert settled_mean([0.0288111, 0.0292166, 0.0291754]) == (0.0291754, 0.0)
 
 
 @pytest.mark.parametrize("means", [
     [0.1, 0.2, 0.1],
     [0.1, 0.2, 0.17],
-    [0.1, 0.1003, 0.10025],
+    [0.1, 0.1003, 0.1002],
     [0.1, 0.2, 0.199],
     [0.1, 0.2, 0.3],
     [0.1, 0.2, 0.295],
