@@ -143,22 +143,22 @@ The first bench with 50-sample patterns (455 samples) took 3 minutes 27 seconds 
      - CPU time
    * - tt
      - 36.77
-     - 0.28
+     - 0.27
      - 6.34
-     - 0.33, 0.33, 0.34
-     - 1 min 57 s
+     - 0.33, 0.33, 0
+     - 2 min 6 s
    * - ss_cold
      - 36.77
      - 0.32
      - 6.09
      - 0.22, 0.47, 0
-     - 1 min 56 s
+     - 2 min 3 s
    * - ff_hot
      - 36.74
      - 0.36
      - 6.54
      - 0.23, 0.28, 0.26
-     - 1 min 50 s
+     - 2 min 13 s
 
 CPU times were taken while other simulations shared the machine's cores. Under the R1/R2 fault the bench reads
 62.6 % at tt, outside the row.

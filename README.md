@@ -118,7 +118,7 @@ sized from it. Times below are wall times of single runs on this machine while o
 |---|---|---|---|
 | `channel` | 18 us, 1,800 samples | 27 to 31 min | 3 |
 | `powerup` | 19 us | 30 min | 1 |
-| `converter` | converter and retiming flip-flops alone, 2.59 us, 258 samples | 3 to 3.5 min (1.5 to 2.2 min of CPU) | 36 (3 corners, 30 mismatch samples, 3 under a planted fault) |
+| `converter` | converter and retiming flip-flops alone, 2.59 us, 258 samples | 2 to 3.5 min (about 2 min of CPU) | 36 (3 corners, 30 mismatch samples, 3 under a planted fault) |
 | `quantizer` | AC search, then 1.5 us | 5 min | 6 (3 corners, 3 under a planted fault) |
 | `comparator_offset` | nine 9 ns bisection steps | 40 s | 33 (3 corners, 30 mismatch samples) |
 | `comparator_speed` | ten bisection steps, then two decisions | 80 s | 3 |
