@@ -61,11 +61,6 @@ rreg vreg vreg_h 1k
 
 .control
 set num_threads=1
-
-* looser step control: with no comparator in the deck the null moved by 0.016 point against the default
-* tolerance at tt, and the run takes about 40 % of the time
-option trtol=20
-
 save v(ph2) v(mag) v(vcp) v(vcn) i(vconv)
 tran 1n 2.59u
 set wr_singlescale
