@@ -130,7 +130,9 @@ against 0.29 fC at the default tolerance, so q is known to about 0.1 fC. The nul
 tolerances, and the bench keeps the defaults.
 
 The first bench with 50-sample patterns (455 samples) took 3 minutes 27 seconds of CPU at tt. The patterns are now
-25 samples long, which puts the whole run at 258 samples.
+25 samples long, which puts the whole run at 258 samples. A looser step control (``trtol=20``) brought a run to about
+1 minute 20 seconds of CPU, but it moved the null by 0.016, 0.035 and 0.040 point at tt, ss_cold and ff_hot and the
+charge per toggle at ss_cold from 0.32 to 0.18 fC, so the bench keeps the default tolerances.
 
 .. list-table:: ``converter`` bench on the schematic, nominal devices
    :header-rows: 1
