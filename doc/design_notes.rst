@@ -162,7 +162,9 @@ charge per toggle at ss_cold from 0.32 to 0.18 fC, so the bench keeps the defaul
      - 0.23, 0.28, 0.26
      - 2 min 13 s
 
-CPU times were taken while other simulations shared the machine's cores. Under the R1/R2 fault the bench reads
+CPU times were taken while other simulations shared the machine's cores. The 30-sample mismatch run at tt gave
+nulls of 36.69 to 36.91 % (sample 7, which found no null with the staircase, 36.82 %) and charges per toggle of 0.20
+to 0.39 fC, in 64 minutes of CPU for its 31 runs. Under the R1/R2 fault the bench reads
 62.6 % at tt, outside the row.
 
 Converter starting state
