@@ -8,10 +8,17 @@ xbias vdd 0 ibias ibv ibl ibc ibo vcmi vcmc bias
 rlv ibv 0 100k
 rll ibl 0 100k
 
-* clock from a 50 ohm source, 200 ps edges
-vclk clks 0 pulse(0 {vdd} 1n 0.2n 0.2n 4.8n 10n)
+* ph2 and ph2b from a 50 ohm source with 200 ps edges through two drivers as strong as the clock
+* generator's, high from 7.2 to 11.8 ns as the clock generator makes them at tt. the flip-flops see no
+* other phase, and the clock generator's fourteen edges a period would cost three times the run time
+vclk clks 0 pulse({vdd} 0 1.6n 0.2n 0.2n 5.2n 10n)
 rclk clks clk 50
-xclk vdd 0 clk ph1 ph1b ph1e ph1eb ph2 ph2b strobe clockgen
+xn1 clkb clk 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xn2 ph2 clkb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xp2 ph2 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn3 ph2b ph2 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xp3 ph2b ph2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * reference switches of the three comparators and the two sign flip-flops on ph2 and ph2b
 cph2 ph2 0 12f

@@ -227,8 +227,8 @@ mV) moved the thresholds by that much, so in mismatch sample 7 at tt, and at the
 the 30 % window was decided outside and both windows read 40 %, which gave no null. The staircase also started from a
 different output state at each corner, and a run of 110 samples took 3 to 4 minutes.
 
-The converter is now driven from its own retiming flip-flops (``comparator_flop``, clocked on the fall of PH2 from the
-``clockgen`` cell), whose D inputs are digital patterns through 5 kohm with 100 ps edges. MAG is made by the core's
+The converter is now driven from its own retiming flip-flops (``comparator_flop``, clocked on the fall of PH2), whose
+D inputs are digital patterns through 5 kohm with 100 ps edges. MAG is made by the core's
 NOR gate and buffer, and each of a, ab, b and bb carries the core's 8 fF wire load. The null is given in counted
 duty, the high samples of each pattern over its length, and the measurement reads MAG midway between PH2 falls on
 every sample and voids the run if it differs from the pattern. Comparator offsets no longer enter the bench, which
@@ -291,6 +291,20 @@ CPU times were taken while other simulations shared the machine's cores. The 30-
 nulls of 36.69 to 36.91 % (sample 7, which found no null with the staircase, 36.82 %) and charges per toggle of 0.20
 to 0.39 fC, in 64 minutes of CPU for its 31 runs. Under the R1/R2 fault the bench reads
 62.6 % at tt, outside the row.
+
+Converter bench run time
+------------------------
+
+With PH2 and PH2B from the ``clockgen`` cell a converter run cost about 2 minutes of CPU, and the 36 runs that
+sign-off makes of it (three corners, 30 mismatch samples and three under the R1/R2 fault) would have taken about 75
+of the 200 core-minutes that CI may use. The clock generator makes fourteen edges a period for phases that the
+flip-flops never see. PH2 and PH2B now come from a 50 ohm pulse source with 200 ps edges through two inverters as
+strong as the clock generator's PH2 drivers, with PH2 high from 7.2 to 11.8 ns as the clock generator makes it at
+tt. A run then costs about 35 s of CPU, and the null reads 36.77, 36.79 and 36.74 % at tt, ss_cold and ff_hot against
+36.77, 36.77 and 36.74 % with the clock generator (``converter`` bench, schematic, nominal devices). The charge per
+toggle reads 0.30, 0.25 and 0.37 fC, within the 0.1 fC to which it is known. Under the R1/R2 fault the bench reads
+62.6 % at tt. The first attempt started the pulse low, so its first fall came one period later than the clock
+generator's, and the measurement voided every run because MAG then differed from the pattern by one sample.
 
 Converter starting state
 ------------------------
