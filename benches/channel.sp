@@ -74,7 +74,7 @@ reset
 alter rforce 1e15
 
 save v(mag) v(xdut.ph1e) v(vreg) v(vdd) i(vdd)
-tran 1n 17u
+tran 1n 15u
 set wr_singlescale
 set wr_vecnames
 wrdata channel.txt v(xdut.ph1e) v(mag) v(vreg)
@@ -83,9 +83,9 @@ wrdata channel.txt v(xdut.ph1e) v(mag) v(vreg)
 let iavg = 1
 let vdd_v = -1
 let vreg_end = -1
-meas tran iavg avg i(vdd) from=7u to=17u
-meas tran vdd_v avg v(vdd) from=7u to=17u
-meas tran vreg_end find v(vreg) at=17u
+meas tran iavg avg i(vdd) from=5u to=15u
+meas tran vdd_v avg v(vdd) from=5u to=15u
+meas tran vreg_end find v(vreg) at=15u
 if iavg < 0 & vdd_v > 0 & vreg_end >= 0
   let power_mw = -iavg*vdd_v*1e3
   echo "vreg_preset = $x"

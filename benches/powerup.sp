@@ -75,7 +75,7 @@ reset
 alter rforce 1e15
 
 save v(mag) v(xdut.ph1e) v(vreg) v(vdd) i(vdd)
-tran 1n 18u
+tran 1n 16u
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.txt v(xdut.ph1e) v(mag) v(vreg)
@@ -83,7 +83,7 @@ wrdata powerup.txt v(xdut.ph1e) v(mag) v(vreg)
 let vreg_ramp = -1
 let vreg_end = -1
 meas tran vreg_ramp find v(vreg) at=1.7u
-meas tran vreg_end find v(vreg) at=18u
+meas tran vreg_end find v(vreg) at=16u
 if vreg_ramp >= 0 & vreg_end >= 0
   echo "vreg_preset = $x"
   echo "vreg_after_ramp = $&vreg_ramp"

@@ -60,8 +60,8 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - serious
      - One fault is in the ladder, which stays schematic (RH and RL exchanged). The R1/R2 fault patches the
        schematic now and will patch the layout script once the core is drawn.
-     - The faults check. The R1/R2 fault is caught by row null at every corner. The ladder fault is run but cannot
-       be caught while row quantization already fails, and stands open. The layout half *waits* for the drawn core.
+     - The faults check. The R1/R2 fault is caught by row null and the ladder fault by row quantization, both on
+       the schematic. The layout half *waits* for the drawn core.
    * - DR7
      - A power-up from VREG at a rail needs 6,000 to 14,000 periods, beyond the 30-minute run limit, and the run
        times summed past the CI budget.
@@ -82,9 +82,9 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - PH1E resets the comparator-side node 0.3 ns before PH2 falls, while the input node is still on its
        reference, so that charge goes into the taps and cancels. The VGA is sized for three time constants in PH1.
        The quantizer's ideal is the VGA output at the sampling instant.
-     - Row quantization, run now and open: 3, 4 and 0 errors at tt, ss_cold and ff_hot, each 5 to 9 mV from a
-       threshold on a steep part of the IF, from the sampler's remaining tracking lag. The bench prints the samples
-       judged at each threshold. The largest error of the sampled value against the ideal is not printed yet.
+     - Row quantization, covered now on the schematic with the aperture measured in the run (DR17). The bench
+       prints the samples judged at each threshold and the largest error of the sampled value against the ideal
+       (``sample_error_mv``).
    * - DR10
      - The loop gain spreads about 13 times across lock points and corners, so an RC pole placed from the slowest
        case lands inside the fastest loop's band.
@@ -97,9 +97,8 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
        points.
      - moderate
      - Units of about 4.1 kohm at 2 um width, 19 units (12 in R1, 7 in R2), converter current about 6.6 uA.
-     - Rows null_mismatch and null_mismatch_stretch, run now on the schematic: 36.45 to 36.64% in 29 of 30
-       samples. In sample 7 the comparators' offsets exceeded the staircase's clearance and no null was found, so
-       the row is open. On the extracted layout they *wait* for the drawn core.
+     - Rows null_mismatch and null_mismatch_stretch, covered now on the schematic with the converter driven from
+       its flip-flops (DR20). On the extracted layout they *wait* for the drawn core.
    * - DR12
      - With a true offset sigma of 4.0 mV a 30-sample estimate exceeds 4.0 mV for 47% of seed sets.
      - moderate
@@ -126,3 +125,101 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
        the 1.0 mV that the budget assumes (project row integrator_offset). The model is to take the measured mean
        plus and minus 3 sigma at its corner.
      - Row integrator_offset, covered now at every corner. The model's use of the measured figure *waits* for the model.
+   * - DR16
+     - Offset sigma 8.5 and 7.4 mV on the outer comparators at tt, single samples of 16 mV on the sign comparator.
+       The latch and clock NMOS (W/L 320 and 267) swamp the triode input pair (W/L 18), so the latch's mismatch
+       reaches the input multiplied, and VCMC had to rise to 1.0 V for ff_hot.
+     - serious
+     - Measure each matched group's share of the offset, then resize within the Lewis-Gray topology so that the
+       input pair dominates, for 3.2 mV sigma.
+     - Rows offset_pos, offset_zero and offset_neg. Not repaired yet; the rows stand in ``signoff/pending``.
+   * - DR17
+     - The quantizer's ideal was taken where PH1E falls through 0.75 VDD, a fraction fitted on one run. The sample
+       is taken 0.18 to 0.70 ns before PH1E's midpoint depending on the corner, so the landed misses (3, 4 and 0 at
+       tt, ss_cold and ff_hot) came from the reference instant.
+     - serious
+     - The quantizer bench measures the aperture on the sign comparator in the same run, with ramps through zero
+       in both directions at the IF's steepest slope, each after full-scale levels of both signs, read from the
+       comparator's held sample, and judges every IF sample there. It prints the largest sampled-value error and
+       fails when fewer than 80 samples, or fewer than 10 near either outer threshold, are judged.
+     - Row quantization at every corner and the ladder fault (``tests/test_quantizer.py`` for the measurement).
+       Covered now on the schematic.
+   * - DR18
+     - Nothing judged the closed-loop runs' starting duty and the gain searches never checked their result, so a
+       run that started inside the band would pass with a dead loop. The check, once added, found the ss_cold
+       channel search ending 93 dB from its target on a false operating point (DR28).
+     - serious
+     - Project rows channel_start (at most 24.8 %) and powerup_start (at least 48.8 %) on the duty counted over
+       the first 100 samples, gain searches that stop the run when they end more than 0.5 dB from their target,
+       and a duty measurement that refuses a record ending more than a period early.
+     - Rows channel_start and powerup_start; ``tests/test_channel.py``. Covered now.
+   * - DR19
+     - Every probe of the speed and offset benches is one decision from the operating point, so the memory of an
+       opposite decision is never seen.
+     - serious
+     - Take resolve on the decision after a full-scale opposite one, timed from STROBE.
+     - Row resolve. Not repaired yet; listed in ``signoff/pending`` under ``comparator-memory``.
+   * - DR20
+     - The converter staircase sat 20 mV from fixed thresholds (lost at ss_cold_reslow and in mismatch sample 7),
+       started from a different state at each corner, and read the duty as MAG's time above VDD/2. Every MAG toggle
+       moves charge between R1 and R2, so the null depends on the toggle rate.
+     - serious
+     - The converter is driven from its own retiming flip-flops by digital patterns at the IF's toggle statistics,
+       each window starting near its settled state. The null is in counted duty, the charge per toggle is measured
+       from two windows of equal duty, and a settling ratio outside 0 to 0.9 voids the run.
+     - Rows null and null_mismatch (all 30 samples measured); the converter tests in ``tests/test_measure.py``.
+       Covered now on the schematic; the extracted layout *waits* for the drawn core.
+   * - DR21
+     - The ladder taps sagged within each period as the sampling capacitors' charge landed on them: rh - rl fell
+       from 88.0 mV at the sample to 85.2 mV at STROBE at tt, more than half the 5 mV guard.
+     - serious
+     - A 4 pF MIM capacitor across RH and RL, where the charge leaving one tap enters the other. The quantizer
+       bench prints the droop during the decision and judges each sample against the span at its instant.
+     - Row quantization; the bench's ``droop_mv`` (0.61, 0.47 and 0.69 mV at tt, ss_cold and ff_hot). Covered now.
+   * - DR22
+     - The offset bench counts an undecided step among its first four bisection steps as an error, and the sign
+       comparator's first probe sits on its own trip point, so one metastable step voids a sample.
+     - moderate
+     - Start the search off the trip point and let an undecided early step narrow the bracket.
+     - Row offset_zero. Not repaired yet; listed in ``signoff/pending`` under ``offset-bench``.
+   * - DR23
+     - A power-on from 0 V with the input coupling capacitors discharged has not been shown; VCMI charges 10 nF
+       through about 60 kohm.
+     - moderate
+     - A cold power-on run outside CI, recorded, and the power-on time stated.
+     - Not run yet; listed in ``signoff/pending`` under ``cold-power-on``.
+   * - DR24
+     - The landed sign-off took 52 to 54 minutes on 8 cores, about 300 core-minutes, against 200. A 2-core CI
+       machine would pass its 120 minutes.
+     - serious
+     - IF records as behavioural sources, shorter closed-loop runs, a converter bench of its own flip-flops and
+       clock drivers, a shorter quantizer run, and each bench's CPU time listed in the README.
+     - The whole sign-off run of CI, whose time .ci/run prints; the README's table of run times.
+   * - DR25
+     - A bench without samples cannot draw the integrator's mismatch, so a model bench would take 0 mV of offset.
+     - serious
+     - The model takes the nominal offset plus and minus 3 mV, the bound that row integrator_offset holds.
+     - Row loop_settle. *Waits* for the loop model.
+   * - DR26
+     - Under the R1/R2 fault no window ever enters the band, so the settling figure would have no value and the
+       fault would count as a crash.
+     - serious
+     - A record that never settles reports its own length; the converter's null is extrapolated outside its
+       bracket.
+     - The model fault. The converter half is covered now (62.6 % printed under the fault); the model half
+       *waits* for the loop model.
+   * - DR27
+     - A phase margin from the RC pole alone ignores the OTA's mirror poles near 1 MHz, about 15 degrees at the
+       fastest loop.
+     - moderate
+     - The model takes the integrator's own AC response at the corner.
+     - Row loop_stability. *Waits* for the loop model.
+   * - DR28
+     - At ss_cold the whole channel's operating point ended true gmin stepping on a false solution (IBIAS at
+       10 mV with 10 uA flowing into it, VCMI at 25 mV), so every gain search read -90 dB and the landed channel
+       run at ss_cold started from an unintended VREG.
+     - serious
+     - A 1 Tohm shunt on every node (``rshunt=1e12`` in the configuration's spice options) lets dynamic gmin
+       stepping converge at every corner.
+     - The gain-search checks of the channel and power-up benches (DR18), which stop a run whose search misses.
+       Covered now.
