@@ -331,6 +331,24 @@ With a 1 uA tail (gm about 3.5 uS) and 15 pF the first channel runs at tt and ff
 same capacitor, which should bring the loop time constant near 1.5 us at tt. That figure is an estimate from gm, C
 and the duty's slope against VREG seen in the first run, not a measurement.
 
+Closed-loop starting points and run length
+------------------------------------------
+
+The channel bench preset VREG for 3 dB of gain and the power-up bench for 12 dB. In the 18 us channel run at tt the
+MAG duty over the first 100 samples was 26%, only 7 points below the band, against the 8 points that the run must
+start outside it. The power-up run started close to lock: MAG is high while the supply dips to 1.0 V, so the
+integrator pulled VREG from 1.36 V to 1.28 V before the ramp ended, and the duty over the 100 samples after the ramp
+was 23%, inside the band. A preset of 0 dB then started the channel at 3% (a 2.2 us run at tt), and 18 dB started
+the power-up run at 48%, because the dip pulled VREG down by 0.16 V. The channel now starts at 2 dB and the power-up
+run at 21 dB.
+
+The 17 us channel runs (``channel`` bench, schematic, IF record as a behavioural source) started at 9, 6 and 11% at
+tt, ss_cold and ff_hot, crossed the band about 3 us in, overshot to 46 to 48% over the fifth microsecond, and held
+31 to 38% in every 100-sample window from 5 us on. The duty over the last 1,000 samples was 34.5, 34.7 and 34.3%, and
+each run took about 28 minutes of CPU. The 18 us power-up run at tt started at 67% and read 36.0%, its 100-sample
+windows staying within 23 to 52% from 5 us on. The channel runs now end at 15 us and the power-up run at 16 us, so
+that each still counts 1,000 samples from 5 and 6 us on, after the overshoot.
+
 Power-up from a full interruption
 ---------------------------------
 
@@ -360,6 +378,9 @@ null could be found there. A StrongARM comparator with the same sampler, tried o
 mV sigma at 0.15 mW for three comparators, but the specification calls for Lewis-Gray comparators, so the fix is to be
 found within that topology (a larger input pair with a longer channel, and smaller latch devices) and the rows stay
 open.
+
+With the node shunt against the false operating point (below) the same 30 samples gave 7.99, 10.84 and 7.61 mV at tt
+in the sign-off run of CI, and the sign comparator now finds its trip point in every sample.
 
 Crossing runs
 -------------

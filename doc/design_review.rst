@@ -52,7 +52,7 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - Every matched device is budgeted, latch devices are 20 um2 or more and VCMC is low so that Vov/Vds stays
        near 1.
      - Rows offset_pos, offset_zero, offset_neg, resolve and power, run now on the schematic. Resolve and power
-       are met. The offset rows are not (sigma 8.5 and 7.4 mV on the outer comparators at tt) and stand open. The
+       are met. The offset rows are not (sigma 7.99, 10.84 and 7.61 mV at tt in the last CI run) and stand open. The
        VCMC of 1.0 V that the ff_hot corner needs for regeneration is the likely cause (not isolated by a run). Resolve on the extracted layout *waits* for the drawn core.
    * - DR6
      - Both planted circuit faults sat in the drawn core, so once the core is extracted a schematic patch either
@@ -194,7 +194,8 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - serious
      - IF records as behavioural sources, shorter closed-loop runs, a converter bench of its own flip-flops and
        clock drivers, a shorter quantizer run, and each bench's CPU time listed in the README.
-     - The whole sign-off run of CI, whose time .ci/run prints; the README's table of run times.
+     - The whole sign-off run of CI, whose time .ci/run prints (34 minutes on 8 cores, about 165 core-minutes,
+       in the last run); the README's table of run times. Covered now.
    * - DR25
      - A bench without samples cannot draw the integrator's mismatch, so a model bench would take 0 mV of offset.
      - serious

@@ -23,38 +23,42 @@ capacitor is needed. The channel runs from 1.62 to 1.98 V and -40 to 125 C on a 
 ## Results
 
 Every figure below is from the schematic (junction areas and estimated wire loads, no extraction), from the whole
-`signoff run signoff/digitizer.toml` made by `make test` on a fresh clone of this revision (52 minutes on 8 cores),
-at the corner of its column. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V,
-125 C, res and cap low). That run ended SIGNOFF FAIL on two items that were then added to `signoff/pending`
-(null_mismatch and the ladder fault, below). A row marked *open* stands in `signoff/pending` with its reason.
+`signoff run signoff/digitizer.toml` that `.ci/run` made on a fresh clone of this revision, at the corner of its
+column. That run ended SIGNOFF OPEN (every failure on the pending list), took 34 minutes on 8 cores and about 165
+core-minutes, and caught both planted faults. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high),
+ff_hot (1.98 V, 125 C, res and cap low). A row marked *open* stands in `signoff/pending` with its reason.
 
-| Row | Limit | tt | ss_cold | ff_hot | Met | Bench |
-|---|---|---|---|---|---|---|
-| null | 35.8 to 37.8 % | 36.52 | 36.43 | 36.44 | yes on the schematic; the extracted layout is *open* | `converter` |
-| null_stretch (stretch) | 36.3 to 37.3 % | 36.52 | 36.43 | 36.44 | yes on the schematic | `converter` |
-| null_mismatch | 35.8 to 37.8 %, 30 samples at tt | 36.45 to 36.64 in 29 samples, no value in sample 7 | | | no, *open* | `converter` |
-| null_mismatch_stretch (stretch) | 36.3 to 37.3 %, 30 samples at tt | as null_mismatch | | | not measured | `converter` |
-| resolve | 3.0 ns at 1.62 V and -40 C | 1.34 | 1.43 | 1.38 | yes on the schematic; the extracted layout is *open* | `comparator_speed` |
-| offset_pos | sigma 4.0 mV, 30 samples at tt | 8.53 | | | no, *open* | `comparator_offset` |
-| offset_zero | sigma 4.0 mV, 30 samples at tt | no value in sample 29 | | | no, *open* | `comparator_offset` |
-| offset_neg | sigma 4.0 mV, 30 samples at tt | 7.42 | | | no, *open* | `comparator_offset` |
-| quantization | 0 errors of 100 | 3 | 4 | 0 | no, *open* | `quantizer` |
-| vga_range | 16 dB or more | 28.11 | 32.08 | 22.74 | yes | `vga` |
-| loop_settle | 200 us | not built | | | *open* (model) | `loop_model` |
-| loop_stability | 60 deg or more | not built | | | *open* (model) | `loop_model` |
-| model_agreement | 0.3 points | not built | | | *open* (model, layout) | `loop_model` |
-| power | 2.0 mW at tt | 1.886 | | | yes | `channel` |
-| function_typical | 32.8 to 40.8 % at tt | 35.3 | | | yes | `powerup` |
-| function | 32.8 to 40.8 % | 35.3 | 35.2 | 34.9 | yes | `channel` |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | | not built | | | *open* (logic) | |
-| integrator_offset (the project's row) | sigma 1.0 mV, 30 samples at every corner | 0.57 | 0.62 | 0.56 | yes | `integrator` |
+| Row | View | Limit | tt | ss_cold | ff_hot | Status | Bench |
+|---|---|---|---|---|---|---|---|
+| null | schematic | 35.8 to 37.8 % | 36.77 | 36.79 | 36.74 | pass on the schematic; extracted layout *open* | `converter` |
+| null_stretch (stretch) | schematic | 36.3 to 37.3 % | 36.77 | 36.79 | 36.74 | pass on the schematic | `converter` |
+| null_mismatch | schematic | 35.8 to 37.8 %, 30 samples at tt | 36.65 to 36.88 | | | pass on the schematic; extracted layout *open* | `converter` |
+| null_mismatch_stretch (stretch) | schematic | 36.3 to 37.3 %, 30 samples at tt | 36.65 to 36.88 | | | pass on the schematic | `converter` |
+| resolve | schematic | 3.0 ns at 1.62 V and -40 C | 1.33 to 1.34 | 1.43 to 1.43 | 1.37 to 1.38 | pass on the schematic; extracted layout *open* | `comparator_speed` |
+| offset_pos | schematic | sigma 4.0 mV, 30 samples at tt | 7.99 | | | fail, *open* | `comparator_offset` |
+| offset_zero | schematic | sigma 4.0 mV, 30 samples at tt | 10.84 | | | fail, *open* | `comparator_offset` |
+| offset_neg | schematic | sigma 4.0 mV, 30 samples at tt | 7.61 | | | fail, *open* | `comparator_offset` |
+| quantization | schematic | 0 errors of 100 | 0 | 0 | 0 | pass | `quantizer` |
+| vga_range | schematic | 16 dB or more | 28.11 | 32.08 | 22.74 | pass | `vga` |
+| loop_settle | model | 200 us | not built | | | *open* | `loop_model` |
+| loop_stability | model | 60 deg or more | not built | | | *open* | `loop_model` |
+| model_agreement | model, extracted layout | 0.3 points | not built | | | *open* | `loop_model` |
+| power | schematic | 2.0 mW at tt | 1.891 | | | pass | `channel` |
+| function_typical | schematic | 32.8 to 40.8 % at tt | 36.2 | | | pass | `powerup` |
+| function | schematic | 32.8 to 40.8 % | 34.6 | 34.7 | 34.1 | pass | `channel` |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | RTL, routed logic | | not built | | | *open* | |
+| integrator_offset (project row) | schematic | sigma 1.0 mV, 30 samples at every corner | 0.57 | 0.62 | 0.56 | pass | `integrator` |
+| channel_start (project row) | schematic | 24.8 % or less | 9 | 6 | 11 | pass | `channel` |
+| powerup_start (project row) | schematic | 48.8 % or more at tt | 67 | | | pass | `powerup` |
 
-Of the planted faults, R1 and R2 exchanged is caught (row null). The ladder's RH and RL exchanged cannot be caught
-while its row, quantization, already fails, and is *open*.
+Under the planted faults, the ladder's RH and RL exchanged gave 52, 56 and 52 quantization errors and R1 and R2
+exchanged gave a null of 62.6, 62.4 and 62.6 % at tt, ss_cold and ff_hot, so both are caught.
 
-The channel runs start 8 or more points below the band (MAG duty over their first microsecond in single runs of the
-same benches: 23.0% at tt, 9.0% at ss_cold, 14.0% at ff_hot) and judge the last 1,000 samples of 18 us. The power-up
-run starts at 1.8 V with VREG preset for 12 dB of gain, dips to 1.0 V for 0.5 us and ramps back over 1 us.
+The quantizer bench measured the sampler's aperture at -0.38, -0.70 and -0.18 ns from PH1E's fall through VDD/2, the
+droop of rh - rl during the decision at 0.61, 0.47 and 0.69 mV, and the largest error of a sampled value against the
+ideal at 0.52, 2.22 and 0.17 mV, judging 90 of its 100 samples at each corner. The channel runs start with VREG
+preset for 2 dB of gain and judge the last 1,000 samples of 15 us. The power-up run starts at 1.8 V with VREG preset
+for 21 dB, dips to 1.0 V for 0.5 us, ramps back over 1 us and judges the last 1,000 samples of 16 us.
 
 ## Commands
 
@@ -66,7 +70,7 @@ the pending list.
 |---|---|
 | `make run` | the main job: the whole channel at tt, closed loop at -15 dBm from below the band; prints MAG duty (`duty_pct`), VREG (`vreg_end`) and power (`power_mw`) |
 | `make test` | the tests: pytest on the measurement code, then `signoff run signoff/digitizer.toml` whole, after printing `signoff/pending` |
-| `make cases` | rewrites the IF records and the converter patterns under `tests/cases/` |
+| `make cases` | rewrites the IF records, the converter patterns and the quantizer's probe record under `tests/cases/` |
 | `make crossings` | the shortest benches at the crossings of the supply, temperature and passive ranges, outside CI |
 
 `.ci/run` installs what the tests use (Debian's make and patch, and numpy, scipy and pytest in a virtual environment
@@ -104,25 +108,30 @@ and `core` and `channel` are included by the benches.
 ## Verification
 
 The benches are plain ngspice decks in `benches/`. Those that read waveforms write them with `wrdata`, and the
-measurement code in `measure/` turns them into figures (MAG duty, ideal quantization, converter null). The code has
-its own pytest tests in `tests/`, and the test inputs that the project writes (IF records and the converter
-patterns) are in `tests/cases/` with the generator `tools/make_cases.py`. The planted faults are patches in
-`tests/faults/`.
+measurement code in `measure/` turns them into figures (MAG duty, the sampler's aperture and ideal quantization,
+converter null). The code has its own pytest tests in `tests/`, and the test inputs that the project writes (IF
+records, the converter patterns and the quantizer's probe record) are in `tests/cases/` with the generator
+`tools/make_cases.py`. The planted faults are patches in `tests/faults/`. Every simulation runs with a 1 Tohm shunt
+on each node (`rshunt`), without which the channel's operating point at ss_cold is a false one.
 
 ### Transistor runs
 
-The first whole-channel run simulated 2,000 samples in 32 minutes, about 62 samples per minute, and every run was
-sized from it. Times below are wall times of single runs on this machine while other runs shared its 8 cores.
+The whole channel costs about 0.9 s of CPU per period. Times below are the wall times of each run in the CI run
+above, where no more runs than cores shared the machine, so they stand for CPU time.
 
-| Bench | Simulated | Time of one run | Runs in CI |
-|---|---|---|---|
-| `channel` | 18 us, 1,800 samples | 27 to 31 min | 3 |
-| `powerup` | 19 us | 30 min | 1 |
-| `converter` | converter and retiming flip-flops alone, 2.59 us, 258 samples | 2 to 3.5 min (about 2 min of CPU) | 36 (3 corners, 30 mismatch samples, 3 under a planted fault) |
-| `quantizer` | AC search, then 1.5 us | 5 min | 6 (3 corners, 3 under a planted fault) |
-| `comparator_offset` | nine 9 ns bisection steps | 40 s | 33 (3 corners, 30 mismatch samples) |
-| `comparator_speed` | ten bisection steps, then two decisions | 80 s | 3 |
-| `vga`, `integrator` | DC and AC | a few seconds | 3 and 93 |
+| Bench | Simulated | CPU of one run | Runs in CI | CPU in CI |
+|---|---|---|---|---|
+| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 22 to 23 min | 3 | 68 min |
+| `powerup` | whole channel, AC search, then 16 us | 23.5 min | 1 | 23.5 min |
+| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 4.0 to 4.4 min | 6 (3 corners, 3 under the ladder fault) | 25 min |
+| `converter` | converter, retiming flip-flops and MAG gate, 2.59 us (258 samples) | 34 to 38 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 20 min |
+| `comparator_offset` | nine 9 ns bisection steps | 39 s | 33 (3 corners, 30 mismatch samples) | 21 min |
+| `comparator_speed` | ten bisection steps, then two decisions | 68 s | 3 | 3.4 min |
+| `integrator` | DC and AC | 3 s | 93 (3 corners, 30 mismatch samples at each) | 4.6 min |
+| `vga` | DC and AC | 4 s | 3 | 0.2 min |
+
+The closed-loop runs start last, so on a 2-core machine the run takes about half of the other work (about 35
+minutes), then two rounds of closed-loop runs (about 47 minutes) and the fault reruns (about 7 minutes).
 
 The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in
 `doc/design_review.rst`.
