@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import quantizer  # noqa: E402
 from measure.waveforms import WaveformError  # noqa: E402
-from test_measure import EDGE, PERIOD, VDD, assert_fails, measured, run, steps, write_wrdata  # noqa: E402
+from test_measure import EDGE, PERIOD, VDD, assert_fails, damage, measured, run, steps, write_wrdata  # noqa: E402
 
 PH1E_FALL = 4.6e-9
 PH1E_RISE = 9.45e-9
@@ -256,27 +256,18 @@ def test_strobe_missing_between_instants_fails():
 
 @pytest.mark.parametrize("how, message", [
     ("missing", "not found"),
-    ("cut", "cut"),
-    ("half", "needed|outside the waveform"),
-    ("garbled", "garbled"),
+    ("cut last line", "cut"),
+    ("half the rows", "needed|outside the waveform"),
+    ("non-numeric field", "garbled"),
     ("no held node", "missing"),
 ])
 def test_damaged_file_fails_without_figures(tmp_path, how, message):
     sampler_file(tmp_path)
     path = tmp_path / "quantizer.txt"
-    lines = path.read_text().splitlines(keepends=True)
-    if how == "missing":
-        path.unlink()
-    elif how == "cut":
-        path.write_text("".join(lines)[:-20])
-    elif how == "half":
-        path.write_text("".join(lines[:len(lines) // 2]))
-    elif how == "garbled":
-        lines[80] = lines[80].replace("e", "x", 1)
-        path.write_text("".join(lines))
+    if how == "no held node":
+        path.write_text(path.read_text().replace("v(xdut.xp)", "v(xdut.other)", 1))
     else:
-        lines[0] = lines[0].replace("v(xdut.xp)", "v(xdut.other)")
-        path.write_text("".join(lines))
+        damage(path, how)
     done, _ = run("quantizer", tmp_path, "--start", f"{START:g}", "--probes", PROBES)
     assert_fails(done, message)
 
