@@ -40,7 +40,7 @@ vforce vforce 0 dc 0.9
 .control
 set num_threads=1
 
-* vreg for 2 dB of vga gain: about 15 % duty at -15 dBm, well below the band
+* vreg for 2 dB of vga gain: about 10 % duty at -15 dBm, well below the band
 set lo = 0.3
 set hi = 1.9
 repeat 14

@@ -41,7 +41,8 @@ vforce vforce 0 dc 1.2
 .control
 set num_threads=1
 
-* vreg for 21 dB of vga gain: the dip pulls it down by about 0.1 V, and the duty after the ramp must still lie well above the band
+* vreg for 21 dB of vga gain: the dip pulls it down by about 0.16 V, and the duty after the
+* ramp must still lie well above the band
 set lo = 0.3
 set hi = 1.95
 repeat 14

@@ -54,7 +54,19 @@ repeat 14
   end
   destroy all
 end
+
+* a search that missed its gain would judge too few samples near the outer thresholds, so the run stops
 alter vreg dc = $x
+ac lin 1 10meg 10meg
+let gain_error = abs(db((v(outp)-v(outn))/(v(inp)-v(inn))) - 13)
+set gain_ok = 1
+if gain_error > 0.5
+  echo "error: the gain search ended $&gain_error dB from 13 dB"
+  set gain_ok = 0
+end
+destroy all
+
+if $gain_ok
 echo "vreg_held = $x"
 
 * the sign comparator's sampled nodes give the aperture and the sampled values
@@ -63,5 +75,6 @@ tran 1n 1.37u
 set wr_singlescale
 set wr_vecnames
 wrdata quantizer.txt v(ph1e) v(strobe) v(outp) v(outn) v(rh) v(rl) v(xcore.xzero.xp) v(xcore.xzero.xn) v(sign) v(mag)
+end
 .endc
 .end

@@ -150,7 +150,8 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
        channel search ending 93 dB from its target on a false operating point (DR28).
      - serious
      - Project rows channel_start (at most 24.8 %) and powerup_start (at least 48.8 %) on the duty counted over
-       the first 100 samples, gain searches that stop the run when they end more than 0.5 dB from their target,
+       the first 100 samples, gain searches (channel, power-up and quantizer) that stop the run when they end more
+       than 0.5 dB from their target,
        and a duty measurement that refuses a record ending more than a period early.
      - Rows channel_start and powerup_start; ``tests/test_channel.py``. Covered now.
    * - DR19
