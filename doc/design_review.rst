@@ -195,7 +195,7 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - serious
      - IF records as behavioural sources, shorter closed-loop runs, a converter bench of its own flip-flops and
        clock drivers, a shorter quantizer run, and each bench's CPU time listed in the README.
-     - The whole sign-off run of CI, whose time .ci/run prints (34 minutes on 8 cores, about 165 core-minutes,
+     - The whole sign-off run of CI, whose time .ci/run prints (32 minutes on 8 cores, about 155 core-minutes,
        in the last run); the README's table of run times. Covered now.
    * - DR25
      - A bench without samples cannot draw the integrator's mismatch, so a model bench would take 0 mV of offset.

@@ -24,7 +24,7 @@ capacitor is needed. The channel runs from 1.62 to 1.98 V and -40 to 125 C on a 
 
 Every figure below is from the schematic (junction areas and estimated wire loads, no extraction), from the whole
 `signoff run signoff/digitizer.toml` that `.ci/run` made on a fresh clone of this revision, at the corner of its
-column. That run ended SIGNOFF OPEN (every failure on the pending list), took 34 minutes on 8 cores and about 165
+column. That run ended SIGNOFF OPEN (every failure on the pending list), took 32 minutes on 8 cores and about 155
 core-minutes, and caught both planted faults. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high),
 ff_hot (1.98 V, 125 C, res and cap low). A row marked *open* stands in `signoff/pending` with its reason.
 
