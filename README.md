@@ -116,8 +116,9 @@ on each node (`rshunt`), without which the channel's operating point at ss_cold 
 
 ### Transistor runs
 
-The whole channel costs about 0.9 s of CPU per period. Times below are the wall times of each run in the CI run
-above, where no more runs than cores shared the machine, so they stand for CPU time.
+The whole channel costs about 0.9 s of CPU per period. Times below are the wall times of each run in a clean-clone CI
+run of the revision before the last bench change (a checked quantizer gain search), where no more runs than cores
+shared the machine, so they stand for CPU time. The run above agreed within 0.3 minutes a run.
 
 | Bench | Simulated | CPU of one run | Runs in CI | CPU in CI |
 |---|---|---|---|---|
