@@ -118,7 +118,8 @@ on each node (`rshunt`), without which the channel's operating point at ss_cold 
 
 The whole channel costs about 0.9 s of CPU per period. Times below are the wall times of each run in a clean-clone CI
 run of the revision before the last bench change (a checked quantizer gain search), where no more runs than cores
-shared the machine, so they stand for CPU time. The run above agreed within 0.3 minutes a run.
+shared the machine, so they stand for CPU time. In the run above each bench took the same or up to 1.1 minutes
+less a run (the channel runs 21 to 22 minutes).
 
 | Bench | Simulated | CPU of one run | Runs in CI | CPU in CI |
 |---|---|---|---|---|
