@@ -1,6 +1,8 @@
 CONFIG := signoff/digitizer.toml
 
-.PHONY: run test pytest signoff cases crossings plots
+.PHONY: run test pytest signoff cases crossings plots layout
+
+PYTHON_EXE ?= python3
 
 # whole channel, closed loop at -15 dBm, typical corner
 run:
@@ -16,6 +18,10 @@ signoff:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+
+# drawn core under build/gds, read by the layout keys of signoff/core.toml and signoff/digitizer.toml
+layout:
+	$(PYTHON_EXE) layout/core.py build/gds
 
 # test inputs under tests/cases, written by the project's generator
 cases:

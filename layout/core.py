@@ -1,0 +1,487 @@
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "rpm": (86, 20), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "label": (68, 5),
+}
+
+# converter, cells/converter.spice
+# name: device, drain, gate, source, w, l, fingers
+CONVERTER_MOS = [
+    ("xma", "nfet_01v8", "VCP", "A", "s", 1, 0.5, 1),
+    ("xmb", "nfet_01v8", "VCP", "BB", "s", 1, 0.5, 1),
+    ("xmc", "nfet_01v8", "VCN", "AB", "m", 2, 0.5, 1),
+    ("xmd", "nfet_01v8", "m", "B", "s", 2, 0.5, 1),
+    ("xmdi", "nfet_01v8", "IBC", "IBC", "q", 3, 1, 1),
+    ("xmdr", "nfet_01v8", "q", "IBC", "VSS", 1, 6, 1),
+    ("xmtc", "nfet_01v8", "s", "IBC", "t", 4, 1, 1),
+    ("xmt", "nfet_01v8", "t", "IBC", "VSS", 1.335, 6, 1),
+]
+
+# res_high_po units of w = 2, l = 24, top head first
+CONVERTER_RES = [
+    ("xrc1", "VDD", "x1"), ("xrc2", "x2", "x1"), ("xrc3", "x2", "x3"), ("xrc4", "x4", "x3"),
+    ("xrc5", "x4", "x5"), ("xrc6", "x6", "x5"), ("xrc7", "x6", "x7"), ("xrc8", "cm", "x7"),
+    ("xr1a", "cm", "p1"), ("xr1b", "p2", "p1"), ("xr1c", "p2", "p3"), ("xr1d", "p4", "p3"),
+    ("xr1e", "p4", "p5"), ("xr1f", "p6", "p5"), ("xr1g", "p6", "p7"), ("xr1h", "p8", "p7"),
+    ("xr1i", "p8", "p9"), ("xr1j", "p10", "p9"), ("xr1k", "p10", "p11"), ("xr1l", "VCP", "p11"),
+    ("xr2a", "cm", "n1"), ("xr2b", "n2", "n1"), ("xr2c", "n2", "n3"), ("xr2d", "n4", "n3"),
+    ("xr2e", "n4", "n5"), ("xr2f", "n6", "n5"), ("xr2g", "n6", "VCN"),
+]
+
+# common centroid of R1 (1), R2 (2) and the common-mode string (c), left half mirrored about a centre R2
+CENTROID_HALF = "1c121c12c1c12"
+
+# name: top plate, bottom plate, w, l
+CONVERTER_MIM = [("xcd", "VCP", "VCN", 36, 36), ("xcp", "VCP", "VDD", 10, 10), ("xcn", "VCN", "VDD", 10, 10)]
+
+CONVERTER_PORTS = ["VDD", "VSS", "A", "AB", "B", "BB", "VCP", "VCN", "IBC"]
+
+# core's own gates and buffers, cells/core.spice
+CORE_MOS = [
+    ("xmn1", "nfet_01v8", "magb", "a", "VSS", 0.84, 0.15, 1),
+    ("xmn2", "nfet_01v8", "magb", "bb", "VSS", 0.84, 0.15, 1),
+    ("xmp1", "pfet_01v8", "p1", "a", "VDD", 1.68, 0.15, 1),
+    ("xmp2", "pfet_01v8", "magb", "bb", "p1", 1.68, 0.15, 1),
+    ("xmag.xmp1", "pfet_01v8", "MAG", "magb", "VDD", 2, 0.15, 1),
+    ("xmag.xmn1", "nfet_01v8", "MAG", "magb", "VSS", 1, 0.15, 1),
+    ("xmn3", "nfet_01v8", "signb", "s", "VSS", 0.84, 0.15, 1),
+    ("xmp3", "pfet_01v8", "signb", "s", "VDD", 0.84, 0.15, 1),
+    ("xsign.xmp1", "pfet_01v8", "SIGN", "signb", "VDD", 2, 0.15, 1),
+    ("xsign.xmn1", "nfet_01v8", "SIGN", "signb", "VSS", 1, 0.15, 1),
+]
+
+# comparator instances: name, REFP, REFN, Q, QB
+CORE_COMPARATORS = [("xpos", "RH", "RL", "a", "ab"), ("xzero", "RM", "RM", "s", "sb"), ("xneg", "RL", "RH", "b", "bb")]
+
+CORE_PORTS = ["VDD", "VSS", "INP", "INN", "RH", "RM", "RL", "VCMC", "PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B",
+              "STROBE", "IBC", "VCP", "VCN", "SIGN", "MAG"]
+
+# comparator, cells/comparator.spice and cells/comparator_flop.spice
+COMPARATOR_MOS = {
+    "xsipn": ("nfet_01v8", "tp", "PH1", "INP", 3, 0.15, 1),
+    "xsipp": ("pfet_01v8", "tp", "PH1B", "INP", 10, 0.15, 2),
+    "xsrpn": ("nfet_01v8", "tp", "PH2", "REFP", 0.84, 0.15, 1),
+    "xsrpp": ("pfet_01v8", "tp", "PH2B", "REFP", 2, 0.15, 1),
+    "xsinn": ("nfet_01v8", "tn", "PH1", "INN", 3, 0.15, 1),
+    "xsinp": ("pfet_01v8", "tn", "PH1B", "INN", 10, 0.15, 2),
+    "xsrnn": ("nfet_01v8", "tn", "PH2", "REFN", 0.84, 0.15, 1),
+    "xsrnp": ("pfet_01v8", "tn", "PH2B", "REFN", 2, 0.15, 1),
+    "xrsp": ("nfet_01v8", "xp", "PH1E", "VCMC", 10, 0.15, 2),
+    "xrpp": ("pfet_01v8_lvt", "xp", "PH1EB", "VCMC", 10, 0.35, 2),
+    "xrsn": ("nfet_01v8", "xn", "PH1E", "VCMC", 10, 0.15, 2),
+    "xrpn": ("pfet_01v8_lvt", "xn", "PH1EB", "VCMC", 10, 0.35, 2),
+    "xinl": ("nfet_01v8", "sl", "xp", "VSS", 9, 0.5, 2),
+    "xinr": ("nfet_01v8", "sr", "xn", "VSS", 9, 0.5, 2),
+    "xlnl": ("nfet_01v8", "dl", "outr", "sl", 80, 0.25, 16),
+    "xlnr": ("nfet_01v8", "dr", "outl", "sr", 80, 0.25, 16),
+    "xckl": ("nfet_01v8", "outl", "STROBE", "dl", 40, 0.15, 8),
+    "xckr": ("nfet_01v8", "outr", "STROBE", "dr", 40, 0.15, 8),
+    "xlpl": ("pfet_01v8_lvt", "outl", "outr", "VDD", 80, 0.5, 16),
+    "xlpr": ("pfet_01v8_lvt", "outr", "outl", "VDD", 80, 0.5, 16),
+    "xprl": ("pfet_01v8", "outl", "STROBE", "VDD", 4, 0.15, 1),
+    "xprr": ("pfet_01v8", "outr", "STROBE", "VDD", 4, 0.15, 1),
+    "xsbn": ("nfet_01v8", "strobeb", "STROBE", "VSS", 0.84, 0.15, 1),
+    "xsbp": ("pfet_01v8", "strobeb", "STROBE", "VDD", 1.68, 0.15, 1),
+    "xrdl": ("nfet_01v8", "dl", "strobeb", "VSS", 1, 0.15, 1),
+    "xrdr": ("nfet_01v8", "dr", "strobeb", "VSS", 1, 0.15, 1),
+    "xrsl": ("nfet_01v8", "sl", "strobeb", "VSS", 1, 0.15, 1),
+    "xrsr": ("nfet_01v8", "sr", "strobeb", "VSS", 1, 0.15, 1),
+    "xeq": ("pfet_01v8", "outl", "STROBE", "outr", 2, 0.15, 1),
+    "xbl1n": ("nfet_01v8", "bl1", "outl", "VSS", 0.42, 0.15, 1),
+    "xbl1p": ("pfet_01v8", "bl1", "outl", "VDD", 0.84, 0.15, 1),
+    "xbr1n": ("nfet_01v8", "br1", "outr", "VSS", 0.42, 0.15, 1),
+    "xbr1p": ("pfet_01v8", "br1", "outr", "VDD", 0.84, 0.15, 1),
+    "xbl2n": ("nfet_01v8", "setl", "bl1", "VSS", 0.42, 0.15, 1),
+    "xbl2p": ("pfet_01v8", "setl", "bl1", "VDD", 0.84, 0.15, 1),
+    "xbr2n": ("nfet_01v8", "setr", "br1", "VSS", 0.42, 0.15, 1),
+    "xbr2p": ("pfet_01v8", "setr", "br1", "VDD", 0.84, 0.15, 1),
+    "dummy_n": ("nfet_01v8", "VSS", "VSS", "VSS", 5, 0.25, 1),
+    "dummy_p": ("pfet_01v8_lvt", "VDD", "VDD", "VDD", 5, 0.5, 1),
+}
+
+# name: top plate, bottom plate, w, l
+COMPARATOR_MIM = {"xcsp": ("xp", "tp", 9.2, 9.2), "xcsn": ("xn", "tn", 9.2, 9.2)}
+
+NAND_MOS = {
+    "xn1": ("nfet_01v8", "Y", "A", "mid", 0.84, 0.15, 1),
+    "xn2": ("nfet_01v8", "mid", "B", "VSS", 0.84, 0.15, 1),
+    "xp1": ("pfet_01v8", "Y", "A", "VDD", 0.42, 0.15, 1),
+    "xp2": ("pfet_01v8", "Y", "B", "VDD", 0.42, 0.15, 1),
+}
+
+FLOP_MOS = {
+    "xm1n": ("nfet_01v8", "m1", "CK", "D", 0.42, 0.15, 1),
+    "xm1p": ("pfet_01v8", "m1", "CKB", "D", 0.42, 0.15, 1),
+    "xm2n": ("nfet_01v8", "m2", "m1", "VSS", 0.42, 0.15, 1),
+    "xm2p": ("pfet_01v8", "m2", "m1", "VDD", 0.84, 0.15, 1),
+    "xm3n": ("nfet_01v8", "m3", "m2", "VSS", 0.42, 0.3, 1),
+    "xm3p": ("pfet_01v8", "m3", "m2", "VDD", 0.42, 0.3, 1),
+    "xm4n": ("nfet_01v8", "m1", "CKB", "m3", 0.42, 0.15, 1),
+    "xm4p": ("pfet_01v8", "m1", "CK", "m3", 0.42, 0.15, 1),
+    "xs1n": ("nfet_01v8", "s1", "CKB", "m2", 0.42, 0.15, 1),
+    "xs1p": ("pfet_01v8", "s1", "CK", "m2", 0.42, 0.15, 1),
+    "xs2n": ("nfet_01v8", "s2", "s1", "VSS", 0.42, 0.15, 1),
+    "xs2p": ("pfet_01v8", "s2", "s1", "VDD", 0.84, 0.15, 1),
+    "xs3n": ("nfet_01v8", "s3", "s2", "VSS", 0.42, 0.3, 1),
+    "xs3p": ("pfet_01v8", "s3", "s2", "VDD", 0.42, 0.3, 1),
+    "xs4n": ("nfet_01v8", "s1", "CK", "s3", 0.42, 0.15, 1),
+    "xs4p": ("pfet_01v8", "s1", "CKB", "s3", 0.42, 0.15, 1),
+    "xon": ("nfet_01v8", "Q", "s1", "VSS", 0.84, 0.15, 1),
+    "xop": ("pfet_01v8", "Q", "s1", "VDD", 1.68, 0.15, 1),
+}
+
+# instance: subcircuit, port map
+COMPARATOR_SUBCELLS = {
+    "xlatq": (NAND_MOS, {"A": "setr", "B": "qlb", "Y": "ql"}),
+    "xlatb": (NAND_MOS, {"A": "setl", "B": "ql", "Y": "qlb"}),
+    "xflq": (FLOP_MOS, {"D": "ql", "CK": "PH2", "CKB": "PH2B", "Q": "Q"}),
+    "xflb": (FLOP_MOS, {"D": "qlb", "CK": "PH2", "CKB": "PH2B", "Q": "QB"}),
+}
+
+# left half from the outer end to the axis; the right half mirrors it with these partners
+COMPARATOR_LEFT = [
+    "xflb", "xlatb", "xbl2p", "xbl2n", "xbl1p", "xbl1n", "xsrpp", "xsrpn", "xsipp", "xsipn", "xcsp",
+    "dummy_p", "xrpp", "xprl", "xlpl", "dummy_n", "xrsp", "xrdl", "xrsl", "xckl", "xlnl", "xinl",
+]
+COMPARATOR_PARTNER = {
+    "xflb": "xflq", "xlatb": "xlatq", "xbl2p": "xbr2p", "xbl2n": "xbr2n", "xbl1p": "xbr1p", "xbl1n": "xbr1n",
+    "xsrpp": "xsrnp", "xsrpn": "xsrnn", "xsipp": "xsinp", "xsipn": "xsinn", "xcsp": "xcsn", "dummy_p": "dummy_p",
+    "xrpp": "xrpn", "xprl": "xprr", "xlpl": "xlpr", "dummy_n": "dummy_n", "xrsp": "xrsn", "xrdl": "xrdr",
+    "xrsl": "xrsr", "xckl": "xckr", "xlnl": "xlnr", "xinl": "xinr",
+}
+COMPARATOR_AXIS = ["xsbn", "xeq", "xsbp"]
+
+COMPARATOR_PORTS = ["VDD", "VSS", "INP", "INN", "REFP", "REFN", "VCMC", "PH1", "PH1B", "PH1E", "PH1EB",
+                    "PH2", "PH2B", "STROBE", "Q", "QB"]
+# these run the whole width of the comparator, so that abutted instances share them
+COMPARATOR_RAILS = ["VDD", "VSS", "INP", "INN", "VCMC", "PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B", "STROBE"]
+
+SD = 0.29
+TRACK = 0.6
+WIRE = 0.32
+CUT = 0.15
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layer = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.devices = {}
+        self.metal2 = []
+
+    def box(self, cell, layer, x1, y1, x2, y2):
+        cell.shapes(self.layer[layer]).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+    def square(self, cell, layer, x, y, half):
+        self.box(cell, layer, x - half, y - half, x + half, y + half)
+
+    def label(self, cell, text, x, y):
+        self.square(cell, "met1", x, y, 0.16)
+        cell.shapes(self.layer["label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+    def contacts(self, cell, layer, x1, x2, y1, y2, pitch):
+        count = max(1, int((y2 - y1 - 0.17) / pitch + 1e-6) + 1)
+        start = snap((y1 + y2 - (count - 1) * pitch - 0.17) / 2)
+        for index in range(count):
+            y = start + index * pitch
+            self.box(cell, layer, x1, y, x2, y + 0.17)
+        return start, start + (count - 1) * pitch + 0.17
+
+    def column(self, cell, x, height, top, bottom, end=0.06):
+        # li and met1 over one row of diffusion or tap contacts, met1 run on to the bars
+        low, high = self.contacts(cell, "licon", x + 0.06, x + 0.23, end, height - end, 0.34)
+        self.box(cell, "li", x + 0.06, low - 0.08, x + 0.23, high + 0.08)
+        mlow, mhigh = self.contacts(cell, "mcon", x + 0.06, x + 0.23, low - 0.08, high + 0.08, 0.36)
+        self.box(cell, "met1", x + 0.03, min(bottom, mlow - 0.06), x + 0.26, max(top, mhigh + 0.06))
+
+    def mos(self, device, w, l, fingers):
+        key = (device, w, l, fingers)
+        if key in self.devices:
+            return self.devices[key]
+        name = f"{device}_w{w:g}_l{l:g}_f{fingers}".replace(".", "p")
+        cell = self.layout.create_cell(name)
+        pfet = device.startswith("pfet")
+        width = snap(w / fingers)
+        pitch = SD + l
+        length = fingers * pitch + SD
+        tap = length + 0.75
+
+        # diffusion, tap and implants
+        self.box(cell, "diff", 0, 0, length, width)
+        self.box(cell, "tap", tap, 0, tap + SD, width)
+        self.box(cell, "psdm" if pfet else "nsdm", -0.125, -0.125, length + 0.4, width + 0.125)
+        self.box(cell, "nsdm" if pfet else "psdm", length + 0.4, -0.125, tap + SD + 0.125, width + 0.125)
+        if pfet:
+            self.box(cell, "nwell", -1.0, -0.3, tap + SD + 0.4, width + 0.35)
+        if device.endswith("lvt"):
+            self.box(cell, "lvtn", -0.18, -0.18, length + 0.18, width + 0.18)
+
+        # gates, joined by a bar over the top
+        for finger in range(fingers):
+            x = SD + finger * pitch
+            self.box(cell, "poly", x, -0.13, x + l, width + 0.46)
+        self.box(cell, "poly", -0.8, width + 0.13, length - SD, width + 0.46)
+        gate = (-0.55, width + 0.295)
+        self.square(cell, "licon", *gate, 0.085)
+        self.square(cell, "npc", *gate, 0.185)
+        self.square(cell, "li", *gate, 0.165)
+        self.square(cell, "mcon", *gate, 0.085)
+        self.square(cell, "met1", *gate, 0.18)
+
+        # sources join below, drains above
+        for strip in range(fingers + 1):
+            x = strip * pitch
+            if strip % 2:
+                self.column(cell, x, width, width + 0.92, 0)
+            else:
+                self.column(cell, x, width, width, -0.92)
+        last_source = (fingers // 2) * 2 * pitch
+        self.box(cell, "met1", -0.05, -0.92, last_source + SD, -0.6)
+        self.box(cell, "met1", pitch, width + 0.6, length + 0.4, width + 0.92)
+        # a tap wants 0.12 round its contacts along the column
+        self.column(cell, tap, width, width + 0.92, 0, end=0.12)
+        self.box(cell, "met1", tap - 0.035, width + 0.6, tap + SD + 0.035, width + 0.92)
+
+        pins = {"g": gate, "s": (0.145, -0.76), "d": (length + 0.2, width + 0.76), "b": (tap + 0.145, width + 0.76)}
+        slot = (-1.0, tap + SD + 0.4)
+        self.devices[key] = (cell, pins, slot, "met1")
+        return self.devices[key]
+
+    def resistor(self):
+        key = "res_high_po"
+        if key in self.devices:
+            return self.devices[key]
+        cell = self.layout.create_cell("res_high_po_w2_l24")
+        head = 2.16
+        body = 24
+        top = body + 2 * head
+        self.box(cell, "poly", 0, 0, 2, top)
+        self.box(cell, "polyres", 0, head, 2, head + body)
+        self.box(cell, "rpm", -0.2, -0.2, 2.2, top + 0.2)
+        self.box(cell, "psdm", -0.11, -0.11, 2.11, top + 0.11)
+        self.box(cell, "npc", -0.095, -0.095, 2.095, top + 0.095)
+        for y in (0, head + body):
+            for slot in range(5):
+                x = 0.185 + slot * 0.36
+                self.box(cell, "licon", x, y + 0.08, x + 0.19, y + 2.08)
+            self.box(cell, "li", 0, y, 2, y + head)
+            for row in range(5):
+                for col in range(5):
+                    self.square(cell, "mcon", 0.28 + col * 0.36, y + 0.36 + row * 0.36, 0.085)
+            self.box(cell, "met1", 0, y, 2, y + head)
+        pins = {"top": (1.0, head + body + head / 2), "bottom": (1.0, head / 2)}
+        self.devices[key] = (cell, pins, (0, 2), "met1")
+        return self.devices[key]
+
+    def mim(self, w, l):
+        key = ("mim", w, l)
+        if key in self.devices:
+            return self.devices[key]
+        cell = self.layout.create_cell(f"cap_mim_w{w:g}_l{l:g}".replace(".", "p"))
+
+        # plates, via3 over the whole top plate
+        self.box(cell, "capm", 0, 0, w, l)
+        self.box(cell, "met3", -0.3, -0.3, w + 0.3, l + 0.3)
+        self.box(cell, "met4", 0.1, 0.1, w - 0.1, l - 0.1)
+        count_x = int((w - 0.6) / 1.0) + 1
+        count_y = int((l - 0.6) / 1.0) + 1
+        for i in range(count_x):
+            for j in range(count_y):
+                x = 0.3 + i * (w - 0.8) / max(1, count_x - 1)
+                y = 0.3 + j * (l - 0.8) / max(1, count_y - 1)
+                self.box(cell, "via3", x, y, x + 0.2, y + 0.2)
+
+        # top plate down to met2 through its own met3 pad, which Magic wants 1.34 from the plate
+        top = snap(w * 0.25)
+        self.box(cell, "met4", top - 0.25, -2.5, top + 0.25, 0.1)
+        self.square(cell, "via3", top, -2.2, 0.1)
+        self.box(cell, "met3", top - 0.3, -2.8, top + 0.3, -1.9)
+        self.square(cell, "via2", top, -2.55, 0.1)
+        self.square(cell, "met2", top, -2.55, 0.2)
+
+        # bottom plate tab
+        bottom = snap(w * 0.75)
+        self.box(cell, "met3", bottom - 0.3, -2.8, bottom + 0.3, -0.3)
+        self.square(cell, "via2", bottom, -2.55, 0.1)
+        self.square(cell, "met2", bottom, -2.55, 0.2)
+
+        pins = {"top": (top, -2.55), "bottom": (bottom, -2.55)}
+        self.devices[key] = (cell, pins, (-1.3, w + 1.3), "met2")
+        return self.devices[key]
+
+    def place(self, parent, device, x, y, mirror, nets, pins_out, flip=False):
+        cell, pins, slot, kind = device
+        if mirror:
+            rotation = db.DTrans.M90
+            left = x + slot[1]
+        else:
+            rotation = db.DTrans.R0
+            left = x - slot[0]
+        if flip:
+            rotation = db.DTrans.M0 if not mirror else db.DTrans.R180
+        trans = db.DTrans(rotation, db.DVector(snap(left), snap(y)))
+        parent.insert(db.DCellInstArray(cell.cell_index(), trans))
+        for terminal, net in nets.items():
+            point = trans * db.DPoint(*pins[terminal])
+            pins_out.append((net, point.x, point.y, kind))
+        return x + slot[1] - slot[0]
+
+    def riser(self, cell, net, x, y1, y2, via_low, via_high):
+        low, high = min(y1, y2), max(y1, y2)
+        self.box(cell, "met2", x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
+        self.metal2.append((cell.name, net, x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2))
+        for y, wanted in ((y1, via_low), (y2, via_high)):
+            if wanted:
+                self.square(cell, "via", x, y, CUT / 2)
+
+    def channel(self, cell, nets, base, upward):
+        step = TRACK if upward else -TRACK
+        return {net: base + step * (index + 0.5) for index, net in enumerate(nets)}
+
+    def route(self, cell, tracks, pins, spans=None, margin=0.3):
+        # one met1 track a net, met2 risers from each pin
+        spans = dict(spans or {})
+        for net, x, y, kind in pins:
+            if net not in tracks:
+                continue
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+            if kind != "track":
+                self.riser(cell, net, x, y, tracks[net], kind == "met1", True)
+        for net, (low, high) in spans.items():
+            y = tracks[net]
+            self.box(cell, "met1", low - margin, y - WIRE / 2, high + margin, y + WIRE / 2)
+
+    def link(self, cell, net, x, first, second, pins_first, pins_second):
+        # a met2 riser from one channel's track to another's
+        pins_first.append((net, x, first[net], "track"))
+        pins_second.append((net, x, second[net], "track"))
+        self.riser(cell, net, x, first[net], second[net], True, True)
+
+    def check_metal2(self):
+        # risers of different nets in one cell must keep 0.14 apart
+        by_cell = {}
+        for entry in self.metal2:
+            by_cell.setdefault(entry[0], []).append(entry[1:])
+        for name, shapes in by_cell.items():
+            shapes.sort(key=lambda shape: shape[1])
+            for i, (net, x1, y1, x2, y2) in enumerate(shapes):
+                for other, u1, v1, u2, v2 in shapes[i + 1:]:
+                    if u1 > x2 + 0.14:
+                        break
+                    if other != net and v1 < y2 + 0.14 and y1 < v2 + 0.14:
+                        raise SystemExit(f"{name}: met2 of {net} and {other} meet near x = {x1:.2f}")
+
+    def converter(self, labels):
+        cell = self.layout.create_cell("converter")
+        pitch = 3.5
+        unit = self.resistor()
+
+        # resistor array with a dummy at each end
+        pattern = "D" + CENTROID_HALF + "2" + CENTROID_HALF[::-1] + "D"
+        queues = {kind: [entry for entry in CONVERTER_RES if entry[0].startswith(prefix)]
+                  for kind, prefix in (("1", "xr1"), ("2", "xr2"), ("c", "xrc"))}
+        top_pins, bottom_pins = [], []
+        for index, kind in enumerate(pattern):
+            x = index * pitch
+            nets = ("VSS", "VSS") if kind == "D" else queues[kind].pop(0)[1:]
+            cell.insert(db.DCellInstArray(unit[0].cell_index(), db.DTrans(db.DVector(x, 0))))
+            top_pins.append((nets[0], x + 1.0, unit[1]["top"][1], "met1"))
+            bottom_pins.append((nets[1], x + 1.0, unit[1]["bottom"][1], "met1"))
+        assert not any(queues.values())
+        right = (len(pattern) - 1) * pitch + 2
+
+        # substrate tap ring round the array
+        ring = (-1.9, -1.9, right + 1.9, 28.32 + 1.9)
+        self.ring(cell, *ring, 0.6)
+        bottom_pins.append(("VSS", 3 * pitch - 0.75, ring[1] - 0.3, "met1"))
+        top_pins.append(("VSS", 3 * pitch - 0.75, ring[3] + 0.3, "met1"))
+
+        # MIMs to the right of the ring, plates down into the lower channel
+        x = ring[2] + 3.0
+        for name, top_net, bottom_net, w, l in CONVERTER_MIM:
+            x = self.place(cell, self.mim(w, l), x, 2.0, False, {"top": top_net, "bottom": bottom_net}, bottom_pins)
+        width = x
+
+        # steering and tail devices below the lower channel, whose own nets take its lower tracks
+        from_above = {pin[0] for pin in bottom_pins} | {"VDD", "VCP", "VSS"}
+        from_below = {entry[2] for entry in CONVERTER_MOS} | {entry[3] for entry in CONVERTER_MOS}
+        from_below |= {entry[4] for entry in CONVERTER_MOS} | {"VSS"} | set(CONVERTER_PORTS)
+        lower_nets = (sorted(from_above - from_below) + sorted(from_above & from_below)
+                      + sorted(from_below - from_above))
+        lower = self.channel(cell, lower_nets, ring[1] - 1.5, False)
+        row_top = min(lower.values()) - 1.5
+        mos_pins = []
+        x = 12.0
+        for name, device, drain, gate, source, w, l, fingers in CONVERTER_MOS:
+            dev = self.mos(device, w, l, fingers)
+            x = self.place(cell, dev, x, row_top - dev[1]["d"][1], False,
+                           {"d": drain, "g": gate, "s": source, "b": "VSS"}, mos_pins)
+        bottom_pins += mos_pins
+        bottom_edge = min(pin[2] for pin in mos_pins) - 1.5
+
+        # ports leave through the bottom edge, left of the array
+        stubs = {}
+        for index, net in enumerate(CONVERTER_PORTS):
+            x = ring[0] - 6.0 - index * TRACK * 1.5
+            bottom_pins.append((net, x, bottom_edge, "met2"))
+            stubs[net] = x
+
+        upper_nets = list(dict.fromkeys(pin[0] for pin in top_pins))
+        upper = self.channel(cell, upper_nets, ring[3] + 1.5, True)
+
+        # upper channel nets that the lower channel needs
+        for index, net in enumerate(["VDD", "VCP", "VSS"]):
+            self.link(cell, net, ring[0] - 1.2 - index * TRACK * 1.5, upper, lower, top_pins, bottom_pins)
+
+        self.route(cell, upper, top_pins)
+        self.route(cell, lower, bottom_pins)
+        if labels:
+            for net in CONVERTER_PORTS:
+                self.label(cell, net, stubs[net], lower[net])
+        return cell, stubs, bottom_edge, width
+
+    def ring(self, cell, x1, y1, x2, y2, width):
+        for box in ((x1 - width, y1 - width, x2 + width, y1), (x1 - width, y2, x2 + width, y2 + width),
+                    (x1 - width, y1, x1, y2), (x2, y1, x2 + width, y2)):
+            self.box(cell, "tap", *box)
+            self.box(cell, "li", *box)
+            self.box(cell, "met1", *box)
+            self.box(cell, "psdm", box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+            along_x = box[2] - box[0] > box[3] - box[1]
+            start, end = (box[0], box[2]) if along_x else (box[1], box[3])
+            middle = (box[1] + box[3]) / 2 if along_x else (box[0] + box[2]) / 2
+            count = int((end - start - 0.6) / 0.5)
+            for index in range(count):
+                position = start + 0.3 + index * 0.5 + 0.085
+                for layer in ("licon", "mcon"):
+                    if along_x:
+                        self.square(cell, layer, position, middle, 0.085)
+                    else:
+                        self.square(cell, layer, middle, position, 0.085)
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(out, exist_ok=True)
+
+    drawing = Drawing()
+    cell, *_ = drawing.converter(labels=True)
+    drawing.check_metal2()
+    drawing.layout.write(os.path.join(out, "converter.gds"))
+
+
+if __name__ == "__main__":
+    main()
