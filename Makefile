@@ -22,6 +22,10 @@ signoff:
 # drawn core under build/gds, read by the layout keys of signoff/core.toml and signoff/digitizer.toml
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds
+	mkdir -p build/lvs
+	for cell in core comparator; do \
+	  sed -e '/^cw*[a-z]* [a-z]* VSS [0-9.]*f$$/d' cells/$$cell.spice > build/lvs/$$cell.spice; \
+	done
 
 # test inputs under tests/cases, written by the project's generator
 cases:

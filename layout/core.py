@@ -8,7 +8,7 @@ LAYERS = {
     "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "rpm": (86, 20), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44), "label": (68, 5),
+    "lvtn": (125, 44), "met1_label": (68, 5), "met3_label": (70, 5),
 }
 
 # converter, cells/converter.spice
@@ -66,25 +66,25 @@ CORE_PORTS = ["VDD", "VSS", "INP", "INN", "RH", "RM", "RL", "VCMC", "PH1", "PH1B
 # comparator, cells/comparator.spice and cells/comparator_flop.spice
 COMPARATOR_MOS = {
     "xsipn": ("nfet_01v8", "tp", "PH1", "INP", 3, 0.15, 1),
-    "xsipp": ("pfet_01v8", "tp", "PH1B", "INP", 10, 0.15, 2),
+    "xsipp": ("pfet_01v8", "tp", "PH1B", "INP", 10, 0.15, 1),
     "xsrpn": ("nfet_01v8", "tp", "PH2", "REFP", 0.84, 0.15, 1),
     "xsrpp": ("pfet_01v8", "tp", "PH2B", "REFP", 2, 0.15, 1),
     "xsinn": ("nfet_01v8", "tn", "PH1", "INN", 3, 0.15, 1),
-    "xsinp": ("pfet_01v8", "tn", "PH1B", "INN", 10, 0.15, 2),
+    "xsinp": ("pfet_01v8", "tn", "PH1B", "INN", 10, 0.15, 1),
     "xsrnn": ("nfet_01v8", "tn", "PH2", "REFN", 0.84, 0.15, 1),
     "xsrnp": ("pfet_01v8", "tn", "PH2B", "REFN", 2, 0.15, 1),
-    "xrsp": ("nfet_01v8", "xp", "PH1E", "VCMC", 10, 0.15, 2),
-    "xrpp": ("pfet_01v8_lvt", "xp", "PH1EB", "VCMC", 10, 0.35, 2),
-    "xrsn": ("nfet_01v8", "xn", "PH1E", "VCMC", 10, 0.15, 2),
-    "xrpn": ("pfet_01v8_lvt", "xn", "PH1EB", "VCMC", 10, 0.35, 2),
-    "xinl": ("nfet_01v8", "sl", "xp", "VSS", 9, 0.5, 2),
-    "xinr": ("nfet_01v8", "sr", "xn", "VSS", 9, 0.5, 2),
-    "xlnl": ("nfet_01v8", "dl", "outr", "sl", 80, 0.25, 16),
-    "xlnr": ("nfet_01v8", "dr", "outl", "sr", 80, 0.25, 16),
-    "xckl": ("nfet_01v8", "outl", "STROBE", "dl", 40, 0.15, 8),
-    "xckr": ("nfet_01v8", "outr", "STROBE", "dr", 40, 0.15, 8),
-    "xlpl": ("pfet_01v8_lvt", "outl", "outr", "VDD", 80, 0.5, 16),
-    "xlpr": ("pfet_01v8_lvt", "outr", "outl", "VDD", 80, 0.5, 16),
+    "xrsp": ("nfet_01v8", "xp", "PH1E", "VCMC", 10, 0.15, 1),
+    "xrpp": ("pfet_01v8_lvt", "xp", "PH1EB", "VCMC", 10, 0.35, 1),
+    "xrsn": ("nfet_01v8", "xn", "PH1E", "VCMC", 10, 0.15, 1),
+    "xrpn": ("pfet_01v8_lvt", "xn", "PH1EB", "VCMC", 10, 0.35, 1),
+    "xinl": ("nfet_01v8", "sl", "xp", "VSS", 9, 0.5, 1),
+    "xinr": ("nfet_01v8", "sr", "xn", "VSS", 9, 0.5, 1),
+    "xlnl": ("nfet_01v8", "dl", "outr", "sl", 80, 0.25, 8),
+    "xlnr": ("nfet_01v8", "dr", "outl", "sr", 80, 0.25, 8),
+    "xckl": ("nfet_01v8", "outl", "STROBE", "dl", 40, 0.15, 4),
+    "xckr": ("nfet_01v8", "outr", "STROBE", "dr", 40, 0.15, 4),
+    "xlpl": ("pfet_01v8_lvt", "outl", "outr", "VDD", 80, 0.5, 8),
+    "xlpr": ("pfet_01v8_lvt", "outr", "outl", "VDD", 80, 0.5, 8),
     "xprl": ("pfet_01v8", "outl", "STROBE", "VDD", 4, 0.15, 1),
     "xprr": ("pfet_01v8", "outr", "STROBE", "VDD", 4, 0.15, 1),
     "xsbn": ("nfet_01v8", "strobeb", "STROBE", "VSS", 0.84, 0.15, 1),
@@ -102,8 +102,8 @@ COMPARATOR_MOS = {
     "xbl2p": ("pfet_01v8", "setl", "bl1", "VDD", 0.84, 0.15, 1),
     "xbr2n": ("nfet_01v8", "setr", "br1", "VSS", 0.42, 0.15, 1),
     "xbr2p": ("pfet_01v8", "setr", "br1", "VDD", 0.84, 0.15, 1),
-    "dummy_n": ("nfet_01v8", "VSS", "VSS", "VSS", 5, 0.25, 1),
-    "dummy_p": ("pfet_01v8_lvt", "VDD", "VDD", "VDD", 5, 0.5, 1),
+    "dummy_n": ("nfet_01v8", "VSS", "VSS", "VSS", 10, 0.25, 1),
+    "dummy_p": ("pfet_01v8_lvt", "VDD", "VDD", "VDD", 10, 0.5, 1),
 }
 
 # name: top plate, bottom plate, w, l
@@ -145,11 +145,13 @@ COMPARATOR_SUBCELLS = {
     "xflb": (FLOP_MOS, {"D": "qlb", "CK": "PH2", "CKB": "PH2B", "Q": "QB"}),
 }
 
-# left half from the outer end to the axis; the right half mirrors it with these partners
-COMPARATOR_LEFT = [
-    "xflb", "xlatb", "xbl2p", "xbl2n", "xbl1p", "xbl1n", "xsrpp", "xsrpn", "xsipp", "xsipn", "xcsp",
-    "dummy_p", "xrpp", "xprl", "xlpl", "dummy_n", "xrsp", "xrdl", "xrsl", "xckl", "xlnl", "xinl",
+# front row: samplers and the comparator; logic row: output buffers, sr latch and flip-flops
+# each row lists its left half from the outer end to the axis, and the right half mirrors it with the partners
+COMPARATOR_FRONT = [
+    "xsrpp", "xsrpn", "xsipp", "xsipn", "xcsp", "xrpp", "xrsp", "dummy_n", "xinl", "xrsl", "xrdl", "xlnl", "xckl",
+    "dummy_p", "xlpl", "xprl",
 ]
+COMPARATOR_LOGIC = ["xbl1n", "xbl1p", "xbl2n", "xbl2p", "xflb", "xlatb"]
 COMPARATOR_PARTNER = {
     "xflb": "xflq", "xlatb": "xlatq", "xbl2p": "xbr2p", "xbl2n": "xbr2n", "xbl1p": "xbr1p", "xbl1n": "xbr1n",
     "xsrpp": "xsrnp", "xsrpn": "xsrnn", "xsipp": "xsinp", "xsipn": "xsinn", "xcsp": "xcsn", "dummy_p": "dummy_p",
@@ -162,6 +164,16 @@ COMPARATOR_PORTS = ["VDD", "VSS", "INP", "INN", "REFP", "REFN", "VCMC", "PH1", "
                     "PH2", "PH2B", "STROBE", "Q", "QB"]
 # these run the whole width of the comparator, so that abutted instances share them
 COMPARATOR_RAILS = ["VDD", "VSS", "INP", "INN", "VCMC", "PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B", "STROBE"]
+
+COMPARATOR_PAIRS = ["outl", "outr", "dl", "dr", "sl", "sr", "xp", "xn", "tp", "tn", "bl1", "br1", "setl", "setr",
+                    "ql", "qlb"]
+
+# clock rails and the regeneration and sampled nodes keep their distance from other tracks
+WIDE = {"PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B", "STROBE", "INP", "INN", "outl", "outr", "xp", "xn",
+        "A", "AB", "B", "BB"}
+
+# long clock and input rails go on met3, which sits further from the substrate
+METAL3 = {"PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B", "STROBE", "INP", "INN"}
 
 SD = 0.29
 TRACK = 0.6
@@ -188,8 +200,9 @@ class Drawing:
         self.box(cell, layer, x - half, y - half, x + half, y + half)
 
     def label(self, cell, text, x, y):
-        self.square(cell, "met1", x, y, 0.16)
-        cell.shapes(self.layer["label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+        metal = "met3" if text in METAL3 else "met1"
+        self.square(cell, metal, x, y, 0.2 if metal == "met3" else 0.16)
+        cell.shapes(self.layer[metal + "_label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
     def contacts(self, cell, layer, x1, x2, y1, y2, pitch):
         count = max(1, int((y2 - y1 - 0.17) / pitch + 1e-6) + 1)
@@ -339,19 +352,29 @@ class Drawing:
         return x + slot[1] - slot[0]
 
     def riser(self, cell, net, x, y1, y2, via_low, via_high):
-        low, high = min(y1, y2), max(y1, y2)
-        self.box(cell, "met2", x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
-        self.metal2.append((cell.name, net, x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2))
-        for y, wanted in ((y1, via_low), (y2, via_high)):
-            if wanted:
-                self.square(cell, "via", x, y, CUT / 2)
+        # a via is "via" down to met1 or "via2" up to met3, whose cut wants more met2 round it
+        ends = []
+        for y, via in ((y1, via_low), (y2, via_high)):
+            if via:
+                self.square(cell, via, x, y, 0.1 if via == "via2" else CUT / 2)
+            ends.append(0.26 if via == "via2" else WIRE / 2)
+        if y1 > y2:
+            y1, y2, ends = y2, y1, ends[::-1]
+        self.box(cell, "met2", x - WIRE / 2, y1 - ends[0], x + WIRE / 2, y2 + ends[1])
+        self.metal2.append((cell.name, net, x - WIRE / 2, y1 - ends[0], x + WIRE / 2, y2 + ends[1]))
 
-    def channel(self, cell, nets, base, upward):
-        step = TRACK if upward else -TRACK
-        return {net: base + step * (index + 0.5) for index, net in enumerate(nets)}
+    def channel(self, cell, nets, base, upward, wide=()):
+        # nets in wide take two pitches, which halves their coupling to the next track
+        tracks = {}
+        position = 0.0
+        for net in nets:
+            pitch = 2 * TRACK if net in wide else TRACK
+            tracks[net] = snap(base + (position + pitch / 2) * (1 if upward else -1))
+            position += pitch
+        return tracks
 
     def route(self, cell, tracks, pins, spans=None, margin=0.3):
-        # one met1 track a net, met2 risers from each pin
+        # one track a net, met1 or for the clock rails met3, and met2 risers from each pin
         spans = dict(spans or {})
         for net, x, y, kind in pins:
             if net not in tracks:
@@ -359,16 +382,20 @@ class Drawing:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
             if kind != "track":
-                self.riser(cell, net, x, y, tracks[net], kind == "met1", True)
+                self.riser(cell, net, x, y, tracks[net], "via" if kind == "met1" else None, self.via_to(net))
         for net, (low, high) in spans.items():
             y = tracks[net]
-            self.box(cell, "met1", low - margin, y - WIRE / 2, high + margin, y + WIRE / 2)
+            half = 0.2 if net in METAL3 else WIRE / 2
+            self.box(cell, "met3" if net in METAL3 else "met1", low - margin, y - half, high + margin, y + half)
+
+    def via_to(self, net):
+        return "via2" if net in METAL3 else "via"
 
     def link(self, cell, net, x, first, second, pins_first, pins_second):
         # a met2 riser from one channel's track to another's
         pins_first.append((net, x, first[net], "track"))
         pins_second.append((net, x, second[net], "track"))
-        self.riser(cell, net, x, first[net], second[net], True, True)
+        self.riser(cell, net, x, first[net], second[net], self.via_to(net), self.via_to(net))
 
     def check_metal2(self):
         # risers of different nets in one cell must keep 0.14 apart
@@ -416,12 +443,16 @@ class Drawing:
         width = x
 
         # steering and tail devices below the lower channel, whose own nets take its lower tracks
-        from_above = {pin[0] for pin in bottom_pins} | {"VDD", "VCP", "VSS"}
         from_below = {entry[2] for entry in CONVERTER_MOS} | {entry[3] for entry in CONVERTER_MOS}
         from_below |= {entry[4] for entry in CONVERTER_MOS} | {"VSS"} | set(CONVERTER_PORTS)
-        lower_nets = (sorted(from_above - from_below) + sorted(from_above & from_below)
-                      + sorted(from_below - from_above))
-        lower = self.channel(cell, lower_nets, ring[1] - 1.5, False)
+        lower_pins = {pin[0] for pin in bottom_pins}
+        from_above = lower_pins | ({pin[0] for pin in top_pins} & (lower_pins | from_below))
+        # the steering inputs are kept apart by grounded shield tracks, because coupling between them slows
+        # their edges unequally and moves the null by tenths of a point
+        shielded = ["A", "VSS.1", "AB", "VSS.2", "B", "VSS.3", "BB", "VSS.4"]
+        lower_nets = (sorted(from_above - from_below) + sorted(from_above & from_below) + shielded
+                      + sorted(from_below - from_above - set(shielded)))
+        lower = self.channel(cell, lower_nets, ring[1] - 1.5, False, WIDE)
         row_top = min(lower.values()) - 1.5
         mos_pins = []
         x = 12.0
@@ -432,18 +463,30 @@ class Drawing:
         bottom_pins += mos_pins
         bottom_edge = min(pin[2] for pin in mos_pins) - 1.5
 
-        # ports leave through the bottom edge, left of the array
+        # ports leave through the bottom edge, left of the array, with a supply between the steering inputs
+        # and each output so that a toggling input couples no charge into VCP or VCN
         stubs = {}
-        for index, net in enumerate(CONVERTER_PORTS):
-            x = ring[0] - 6.0 - index * TRACK * 1.5
+        # the gap after BB takes the shields' links
+        for index, net in enumerate(["A", "AB", "B", "BB", "", "", "VSS", "VCP", "VDD", "VCN", "IBC"]):
+            if not net:
+                continue
+            x = ring[0] - 6.0 - index * TRACK * 3
             bottom_pins.append((net, x, bottom_edge, "met2"))
             stubs[net] = x
+
+        steering = [pin[1] for pin in bottom_pins if pin[0] in shielded]
+        for index, net in enumerate(shielded[1::2]):
+            bottom_pins.append((net, max(steering), lower[net], "track"))
+            self.link(cell, "VSS", stubs["BB"] - 2.7 - index * TRACK * 1.5, {"VSS": lower[net]}, lower,
+                      bottom_pins, bottom_pins)
+            bottom_pins[-2] = (net, *bottom_pins[-2][1:])
 
         upper_nets = list(dict.fromkeys(pin[0] for pin in top_pins))
         upper = self.channel(cell, upper_nets, ring[3] + 1.5, True)
 
-        # upper channel nets that the lower channel needs
-        for index, net in enumerate(["VDD", "VCP", "VSS"]):
+        # nets on both channels join left of the ring
+        shared = sorted(set(upper) & {pin[0] for pin in bottom_pins})
+        for index, net in enumerate(shared):
             self.link(cell, net, ring[0] - 1.2 - index * TRACK * 1.5, upper, lower, top_pins, bottom_pins)
 
         self.route(cell, upper, top_pins)
@@ -452,6 +495,148 @@ class Drawing:
             for net in CONVERTER_PORTS:
                 self.label(cell, net, stubs[net], lower[net])
         return cell, stubs, bottom_edge, width
+
+    def comparator_entries(self, name):
+        # one table entry, or the devices of a latch or flip-flop instance with its nets mapped
+        if name in COMPARATOR_MIM:
+            return [(name, "mim", *COMPARATOR_MIM[name])]
+        if name in COMPARATOR_MOS:
+            return [(name, *COMPARATOR_MOS[name])]
+        table, ports = COMPARATOR_SUBCELLS[name]
+        entries = []
+        for device_name, (device, *nets, w, l, fingers) in table.items():
+            mapped = [ports.get(net, net if net in ("VDD", "VSS") else f"{name}.{net}") for net in nets]
+            entries.append((f"{name}.{device_name}", device, *mapped, w, l, fingers))
+
+        # a flip-flop turns its input end to the axis, where the sr latch sits
+        return entries[::-1] if table is FLOP_MOS else entries
+
+    def comparator_row(self, cell, left, axis, x, y, pins, lanes=()):
+        # input pair, latch pairs and sampling capacitors mirrored about the axis; devices step over lanes
+        row = [(entry, False) for name in left for entry in self.comparator_entries(name)]
+        row += [(entry, False) for name in axis for entry in self.comparator_entries(name)]
+        row += [(entry, True) for name in reversed(left)
+                for entry in reversed(self.comparator_entries(COMPARATOR_PARTNER[name]))]
+        for (name, device, *rest), mirror in row:
+            if device == "mim":
+                top_net, bottom_net, w, l = rest
+                item, nets, height = self.mim(w, l), {"top": top_net, "bottom": bottom_net}, l
+            else:
+                drain, gate, source, w, l, fingers = rest
+                bulk = "VDD" if device.startswith("pfet") else "VSS"
+                item, nets, height = self.mos(device, w, l, fingers), {"d": drain, "g": gate, "s": source, "b": bulk}, 0
+            width = item[2][1] - item[2][0]
+            for lane in sorted(lanes):
+                if x - 0.5 < lane < x + width + 0.5:
+                    x = lane + 0.5
+            x = self.place(cell, item, x, y + height, mirror, nets, pins, flip=device == "mim")
+        return x
+
+    def free_lane(self, pins, near, taken):
+        # nearest x with no riser of the row below within reach
+        for step in range(400):
+            for x in (near + step * 0.1, near - step * 0.1):
+                if all(abs(x - pin[1]) > 0.7 for pin in pins) and all(abs(x - other) > 0.7 for other in taken):
+                    return snap(x)
+        raise SystemExit(f"no free lane near {near}")
+
+    def comparator(self, labels):
+        cell = self.layout.create_cell("comparator")
+        left_nets = ["REFP", "REFN", "PH2", "PH2B", "VDD", "VSS", "VDD ", "VSS ", "Q", "QB"]
+        zone = {net: 0.6 + index * TRACK * 1.5 for index, net in enumerate(left_nets)}
+
+        # front row with its channel, whose rails run the whole width
+        front = []
+        width = self.comparator_row(cell, COMPARATOR_FRONT, COMPARATOR_AXIS, max(zone.values()) + 1.5, 0, front)
+        local = sorted({pin[0] for pin in front} - set(COMPARATOR_PAIRS) - set(COMPARATOR_RAILS))
+        nets = COMPARATOR_PAIRS + local + ["REFP", "REFN"] + COMPARATOR_RAILS
+        nets = list(dict.fromkeys(net for net in nets if net in local + COMPARATOR_PAIRS + COMPARATOR_RAILS
+                                  or net in ("REFP", "REFN")))
+        lower = self.channel(cell, nets, max(pin[2] for pin in front) + 1.0, True, WIDE)
+
+        # logic row over it, the regeneration nodes passing up between its devices
+        trial = self.layout.create_cell("trial")
+        logic = []
+        self.comparator_row(trial, COMPARATOR_LOGIC, [], max(zone.values()) + 1.5, 0, logic)
+        self.layout.delete_cell(trial.cell_index())
+        lanes = {}
+        for net, buffer in (("outl", "xbl1n"), ("outr", "xbr1n")):
+            near = [pin[1] for pin in logic if pin[0] == net]
+            lanes[net] = self.free_lane(front, sum(near) / len(near), lanes.values())
+        logic = []
+        row_bottom = max(lower.values()) + 2.5
+        width = max(width, self.comparator_row(cell, COMPARATOR_LOGIC, [], max(zone.values()) + 1.5, row_bottom,
+                                               logic, lanes.values())) + 1.0
+        # the sr latch's outputs are pulled up by its weak pmos, so they get the shortest risers
+        logic_nets = ["ql", "qlb", "setl", "setr"]
+        logic_nets += sorted({pin[0] for pin in logic} - set(logic_nets) - {"PH2", "PH2B", "VDD", "VSS", "Q", "QB"})
+        upper = self.channel(cell, logic_nets + ["Q", "QB", "PH2", "PH2B", "VDD", "VSS"],
+                             max(pin[2] for pin in logic) + 1.0, True, WIDE)
+        top = max(upper.values()) + 1.0
+
+        # links between the channels and stubs to the top edge, in the zone at the left
+        for net, x in lanes.items():
+            self.link(cell, net, x, lower, upper, front, logic)
+        for net in ("PH2", "PH2B", "VDD", "VSS"):
+            self.link(cell, net, zone[net], lower, upper, front, logic)
+        stubs = {}
+        for net in ("REFP", "REFN"):
+            front.append((net, zone[net], top, "met2"))
+            stubs[net] = zone[net]
+        for net in ("VDD ", "VSS ", "Q", "QB"):
+            logic.append((net.strip(), zone[net], top, "met2"))
+            stubs[net.strip()] = zone[net]
+
+        self.route(cell, lower, front, spans={net: (0.3, width - 0.3) for net in COMPARATOR_RAILS})
+        self.route(cell, upper, logic)
+        if labels:
+            for net in COMPARATOR_PORTS:
+                if net in stubs:
+                    self.label(cell, net, stubs[net], upper[net] if net in upper else lower[net])
+                else:
+                    self.label(cell, net, 1.0 + COMPARATOR_RAILS.index(net) * 0.5, lower[net])
+        return cell, stubs, lower, width, top
+
+    def core(self):
+        cell = self.layout.create_cell("core")
+        comparator, comparator_stubs, rails, comparator_width, comparator_top = self.comparator(False)
+        pins = []
+
+        # three comparators abutted on their shared rails
+        for index, (name, refp, refn, q, qb) in enumerate(CORE_COMPARATORS):
+            x0 = index * comparator_width
+            cell.insert(db.DCellInstArray(comparator.cell_index(), db.DTrans(db.DVector(x0, 0))))
+            for port, net in zip(("REFP", "REFN", "Q", "QB", "VDD", "VSS"), (refp, refn, q, qb, "VDD", "VSS")):
+                if net != "sb":
+                    pins.append((net, x0 + comparator_stubs[port], comparator_top, "met2"))
+
+        # converter and gates over the core's channel
+        nets = ["VSS", "RH", "RM", "RL", "a", "ab", "b", "bb", "s", "magb", "signb", "p1", "MAG", "SIGN",
+                "VCP", "VCN", "IBC", "VDD"]
+        tracks = self.channel(cell, nets, comparator_top + 1.0, True)
+        channel_top = max(tracks.values()) + 1.5
+        converter, converter_stubs, converter_bottom, converter_width = self.converter(False)
+        x0 = 10.0 - min(converter_stubs.values())
+        cell.insert(db.DCellInstArray(converter.cell_index(),
+                                      db.DTrans(db.DVector(snap(x0), snap(channel_top - converter_bottom)))))
+        names = {"A": "a", "AB": "ab", "B": "b", "BB": "bb"}
+        for port, x in converter_stubs.items():
+            pins.append((names.get(port, port), snap(x0) + x, channel_top, "met2"))
+        x = x0 + converter_width + 5.0
+        for name, device, drain, gate, source, w, l, fingers in CORE_MOS:
+            bulk = "VDD" if device.startswith("pfet") else "VSS"
+            x = self.place(cell, self.mos(device, w, l, fingers), x, channel_top + 1.92, False,
+                           {"d": drain, "g": gate, "s": source, "b": bulk}, pins)
+        self.route(cell, tracks, pins)
+
+        # ports on the core's tracks and on the first comparator's rails
+        for net in CORE_PORTS:
+            if net in tracks:
+                span = [pin[1] for pin in pins if pin[0] == net]
+                self.label(cell, net, min(span), tracks[net])
+            else:
+                self.label(cell, net, 1.0 + COMPARATOR_RAILS.index(net) * 0.5, rails[net])
+        return cell
 
     def ring(self, cell, x1, y1, x2, y2, width):
         for box in ((x1 - width, y1 - width, x2 + width, y1), (x1 - width, y2, x2 + width, y2 + width),
@@ -477,10 +662,15 @@ def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
 
-    drawing = Drawing()
-    cell, *_ = drawing.converter(labels=True)
-    drawing.check_metal2()
-    drawing.layout.write(os.path.join(out, "converter.gds"))
+    # each leaf on its own with port labels, then the core with unlabelled leaves
+    for name in ("converter", "comparator", "core"):
+        drawing = Drawing()
+        if name == "core":
+            drawing.core()
+        else:
+            getattr(drawing, name)(labels=True)
+        drawing.check_metal2()
+        drawing.layout.write(os.path.join(out, f"{name}.gds"))
 
 
 if __name__ == "__main__":

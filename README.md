@@ -72,9 +72,12 @@ the pending list.
 | `make test` | the tests: pytest on the measurement code, then `signoff run signoff/digitizer.toml` whole, after printing `signoff/pending` |
 | `make cases` | rewrites the IF records, the converter patterns and the quantizer's probe record under `tests/cases/` |
 | `make crossings` | the shortest benches at the crossings of the supply, temperature and passive ranges, outside CI |
+| `make layout` | draws the core with `layout/core.py` into `build/gds/` (core, comparator and converter) and writes the netlists that LVS compares with it under `build/lvs/`; needs `PYTHON_EXE`, a Python with the klayout module |
+| `signoff run signoff/core.toml` | DRC, LVS and extraction of the drawn core, a short run of its decisions and the planted layout fault |
 
 `.ci/run` installs what the tests use (Debian's make and patch, and numpy, scipy and pytest in a virtual environment
-under `build/`) and then calls `make test`.
+under `build/`), draws the core with `make layout` and then calls `make test`. `doc/core_layout.png` is a picture of
+the drawn core, written by `doc/plot_layout.py`.
 
 ## Ports
 
