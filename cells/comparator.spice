@@ -29,25 +29,20 @@ xrsn xn PH1E VCMC VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 xrpn xn PH1EB VCMC VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low-vt, on with 1.0 V of source-gate
 
 * lewis-gray comparator
+* the clock switches sit below the latch nmos, where their source is low and their vt mismatch
+* barely moves the trip point; above the latch they set the offset
 * the latch pmos are low-vt because vtn + |vtp| of the standard devices exceeds 1.62 V at -40 C and the
 * cross-coupled pair then stalls near mid-rail
-xinl sl xp VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ offset against sampling load
-xinr sr xn VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ offset against sampling load
-xlnl dl outr sl VSS sky130_fd_pr__nfet_01v8 w=80 l=0.25 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 20 um2 for offset
-xlnr dr outl sr VSS sky130_fd_pr__nfet_01v8 w=80 l=0.25 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 20 um2 for offset
-xckl outl STROBE dl VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, its mismatch adds to the offset
-xckr outr STROBE dr VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, its mismatch adds to the offset
+xinl sl xp VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 18 um2, gate near cs for the least input-referred offset
+xinr sr xn VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 18 um2, gate near cs for the least input-referred offset
+xckl dl STROBE sl VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ short, light load on strobe
+xckr dr STROBE sr VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ short, light load on strobe
+xlnl outl outr dl VSS sky130_fd_pr__nfet_01v8 w=80 l=0.25 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 20 um2
+xlnr outr outl dr VSS sky130_fd_pr__nfet_01v8 w=80 l=0.25 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 20 um2
 xlpl outl outr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ low vt, 40 um2 for offset
 xlpr outr outl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ low vt, 40 um2 for offset
 xprl outl STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ recharges 0.4 pF well within the reset
 xprr outr STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ recharges 0.4 pF well within the reset
-* latch sources cleared during reset
-xsbn strobeb STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ local strobe inverter
-xsbp strobeb STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xrdl dl strobeb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the latch sources during reset
-xrdr dr strobeb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsl sl strobeb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsr sr strobeb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the loser's residue would otherwise bias the next decision by tens of mV
 xeq outl STROBE outr VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equalizes the pair during reset
 

@@ -46,6 +46,71 @@ across the two regeneration nodes equalizes them while STROBE is low, the precha
 NMOS switches on a local STROBE inverter clear the latch's source nodes during reset. An alternating +/-200 mV then
 +/-3 mV sequence now decides every sample correctly.
 
+The clearing switches were later removed with the offset resize below, because their mismatch alone gave 3.9 mV of
+offset sigma. With the clock switches below the latch NMOS the source nodes no longer hold the previous imbalance.
+The trip point of the sign comparator, found after a +200 mV and after a -200 mV decision, moves by plus and minus
+0.85 mV at ss_cold toward the previous sign (1.55 mV before the resize), in a bisection of the second decision of a
+two-period transient on the ``comparator_speed`` deck's circuit with the input stepped at the end of the first PH2.
+
+Comparator offset
+-----------------
+
+The first comparator gave an offset sigma of 7.99, 10.84 and 7.61 mV (``comparator_offset`` bench at tt, 30 samples,
+schematic, CI run of revision 162f9cc) against 4.0 mV. Each matched group's share was measured on the sign comparator
+at tt: a 10 mV source in series with the gate of one device of the pair gives the trip point's sensitivity S, the
+kit's threshold mismatch gives the device's sigma (3.356 mV um for nfet_01v8 times the model's small-geometry factor,
+5.856 mV um for pfet_01v8 and 10.89 mV um for pfet_01v8_lvt, over the square root of the area), and the pair
+contributes the square root of 2 times S times that sigma. The sampling switches and the sampling capacitors (5% of
+area on one side moved the trip point by less than 0.1 mV) contribute less than 0.3 mV and are left out of the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - first design (S, share mV)
+     - resized (S, share mV)
+   * - input pair
+     - 9/0.5: 1.29, 3.24
+     - 18/1: 1.90, 2.20
+   * - clock NMOS
+     - 40/0.15 above the latch: 2.42, 6.51
+     - 40/0.15 below the latch: 0.52, 1.40
+   * - latch NMOS
+     - 80/0.25: 1.64, 2.11
+     - 80/0.25: 0.36, 0.46
+   * - latch PMOS
+     - 80/0.5 lvt: 1.33, 3.24
+     - 80/0.5 lvt: 0.37, 0.90
+   * - source-node clearing switches
+     - 1/0.15 (two pairs): 0.10 and 0.09, 2.89 and 2.60
+     - removed
+   * - reset switches (NMOS, low-Vt PMOS)
+     - 0.08 and 0.05, 0.45 and 0.41
+     - 0.07 and 0.07, 0.39 and 0.58
+   * - precharge PMOS
+     - 0.04, 0.43
+     - below 0.01, 0.00
+   * - root sum of squares
+     - 9.14
+     - 2.88
+
+VCMC had been raised from 0.84 V to 1.0 V so that the latch regenerates at ff_hot, and that change was first
+suspected, but the shares show otherwise. The clock NMOS sat between the regeneration node and the latch NMOS. Its
+source then started near VDD minus a
+threshold, so the switch turned on with little gate drive and its threshold mismatch set the moment each side began
+to discharge. The small clearing switches carry a threshold sigma of 20 mV each, because the model raises the
+mismatch of short, narrow devices about 2.4 times. The clock switches now sit between the latch NMOS and the input
+devices, whose drains rest at VSS during reset, and the clearing switches and their STROBE inverter are gone. The
+input devices were enlarged to 18/1, which brings their gate capacitance close to the sampling capacitor's and gives
+the least input-referred share for a fixed Cs. Moving the clock switches alone left 3.4 mV, and a longer clock
+switch (40/0.5) gave 2.75 mV but adds about 0.2 mW on STROBE, so it was not kept. Halving the latch devices raised the
+clock switch's sensitivity to 0.86 to 1.28 and the total to 3.6 to 4.3 mV, so the latch keeps its sizes.
+
+The resized comparator gives 2.28, 3.08 and 2.48 mV sigma (``comparator_offset`` at tt, 30 samples, schematic, run
+with ``signoff sim``), and resolve of 1.43 ns at the ss_cold corner and 1.26 ns at ff_hot, both at 1.62 V and -40 C
+(``comparator_speed``, schematic). The outer comparators' nominal trip points moved from plus and minus 1.05 mV to
+plus and minus 2.8 mV beyond their thresholds, because the larger input gate lowers the sampler's gain.
+
 Aperture of the sampler
 -----------------------
 
@@ -363,24 +428,6 @@ state at 1.0 V had charged the two 10 nF off-chip coupling capacitors to a VCMI 
 60 kohm, needs about a millisecond to pull them to its 1.19 V after the ramp. The bench now starts at 1.8 V and dips to
 1.0 V for 0.5 us before the 1 us ramp back, which is the interruption the row describes. A start from a long outage
 would need a low-impedance VCMI buffer, which this channel does not have.
-
-Comparator offset (open)
-------------------------
-
-The 30-sample mismatch run at tt gives an offset sigma of 8.5 mV (+90 mV comparator) and 7.4 mV (-90 mV comparator),
-against 4.0 mV, and in one sample the sign comparator's trip point lies outside the +/-25.6 mV search. The first cut of
-this Lewis-Gray comparator, with VCMC at 0.84 V and before the reset and equalizing devices were added, measured 3.9 to
-4.5 mV. Raising VCMC to 1.0 V, which the ff_hot corner needs for the latch to regenerate, raises the input devices' Vov/Vds
-and with it the factor at which the latch pair's mismatch reaches the input (the design review's DR5), so it is the
-likely cause, but no run has isolated it from the other changes. The same offsets move the outer thresholds enough that in one
-mismatch sample of the converter bench a staircase level 20 mV beyond a threshold was read on the wrong side, and no
-null could be found there. A StrongARM comparator with the same sampler, tried outside the project, reached 2.6 to 3.1
-mV sigma at 0.15 mW for three comparators, but the specification calls for Lewis-Gray comparators, so the fix is to be
-found within that topology (a larger input pair with a longer channel, and smaller latch devices) and the rows stay
-open.
-
-With the node shunt against the false operating point (below) the same 30 samples gave 7.99, 10.84 and 7.61 mV at tt
-in the sign-off run of CI, and the sign comparator now finds its trip point in every sample.
 
 Crossing runs
 -------------
