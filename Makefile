@@ -16,6 +16,7 @@ signoff:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/crossings.toml
 
 # test inputs under tests/cases, written by the project's generator
 cases:
@@ -25,7 +26,7 @@ cases:
 CROSSINGS := ss_cold_reslow ff_hot_lowvdd
 crossings:
 	for corner in $(CROSSINGS); do \
-	  for bench in vga integrator converter comparator_offset; do \
+	  for bench in vga integrator converter comparator_offset comparator_speed; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done

@@ -443,6 +443,36 @@ With the converter driven from its flip-flops, single runs of the converter benc
 (``signoff sim benches/crossings.toml converter``, schematic) gave a null of 36.78 % at ss_cold_reslow and 36.77 % at
 ff_hot_lowvdd. The rest of ``make crossings`` was not run again.
 
+After the comparator resize ``make crossings`` ran to the end (schematic, one run of each bench at each crossing,
+the comparator benches with the resized cell):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_reslow
+     - ff_hot_lowvdd
+   * - vga gain range (dB)
+     - 27.27
+     - 27.14
+   * - integrator offset (mV)
+     - 0.27
+     - 0.48
+   * - converter null (%)
+     - 36.81
+     - 36.77
+   * - nominal trip points of the +90, 0 and -90 mV comparators (mV from threshold)
+     - -2.95, -0.05, 2.95
+     - -4.05, 0.05, 4.05
+   * - resolve at 1.62 V and -40 C, worst of six (ns)
+     - 1.44
+     - 1.26
+
+Every block works at both crossings and meets its rows. The converter case that failed there is kept as the row
+null_crossings of ``signoff/crossings.toml``, which CI runs after the main configuration (about 1 CPU minute). The
+outer comparators' thresholds lie 3 to 4.5% inside plus and minus 90 mV at the crossings, which the quantizer's 5 mV
+guard covers at the three corners where the quantization row is judged.
+
 Gain search on a PWL source
 ---------------------------
 
