@@ -235,6 +235,44 @@ Under the ladder fault every figure is printed, and the aperture, gain and droop
 2 ps, 0.1% and 0.01 mV, because they come from the sign comparator and from rh - rl, whose magnitude the fault does not
 change.
 
+The resized comparator (see comparator offset) changes the sampler. Its 18/1 input gate lowers the sampler gain g
+from about 0.77 to 0.49, and the aperture moves 0.03 to 0.24 ns earlier. The quantizer bench (``signoff sim``, one run
+at each corner, schematic) then gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - aperture from PH1E at VDD/2 (ns)
+     - -0.487
+     - -0.932
+     - -0.210
+   * - sampler gain g
+     - 0.499
+     - 0.492
+     - 0.488
+   * - largest sampled-value error (mV)
+     - 1.91
+     - 3.52
+     - 1.16
+   * - droop of rh - rl during the decision (mV)
+     - 1.20
+     - 1.01
+     - 1.28
+   * - samples judged, errors
+     - 91, 0
+     - 89, 0
+     - 90, 0
+
+The kick seen on the VGA output when PH1 closes is the charge that the three sampling capacitors on each output draw
+as they leave their reference taps, 3 Cs (Vp - RM) a side, which is proportional to the present sample because the
+comparator-side nodes were reset while still on the taps. What is left of it at the aperture is a gain error, which
+the loop absorbs, and the sampled-value error above, judged at the measured aperture with the kick present, includes
+it. The kick after PH1E falls comes after the aperture. Neither cell is changed for them.
+
 Probe ramps behind the sampling instant
 ---------------------------------------
 
