@@ -15,19 +15,24 @@ rlv ibv 0 100k
 rlc ibc 0 100k
 rlo ibo 0 100k
 
-* inputs, threshold plus search step, common mode at rm
+* inputs, a full-scale level for the first decision, then threshold plus search step, common mode at rm
+* the level changes with the clock's rise at 6 ns, after the first decision and before ph1 tracks again
 vthp thp 0 dc 0
 vthz thz 0 dc 0
 vthn thn 0 dc 0
 vsp sp 0 dc 0
 vsz sz 0 dc 0
 vsn sn 0 dc 0
-bpp app 0 v = v(rm) + 0.5*(v(thp) + v(sp))
-bpn apn 0 v = v(rm) - 0.5*(v(thp) + v(sp))
-bzp azp 0 v = v(rm) + 0.5*(v(thz) + v(sz))
-bzn azn 0 v = v(rm) - 0.5*(v(thz) + v(sz))
-bnp anp 0 v = v(rm) + 0.5*(v(thn) + v(sn))
-bnn ann 0 v = v(rm) - 0.5*(v(thn) + v(sn))
+vfullp fullp 0 dc 0
+vfullz fullz 0 dc 0
+vfulln fulln 0 dc 0
+vfirst first 0 pwl(0 1 6n 1 6.2n 0)
+bpp app 0 v = v(rm) + 0.5*(v(first)*v(fullp) + (1 - v(first))*(v(thp) + v(sp)))
+bpn apn 0 v = v(rm) - 0.5*(v(first)*v(fullp) + (1 - v(first))*(v(thp) + v(sp)))
+bzp azp 0 v = v(rm) + 0.5*(v(first)*v(fullz) + (1 - v(first))*(v(thz) + v(sz)))
+bzn azn 0 v = v(rm) - 0.5*(v(first)*v(fullz) + (1 - v(first))*(v(thz) + v(sz)))
+bnp anp 0 v = v(rm) + 0.5*(v(first)*v(fulln) + (1 - v(first))*(v(thn) + v(sn)))
+bnn ann 0 v = v(rm) - 0.5*(v(first)*v(fulln) + (1 - v(first))*(v(thn) + v(sn)))
 rpp app inpp 2.5k
 rpn apn innp 2.5k
 rzp azp inpz 2.5k
@@ -48,7 +53,7 @@ cqbn qbn 0 20f
 
 .control
 set num_threads=1
-save v(qp) v(qbp) v(qz) v(qbz) v(qn) v(qbn) v(rh) v(rl) v(vdd)
+save v(qp) v(qbp) v(qz) v(qbz) v(qn) v(qbn) v(rh) v(rl) v(vdd) v(strobe)
 
 * thresholds from the ladder
 op
@@ -63,59 +68,124 @@ alter vthp dc = $&thrp
 alter vthn dc = $&thrn
 
 * bisection over +/-25.6 mV, nine steps to 0.1 mV, one sample a run
-let lop = -25.6e-3
-let hip = 25.6e-3
-let loz = -25.6e-3
-let hiz = 25.6e-3
-let lon = -25.6e-3
-let hin = 25.6e-3
+* the window sits 0.025 mV high so that no probe falls on a nominal trip point (0 mV for the sign comparator)
+* each probe follows a full-scale decision of the other sign, -200 mV before a probe above the threshold
+* an undecided probe is decided again 0.025 mV higher and that decision is kept, because q and qb
+* stay equal only within microvolts of the trip point, where either branch is right
+* the 20 ps step limit is needed, because 100 ps moved the trip point of one mismatch sample by 4 to 5 mV
+let lop = -25.575e-3
+let hip = 25.625e-3
+let loz = -25.575e-3
+let hiz = 25.625e-3
+let lon = -25.575e-3
+let hin = 25.625e-3
 let bad = 0
-let step = 0
+let wrong = 0
 let undecided = 0
 repeat 9
-  let step = step + 1
   let mp = (lop + hip)/2
   let mz = (loz + hiz)/2
   let mn = (lon + hin)/2
-  alter vsp dc = $&mp
-  alter vsz dc = $&mz
-  alter vsn dc = $&mn
-  tran 20p 9n
-  let last = length(time) - 1
-  let qpv = v(qp)[last]
-  let qzv = v(qz)[last]
-  let qnv = v(qn)[last]
-  let dp = abs(v(qp)[last] - v(qbp)[last])
-  let dz = abs(v(qz)[last] - v(qbz)[last])
-  let dn = abs(v(qn)[last] - v(qbn)[last])
-  setplot const
-  let split = (tran1.dp gt half) + (tran1.dz gt half) + (tran1.dn gt half)
-  if split < 3
-    if step < 5
-      let bad = 1
-    else
-      let undecided = undecided + 3 - split
+  let fullp = 0.2 - 0.4*(mp gt 0)
+  let fullz = 0.2 - 0.4*(mz gt 0)
+  let fulln = 0.2 - 0.4*(mn gt 0)
+  alter vfullp dc = $&fullp
+  alter vfullz dc = $&fullz
+  alter vfulln dc = $&fulln
+
+  let tryp = mp
+  let tryz = mz
+  let tryn = mn
+  let donep = 0
+  let donez = 0
+  let donen = 0
+  let upp = 0
+  let upz = 0
+  let upn = 0
+  repeat 2
+    if donep + donez + donen < 3
+      alter vsp dc = $&tryp
+      alter vsz dc = $&tryz
+      alter vsn dc = $&tryn
+      tran 20p 19n
+      let tstrobe = -1
+      let fp = half
+      let fz = half
+      let fn = half
+      meas tran tstrobe when v(strobe)=half rise=2
+      if tstrobe > 0
+        meas tran fp find v(qp) at=$&tstrobe
+        meas tran fz find v(qz) at=$&tstrobe
+        meas tran fn find v(qn) at=$&tstrobe
+      end
+      let last = length(time) - 1
+      let qpv = v(qp)[last]
+      let qzv = v(qz)[last]
+      let qnv = v(qn)[last]
+      let dp = abs(v(qp)[last] - v(qbp)[last])
+      let dz = abs(v(qz)[last] - v(qbz)[last])
+      let dn = abs(v(qn)[last] - v(qbn)[last])
+      setplot const
+      if fullp*(tran1.fp - half) <= 0
+        let wrong = 1
+      end
+      if fullz*(tran1.fz - half) <= 0
+        let wrong = 1
+      end
+      if fulln*(tran1.fn - half) <= 0
+        let wrong = 1
+      end
+      if donep = 0
+        if tran1.dp > half
+          let donep = 1
+          let upp = tran1.qpv gt half
+        else
+          let undecided = undecided + 1
+          let tryp = mp + 0.025e-3
+        end
+      end
+      if donez = 0
+        if tran1.dz > half
+          let donez = 1
+          let upz = tran1.qzv gt half
+        else
+          let undecided = undecided + 1
+          let tryz = mz + 0.025e-3
+        end
+      end
+      if donen = 0
+        if tran1.dn > half
+          let donen = 1
+          let upn = tran1.qnv gt half
+        else
+          let undecided = undecided + 1
+          let tryn = mn + 0.025e-3
+        end
+      end
+      destroy tran1
     end
   end
-  if tran1.qpv > half
+  if donep + donez + donen < 3
+    let bad = 1
+  end
+
+  if upp > 0
     let hip = mp
   else
     let lop = mp
   end
-  if tran1.qzv > half
+  if upz > 0
     let hiz = mz
   else
     let loz = mz
   end
-  if tran1.qnv > half
+  if upn > 0
     let hin = mn
   else
     let lon = mn
   end
-  destroy tran1
 end
 
-* equal q and qb within 1 mV of a trip point is a metastable decision, which takes either branch
 * an edge of the range means the trip point lies outside it
 let offp = 1e3*(lop + hip)/2
 let offz = 1e3*(loz + hiz)/2
@@ -123,16 +193,26 @@ let offn = 1e3*(lon + hin)/2
 let edge = 25.5
 echo "undecided_steps = $&undecided"
 if bad > 0
-  echo "error: q and qb are not complementary"
+  echo "error: q and qb are not complementary, also 0.025 mV away"
 else
-  if abs(offp) < edge
-    echo "offset_pos_mv = $&offp"
-  end
-  if abs(offz) < edge
-    echo "offset_zero_mv = $&offz"
-  end
-  if abs(offn) < edge
-    echo "offset_neg_mv = $&offn"
+  if wrong > 0
+    echo "error: a full-scale decision went the wrong way"
+  else
+    if abs(offp) < edge
+      echo "offset_pos_mv = $&offp"
+    else
+      echo "error: the +90 mV comparator's trip point lies outside the search range"
+    end
+    if abs(offz) < edge
+      echo "offset_zero_mv = $&offz"
+    else
+      echo "error: the sign comparator's trip point lies outside the search range"
+    end
+    if abs(offn) < edge
+      echo "offset_neg_mv = $&offn"
+    else
+      echo "error: the -90 mV comparator's trip point lies outside the search range"
+    end
   end
 end
 .endc
