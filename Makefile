@@ -18,6 +18,7 @@ signoff:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/crossings.toml
 
 # drawn core under build/gds, read by the layout keys of signoff/core.toml and signoff/digitizer.toml
 layout:
@@ -35,7 +36,7 @@ cases:
 CROSSINGS := ss_cold_reslow ff_hot_lowvdd
 crossings:
 	for corner in $(CROSSINGS); do \
-	  for bench in vga integrator converter comparator_offset; do \
+	  for bench in vga integrator converter comparator_offset comparator_speed; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
