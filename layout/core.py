@@ -77,22 +77,16 @@ COMPARATOR_MOS = {
     "xrpp": ("pfet_01v8_lvt", "xp", "PH1EB", "VCMC", 10, 0.35, 1),
     "xrsn": ("nfet_01v8", "xn", "PH1E", "VCMC", 10, 0.15, 1),
     "xrpn": ("pfet_01v8_lvt", "xn", "PH1EB", "VCMC", 10, 0.35, 1),
-    "xinl": ("nfet_01v8", "sl", "xp", "VSS", 9, 0.5, 1),
-    "xinr": ("nfet_01v8", "sr", "xn", "VSS", 9, 0.5, 1),
-    "xlnl": ("nfet_01v8", "dl", "outr", "sl", 80, 0.25, 8),
-    "xlnr": ("nfet_01v8", "dr", "outl", "sr", 80, 0.25, 8),
-    "xckl": ("nfet_01v8", "outl", "STROBE", "dl", 40, 0.15, 4),
-    "xckr": ("nfet_01v8", "outr", "STROBE", "dr", 40, 0.15, 4),
+    "xinl": ("nfet_01v8", "sl", "xp", "VSS", 18, 1, 2),
+    "xinr": ("nfet_01v8", "sr", "xn", "VSS", 18, 1, 2),
+    "xckl": ("nfet_01v8", "dl", "STROBE", "sl", 40, 0.15, 4),
+    "xckr": ("nfet_01v8", "dr", "STROBE", "sr", 40, 0.15, 4),
+    "xlnl": ("nfet_01v8", "outl", "outr", "dl", 80, 0.25, 8),
+    "xlnr": ("nfet_01v8", "outr", "outl", "dr", 80, 0.25, 8),
     "xlpl": ("pfet_01v8_lvt", "outl", "outr", "VDD", 80, 0.5, 8),
     "xlpr": ("pfet_01v8_lvt", "outr", "outl", "VDD", 80, 0.5, 8),
     "xprl": ("pfet_01v8", "outl", "STROBE", "VDD", 4, 0.15, 1),
     "xprr": ("pfet_01v8", "outr", "STROBE", "VDD", 4, 0.15, 1),
-    "xsbn": ("nfet_01v8", "strobeb", "STROBE", "VSS", 0.84, 0.15, 1),
-    "xsbp": ("pfet_01v8", "strobeb", "STROBE", "VDD", 1.68, 0.15, 1),
-    "xrdl": ("nfet_01v8", "dl", "strobeb", "VSS", 1, 0.15, 1),
-    "xrdr": ("nfet_01v8", "dr", "strobeb", "VSS", 1, 0.15, 1),
-    "xrsl": ("nfet_01v8", "sl", "strobeb", "VSS", 1, 0.15, 1),
-    "xrsr": ("nfet_01v8", "sr", "strobeb", "VSS", 1, 0.15, 1),
     "xeq": ("pfet_01v8", "outl", "STROBE", "outr", 2, 0.15, 1),
     "xbl1n": ("nfet_01v8", "bl1", "outl", "VSS", 0.42, 0.15, 1),
     "xbl1p": ("pfet_01v8", "bl1", "outl", "VDD", 0.84, 0.15, 1),
@@ -148,17 +142,17 @@ COMPARATOR_SUBCELLS = {
 # front row: samplers and the comparator; logic row: output buffers, sr latch and flip-flops
 # each row lists its left half from the outer end to the axis, and the right half mirrors it with the partners
 COMPARATOR_FRONT = [
-    "xsrpp", "xsrpn", "xsipp", "xsipn", "xcsp", "xrpp", "xrsp", "dummy_n", "xinl", "xrsl", "xrdl", "xlnl", "xckl",
-    "dummy_p", "xlpl", "xprl",
+    "xsrpp", "xsrpn", "xsipp", "xsipn", "xcsp", "xrpp", "xrsp", "dummy_n", "xinl", "xckl", "xlnl", "dummy_p",
+    "xlpl", "xprl",
 ]
 COMPARATOR_LOGIC = ["xbl1n", "xbl1p", "xbl2n", "xbl2p", "xflb", "xlatb"]
 COMPARATOR_PARTNER = {
     "xflb": "xflq", "xlatb": "xlatq", "xbl2p": "xbr2p", "xbl2n": "xbr2n", "xbl1p": "xbr1p", "xbl1n": "xbr1n",
     "xsrpp": "xsrnp", "xsrpn": "xsrnn", "xsipp": "xsinp", "xsipn": "xsinn", "xcsp": "xcsn", "dummy_p": "dummy_p",
-    "xrpp": "xrpn", "xprl": "xprr", "xlpl": "xlpr", "dummy_n": "dummy_n", "xrsp": "xrsn", "xrdl": "xrdr",
-    "xrsl": "xrsr", "xckl": "xckr", "xlnl": "xlnr", "xinl": "xinr",
+    "xrpp": "xrpn", "xprl": "xprr", "xlpl": "xlpr", "dummy_n": "dummy_n", "xrsp": "xrsn", "xckl": "xckr",
+    "xlnl": "xlnr", "xinl": "xinr",
 }
-COMPARATOR_AXIS = ["xsbn", "xeq", "xsbp"]
+COMPARATOR_AXIS = ["xeq"]
 
 COMPARATOR_PORTS = ["VDD", "VSS", "INP", "INN", "REFP", "REFN", "VCMC", "PH1", "PH1B", "PH1E", "PH1EB",
                     "PH2", "PH2B", "STROBE", "Q", "QB"]
