@@ -166,7 +166,7 @@ COMPARATOR_PAIRS = ["outl", "outr", "dl", "dr", "sl", "sr", "xp", "xn", "tp", "t
 WIDE = {"PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B", "STROBE", "INP", "INN", "outl", "outr", "xp", "xn",
         "A", "AB", "B", "BB"}
 
-# long clock and input rails go on met3, which sits further from the substrate
+# clock and input rails run on met3
 METAL3 = {"PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B", "STROBE", "INP", "INN"}
 
 SD = 0.29
@@ -358,7 +358,7 @@ class Drawing:
         self.metal2.append((cell.name, net, x - WIRE / 2, y1 - ends[0], x + WIRE / 2, y2 + ends[1]))
 
     def channel(self, cell, nets, base, upward, wide=()):
-        # nets in wide take two pitches, which halves their coupling to the next track
+        # nets in wide take two pitches, which lowers their coupling to the next track
         tracks = {}
         position = 0.0
         for net in nets:
@@ -368,7 +368,7 @@ class Drawing:
         return tracks
 
     def route(self, cell, tracks, pins, spans=None, margin=0.3):
-        # one track a net, met1 or for the clock rails met3, and met2 risers from each pin
+        # one track a net, met1 or met3, and met2 risers from each pin
         spans = dict(spans or {})
         for net, x, y, kind in pins:
             if net not in tracks:
@@ -506,7 +506,7 @@ class Drawing:
         return entries[::-1] if table is FLOP_MOS else entries
 
     def comparator_row(self, cell, left, axis, x, y, pins, lanes=()):
-        # input pair, latch pairs and sampling capacitors mirrored about the axis; devices step over lanes
+        # the right half mirrors the left about the axis; devices step over the lanes that links pass up
         row = [(entry, False) for name in left for entry in self.comparator_entries(name)]
         row += [(entry, False) for name in axis for entry in self.comparator_entries(name)]
         row += [(entry, True) for name in reversed(left)
@@ -536,50 +536,52 @@ class Drawing:
 
     def comparator(self, labels):
         cell = self.layout.create_cell("comparator")
-        left_nets = ["REFP", "REFN", "PH2", "PH2B", "VDD", "VSS", "VDD ", "VSS ", "Q", "QB"]
-        zone = {net: 0.6 + index * TRACK * 1.5 for index, net in enumerate(left_nets)}
+
+        # lanes at the left edge: links between the two channels and stubs up to the top edge
+        lanes = [("stub", "REFP"), ("stub", "REFN"), ("link", "PH2"), ("link", "PH2B"), ("link", "VDD"),
+                 ("link", "VSS"), ("stub", "VDD"), ("stub", "VSS"), ("stub", "Q"), ("stub", "QB")]
+        zone = {lane: 0.6 + index * TRACK * 1.5 for index, lane in enumerate(lanes)}
+        start = max(zone.values()) + 1.5
 
         # front row with its channel, whose rails run the whole width
         front = []
-        width = self.comparator_row(cell, COMPARATOR_FRONT, COMPARATOR_AXIS, max(zone.values()) + 1.5, 0, front)
-        local = sorted({pin[0] for pin in front} - set(COMPARATOR_PAIRS) - set(COMPARATOR_RAILS))
-        nets = COMPARATOR_PAIRS + local + ["REFP", "REFN"] + COMPARATOR_RAILS
-        nets = list(dict.fromkeys(net for net in nets if net in local + COMPARATOR_PAIRS + COMPARATOR_RAILS
-                                  or net in ("REFP", "REFN")))
-        lower = self.channel(cell, nets, max(pin[2] for pin in front) + 1.0, True, WIDE)
+        width = self.comparator_row(cell, COMPARATOR_FRONT, COMPARATOR_AXIS, start, 0, front)
+        present = {pin[0] for pin in front}
+        pairs = [net for net in COMPARATOR_PAIRS if net in present]
+        local = sorted(present - set(pairs) - set(COMPARATOR_RAILS) - {"REFP", "REFN"})
+        lower = self.channel(cell, pairs + local + ["REFP", "REFN"] + COMPARATOR_RAILS,
+                             max(pin[2] for pin in front) + 1.0, True, WIDE)
 
-        # logic row over it, the regeneration nodes passing up between its devices
+        # logic row over it; a trial placement finds where the regeneration nodes pass up between its devices
         trial = self.layout.create_cell("trial")
         logic = []
-        self.comparator_row(trial, COMPARATOR_LOGIC, [], max(zone.values()) + 1.5, 0, logic)
+        self.comparator_row(trial, COMPARATOR_LOGIC, [], start, 0, logic)
         self.layout.delete_cell(trial.cell_index())
-        lanes = {}
-        for net, buffer in (("outl", "xbl1n"), ("outr", "xbr1n")):
+        crossings = {}
+        for net in ("outl", "outr"):
             near = [pin[1] for pin in logic if pin[0] == net]
-            lanes[net] = self.free_lane(front, sum(near) / len(near), lanes.values())
+            crossings[net] = self.free_lane(front, sum(near) / len(near), crossings.values())
         logic = []
         row_bottom = max(lower.values()) + 2.5
-        width = max(width, self.comparator_row(cell, COMPARATOR_LOGIC, [], max(zone.values()) + 1.5, row_bottom,
-                                               logic, lanes.values())) + 1.0
+        width = max(width, self.comparator_row(cell, COMPARATOR_LOGIC, [], start, row_bottom, logic,
+                                               crossings.values())) + 1.0
+
         # the sr latch's outputs are pulled up by its weak pmos, so they get the shortest risers
+        shared = ["Q", "QB", "PH2", "PH2B", "VDD", "VSS"]
         logic_nets = ["ql", "qlb", "setl", "setr"]
-        logic_nets += sorted({pin[0] for pin in logic} - set(logic_nets) - {"PH2", "PH2B", "VDD", "VSS", "Q", "QB"})
-        upper = self.channel(cell, logic_nets + ["Q", "QB", "PH2", "PH2B", "VDD", "VSS"],
-                             max(pin[2] for pin in logic) + 1.0, True, WIDE)
+        logic_nets += sorted({pin[0] for pin in logic} - set(logic_nets) - set(shared))
+        upper = self.channel(cell, logic_nets + shared, max(pin[2] for pin in logic) + 1.0, True, WIDE)
         top = max(upper.values()) + 1.0
 
-        # links between the channels and stubs to the top edge, in the zone at the left
-        for net, x in lanes.items():
+        for net, x in crossings.items():
             self.link(cell, net, x, lower, upper, front, logic)
-        for net in ("PH2", "PH2B", "VDD", "VSS"):
-            self.link(cell, net, zone[net], lower, upper, front, logic)
         stubs = {}
-        for net in ("REFP", "REFN"):
-            front.append((net, zone[net], top, "met2"))
-            stubs[net] = zone[net]
-        for net in ("VDD ", "VSS ", "Q", "QB"):
-            logic.append((net.strip(), zone[net], top, "met2"))
-            stubs[net.strip()] = zone[net]
+        for (kind, net), x in zone.items():
+            if kind == "link":
+                self.link(cell, net, x, lower, upper, front, logic)
+            else:
+                (front if net in ("REFP", "REFN") else logic).append((net, x, top, "met2"))
+                stubs[net] = x
 
         self.route(cell, lower, front, spans={net: (0.3, width - 0.3) for net in COMPARATOR_RAILS})
         self.route(cell, upper, logic)
