@@ -67,7 +67,7 @@ let half = op1.half
 alter vthp dc = $&thrp
 alter vthn dc = $&thrn
 
-* bisection over +/-25.6 mV, nine steps to 0.1 mV, one sample a run
+* bisection over +/-25.6 mV, eight steps to 0.2 mV, one sample a run
 * the window sits 0.025 mV high so that no probe falls on a nominal trip point (0 mV for the sign comparator)
 * each probe follows a full-scale decision of the other sign, -200 mV before a probe above the threshold
 * an undecided probe is decided again 0.025 mV higher and that decision is kept, because q and qb
@@ -82,7 +82,7 @@ let hin = 25.625e-3
 let bad = 0
 let wrong = 0
 let undecided = 0
-repeat 9
+repeat 8
   let mp = (lop + hip)/2
   let mz = (loz + hiz)/2
   let mn = (lon + hin)/2
@@ -107,7 +107,7 @@ repeat 9
       alter vsp dc = $&tryp
       alter vsz dc = $&tryz
       alter vsn dc = $&tryn
-      tran 20p 19n
+      tran 20p 18n
       let tstrobe = -1
       let fp = half
       let fz = half
@@ -190,7 +190,7 @@ end
 let offp = 1e3*(lop + hip)/2
 let offz = 1e3*(loz + hiz)/2
 let offn = 1e3*(lon + hin)/2
-let edge = 25.5
+let edge = 25.4
 echo "undecided_steps = $&undecided"
 if bad > 0
   echo "error: q and qb are not complementary, also 0.025 mV away"

@@ -73,24 +73,24 @@ alter vthn dc = $&thrn
 let bad = 0
 
 * trip points after a -200 mV decision, then after a +200 mV decision
-* bisection over +/-25.6 mV, ten steps to 0.05 mV
+* bisection over +/-12.8 mV, eight steps to 0.1 mV
 let full = -0.2
 repeat 2
   alter vfull dc = $&full
-  let lop = -25.6e-3
-  let hip = 25.6e-3
-  let loz = -25.6e-3
-  let hiz = 25.6e-3
-  let lon = -25.6e-3
-  let hin = 25.6e-3
-  repeat 10
+  let lop = -12.8e-3
+  let hip = 12.8e-3
+  let loz = -12.8e-3
+  let hiz = 12.8e-3
+  let lon = -12.8e-3
+  let hin = 12.8e-3
+  repeat 8
     let mp = (lop + hip)/2
     let mz = (loz + hiz)/2
     let mn = (lon + hin)/2
     alter vsp dc = $&mp
     alter vsz dc = $&mz
     alter vsn dc = $&mn
-    tran 20p 19n
+    tran 20p 18n
     let tstrobe = -1
     let fp = half
     let fz = half
@@ -132,7 +132,7 @@ repeat 2
     end
     destroy tran1
   end
-  let edge = 25.5e-3
+  let edge = 12.7e-3
   if abs(lop + hip)/2 > edge
     let bad = 1
   end

@@ -52,6 +52,46 @@ The trip point of the sign comparator, found after a +200 mV and after a -200 mV
 0.85 mV at ss_cold toward the previous sign (1.55 mV before the resize), in a bisection of the second decision of a
 two-period transient on the ``comparator_speed`` deck's circuit with the input stepped at the end of the first PH2.
 
+Comparator memory after a full-scale decision
+---------------------------------------------
+
+The ``comparator_speed`` and ``comparator_offset`` benches first made every decision from the operating point, so
+the residue of a previous decision was never seen. Each probe now follows a full-scale decision of the other sign in
+the same transient. The input moves from the full-scale level to the probe level with a 200 ps edge as the clock
+rises, through the bench's 2.5 kohm sources, after the first decision and before PH1 tracks again. The speed bench
+finds every trip point after a -200 mV and after a +200 mV decision. It times the probe 1 mV above the first and
+1 mV below the second, from the STROBE edge of the probe's period to outl - outr reaching VDD/2.
+
+On the first comparator the trip point after a low decision lay above the one after a high decision by 0.95 mV at
+tt, 3.05 to 3.1 mV at ss_cold and 0.25 mV at ff_hot (1.62 V and -40 C, the same for the three comparators). A run at
+ss_cold with the sign comparator's nodes saved placed the residue in the sampler. As PH1E fell, the input pins were
+still 0.25 mV from the source and the comparator-side plates held 0.81 mV of residue, and the held value differed by
+2.37 mV between the two histories while the latch's source nodes differed by 0.03 mV. On the resized comparator the
+bench prints a ``memory_mv`` of -0.3, 1.9 and -1.2 mV at tt, ss_cold and ff_hot, with resolve of 1.27, 1.40 and
+1.24 ns (schematic, one ``signoff sim`` run at each corner, 137 to 155 s of CPU each). In a separate bisection at
+ss_cold, reference switches three times wider (6 um PMOS, 2 um NMOS) halved the shift, from 0.85 to 0.45 mV each way.
+They were not adopted, because no row needs it and they add charge to the taps.
+
+Offset bench search
+-------------------
+
+The ``comparator_offset`` bench voided a sample when q and qb were not complementary in any of its first four
+bisection steps, and its first probe (0 mV) sat on the sign comparator's nominal trip point. The window now lies
+0.025 mV high, so that no probe falls on 0 mV. A probe whose q and qb are not complementary is decided again
+0.025 mV higher and that decision is kept, because q and qb stay equal only within microvolts of the trip point,
+where either branch is right. A second undecided probe, a full-scale decision that goes the wrong way, and a trip
+point in the window's outermost step each print an error line. Each probe follows -200 mV when it lies above the
+threshold and +200 mV when below, so the bench reports the trip point under the history that works against the
+probe. With the first comparator the 30-sample run at tt gave 7.50, 11.06 and 7.31 mV against 7.99, 10.84 and
+7.61 mV with the old search. With the resized comparator it gives 1.83, 2.63 and 2.07 mV (schematic, ``signoff sim``
+at tt, 30 samples, 48 s of CPU a run with eight steps to 0.2 mV).
+
+A 100 ps step limit matched 20 ps within one bisection step at nominal, at less than half the cost. In mismatch
+sample 21 at tt, however, the +90 mV comparator's trip point from the operating point read 5.45, 8.75, 9.55 and
+9.65 mV at 100, 50, 20 and 5 ps, and at 100 ps a constant input 6.4 mV above its threshold was decided high, high,
+low in a repeating pattern. Both benches keep 20 ps. Each step of the offset search now simulates two periods, and
+eight steps to 0.2 mV take the place of nine to 0.1 mV to keep the run near 1.5 times the old bench's cost.
+
 Comparator offset
 -----------------
 

@@ -161,8 +161,11 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - Every probe of the speed and offset benches is one decision from the operating point, so the memory of an
        opposite decision is never seen.
      - serious
-     - Take resolve on the decision after a full-scale opposite one, timed from STROBE.
-     - Row resolve. Not repaired yet; listed in ``signoff/pending`` under ``comparator-memory``.
+     - Every probe of both benches follows a full-scale decision of the other sign in the same transient; the
+       speed bench finds the trip point after each history, prints the shift as ``memory_mv`` and times resolve
+       from the probe's STROBE edge. The memory was 3.1 mV at ss_cold on the first comparator and is 1.9 mV on the
+       resized one.
+     - Rows resolve, offset_pos, offset_zero and offset_neg. Covered now on the schematic.
    * - DR20
      - The converter staircase sat 20 mV from fixed thresholds (lost at ss_cold_reslow and in mismatch sample 7),
        started from a different state at each corner, and read the duty as MAG's time above VDD/2. Every MAG toggle
@@ -184,8 +187,10 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - The offset bench counts an undecided step among its first four bisection steps as an error, and the sign
        comparator's first probe sits on its own trip point, so one metastable step voids a sample.
      - moderate
-     - Start the search off the trip point and let an undecided early step narrow the bracket.
-     - Row offset_zero. Not repaired yet; listed in ``signoff/pending`` under ``offset-bench``.
+     - The window lies 0.025 mV high, so no probe falls on 0 mV, and an undecided probe is decided again
+       0.025 mV higher; a second undecided probe, a wrong full-scale decision or a trip point at the window's edge
+       prints an error.
+     - Rows offset_pos, offset_zero and offset_neg (all 30 samples give figures). Covered now.
    * - DR23
      - A power-on from 0 V with the input coupling capacitors discharged has not been shown; VCMI charges 10 nF
        through about 60 kohm.
