@@ -147,7 +147,7 @@ switch (40/0.5) gave 2.75 mV but adds about 0.2 mW on STROBE, so it was not kept
 clock switch's sensitivity to 0.86 to 1.28 and the total to 3.6 to 4.3 mV, so the latch keeps its sizes.
 
 The resized comparator gives 2.28, 3.08 and 2.48 mV sigma (``comparator_offset`` at tt, 30 samples, schematic, run
-with ``signoff sim``), and resolve of 1.43 ns at the ss_cold corner and 1.26 ns at ff_hot, both at 1.62 V and -40 C
+with ``signoff sim``, each probe decided from the operating point; 1.83, 2.63 and 2.07 mV with the search below), and resolve of 1.43 ns at the ss_cold corner and 1.26 ns at ff_hot, both at 1.62 V and -40 C
 (``comparator_speed``, schematic). The outer comparators' nominal trip points moved from plus and minus 1.05 mV to
 plus and minus 2.8 mV beyond their thresholds, because the larger input gate lowers the sampler's gain.
 

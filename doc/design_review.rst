@@ -135,7 +135,8 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - Rows offset_pos, offset_zero and offset_neg. The shares were measured (design notes, comparator offset): the
        clock NMOS above the latch gave 6.5 mV and the small source-clearing switches 3.9 mV. The clock switches
        now sit below the latch NMOS, the clearing switches are gone and the input pair is 18/1. The 30-sample run
-       at tt gives 2.28, 3.08 and 2.48 mV (schematic, ``signoff sim``), resolve 1.43 ns at ss_cold.
+       at tt gives 1.83, 2.63 and 2.07 mV with the search of DR22 (schematic, ``signoff sim``), resolve 1.40 ns
+       at ss_cold.
    * - DR17
      - The quantizer's ideal was taken where PH1E falls through 0.75 VDD, a fraction fitted on one run. The sample
        is taken 0.18 to 0.70 ns before PH1E's midpoint depending on the corner, so the landed misses (3, 4 and 0 at
