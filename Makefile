@@ -1,6 +1,6 @@
 CONFIG := signoff/digitizer.toml
 
-.PHONY: run test pytest signoff cases crossings plots
+.PHONY: run test pytest signoff cases crossings plots cold-power-on bypass
 
 # whole channel, closed loop at -15 dBm, typical corner
 run:
@@ -29,3 +29,19 @@ crossings:
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
+
+# cold power-on at tt, outside ci: input network, bias and vga over 8 ms from 0 V, the whole channel
+# over the first 20 us, then the whole channel from the state in which vcmi reaches vcmi_start
+cold-power-on:
+	signoff sim signoff/cold_power_on.toml cold_inputs --corner tt
+	signoff sim signoff/cold_power_on.toml cold_ramp --corner tt
+	signoff sim signoff/cold_power_on.toml cold_power_on --corner tt
+
+# the channel bench at tt as it stands, with device bypass, and again with bypass off, outside ci.
+# grep stops the second run if the copy still carries the bench's own option
+bypass:
+	signoff sim $(CONFIG) channel --corner tt
+	mkdir -p build/bypass
+	sed 's/^\.options bypass=1$$/.options bypass=0/' benches/channel.sp > build/bypass/channel.sp
+	grep -qx '\.options bypass=0' build/bypass/channel.sp
+	signoff sim signoff/bypass.toml channel_no_bypass --corner tt
