@@ -29,7 +29,7 @@ csign sign 0 22f
 
 xdut vdd 0 inp inn clk ibias sign mag vreg channel
 
-* state of a cold start when vcmi reaches vcmi_start, about a millisecond after the supply: the coupling
+* state of a cold start when vcmi reaches vcmi_start, 0.7 ms after the supply at tt: the coupling
 * capacitors charged to that level through the bias alone, and vreg at the supply, where the integrator
 * drives it while the vga is too weak for any magnitude decision
 .ic v(xdut.vcmi)={vcmi_start} v(inp)={vcmi_start} v(inn)={vcmi_start} v(vreg)={vdd}
