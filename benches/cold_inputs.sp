@@ -34,7 +34,7 @@ cvcn cvn 0 10f
 * handover level of the whole-channel run, as a node for the control block
 vstart start_level 0 {vcmi_start}
 
-* charge state of the input network for the gain probes; all zero in the cold run
+* charge state of the input network in the gain probes, zero in the cold run
 .ic v(vcmi)={vcmi_ic} v(inp)={vcmi_ic} v(inn)={vcmi_ic}
 
 .control
