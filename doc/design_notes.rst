@@ -505,7 +505,116 @@ signal for the rest of the run (5 mV rms at its output) and MAG stayed low while
 state at 1.0 V had charged the two 10 nF off-chip coupling capacitors to a VCMI of 0.4 V, and VCMI, fed through
 60 kohm, needs about a millisecond to pull them to its 1.19 V after the ramp. The bench now starts at 1.8 V and dips to
 1.0 V for 0.5 us before the 1 us ramp back, which is the interruption the row describes. A start from a long outage
-would need a low-impedance VCMI buffer, which this channel does not have.
+takes about 0.7 ms at tt, set by the coupling capacitors (see cold power-on).
+
+Cold power-on
+-------------
+
+A power-on from 0 V leaves both 10 nF off-chip coupling capacitors discharged, and the VGA passes almost no signal
+until its input common mode has risen. VCMI hangs from VDD on ``xri`` (59.8 kohm nominal) and supplies the charge of
+both capacitors through the termination, so the input common mode follows VCMI with a time constant of R x 2C. While
+VCMI is low the first stage's tails have no headroom, MAG stays low and the integrator drives VREG towards the supply.
+The loop can take over once the VGA's gain at that VREG places the 90 mV threshold at 0.9 sigma of its output, about
+8 dB at -15 dBm.
+
+``make cold-power-on`` runs three benches of ``signoff/cold_power_on.toml`` at tt. ``cold_inputs`` runs the bias, the
+input network and the VGA for 8 ms from 0 V with VREG tied to VDD, loaded by the ladder and by the core with its
+clocks held in the track phase. It then measures the VGA's gain with a 2 us, -15 dBm, 10 MHz tone at each VCMI level,
+with the input network charged to that level as an initial condition. ``cold_ramp`` runs the whole channel for its
+first 20 us from 0 V. ``cold_power_on`` runs the whole channel for 30 us from the state in which VCMI has reached
+``vcmi_start`` (0.55 V), with the coupling capacitors charged to that level and VREG at the supply. These runs were
+made with the first comparator, before the offset resize.
+
+.. list-table:: Cold power-on, schematic, tt, -15 dBm
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Bench
+   * - VCMI after 8 ms
+     - 1.188 V
+     - ``cold_inputs``
+   * - time constant of VCMI, fitted between 50 and 90 % of its final level
+     - 1.17 ms
+     - ``cold_inputs``
+   * - VCMI and input common mode within 1 % of final
+     - 5.28 ms
+     - ``cold_inputs``
+   * - VGA gain at VREG = VDD with VCMI settled
+     - 20.3 dB
+     - ``cold_inputs``
+   * - VCMI at which the VGA output first reaches 100.2 mV rms (RH - RL over 0.9)
+     - 0.525 V
+     - ``cold_inputs``
+   * - time from 0 V to that level, and to 0.55 V
+     - 0.66 ms, 0.70 ms
+     - ``cold_inputs``
+   * - VREG slope after the supply ramp, and MAG duty from 10 to 20 us
+     - 59.5 mV/us, 0 %
+     - ``cold_ramp``
+   * - MAG duty over the first 100 and the last 1,000 samples after the handover
+     - 64 %, 33.2 %
+     - ``cold_power_on``
+   * - VREG 30 us after the handover
+     - 1.631 V
+     - ``cold_power_on``
+
+The VGA's gain at VREG = VDD is -7.3, 0.4, 7.1, 12.6, 16.4 and 20.0 dB at a VCMI of 0.44, 0.48, 0.52, 0.56, 0.60
+and 0.70 V. From 0 V, MAG stays low from the end of the supply ramp, and VREG rises at the integrator's current limit,
+so it stands near the supply long before the VGA can pass a signal. From the handover the duty enters the band within
+2 us. Every 100-sample window from then on reads 26 to 44 %, and the three 1,000-sample spans read 39.3, 33.0 and
+33.2 %. VREG holds 1.60 to 1.65 V, at the top of the integrator's reach. The run ends with VCMI at 0.567 V, so the
+lock point's later move towards the ``channel`` bench's VREG of 1.31 V was not simulated.
+
+At tt and -15 dBm the channel is therefore in its band about 0.7 ms after the supply. All but a few microseconds of
+that is the charge of the coupling capacitors up to the VCMI at which the VGA's top gain meets the loop's need, a time
+of tau ln(Vf / (Vf - Vlock)). Scaled from the tt gain probes by the input level, that VCMI is 0.56 V at -20 dBm
+(about 0.73 ms) and 0.49 V at -10 dBm (about 0.61 ms). These two are estimates, and no other corner was run.
+
+Without a change to any cell the time can be shortened in three ways.
+
+- Smaller coupling capacitors shorten it in proportion. With 5 nF, ``cold_inputs`` gives a 0.59 ms time constant and
+  reaches the lock level at 0.33 ms. The same capacitors set the input's high-pass corner, 1/(pi x 100 ohm x C), which
+  is 318 kHz with 10 nF and 637 kHz with 5 nF, a loss of 0.1 and 0.4 dB at 2 MHz.
+- A transformer-coupled input with a floating secondary needs no series capacitor. Only the 2 pF on VCMI is then
+  charged, in about 0.1 us, and the loop's own slew sets the power-on time.
+- A DC-coupled driver whose output common mode sits near VCMI (1.19 V at tt) leaves almost no charge to move.
+
+Device bypass in the closed-loop runs
+-------------------------------------
+
+ngspice runs without device bypass by default. The ``channel`` and ``powerup`` benches set ``.options bypass=1`` for
+run time. A configuration's ``[spice]`` options come ahead of the deck's own line in each run and do not override it,
+so ``make bypass`` runs the ``channel`` bench as it stands and then a copy in ``build/bypass`` with that line set to
+``bypass=0``, through ``signoff/bypass.toml``. Both runs were made with the first comparator.
+
+.. list-table:: ``channel`` bench at tt, schematic
+   :header-rows: 1
+
+   * - Device bypass
+     - duty_pct
+     - start_duty_pct
+     - vreg_end
+     - power_mw
+     - CPU time
+   * - on (as committed)
+     - 34.6
+     - 9
+     - 1.3051 V
+     - 1.891
+     - 20.6 min
+   * - off
+     - 35.4
+     - 11
+     - 1.3077 V
+     - 1.891
+     - 24.2 min
+
+Both runs use the same IF record, and their sampling instants agree within 24 ps. Ten of the last 1,000 MAG decisions
+differ, and VREG runs 2 to 5 mV higher without bypass. Device bypass therefore lowers the function figure by
+0.8 point at tt and saves about 15 % of the CPU time. The shift lies within the closed-loop budget's scatter, but it
+is systematic: with bypass the figure is 1.8 points above the band's lower edge instead of 2.6, so the figure that CI
+judges is the one nearer that edge. The CPU times were taken while other runs shared the machine.
 
 Crossing runs
 -------------

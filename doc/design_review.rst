@@ -197,7 +197,9 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
        through about 60 kohm.
      - moderate
      - A cold power-on run outside CI, recorded, and the power-on time stated.
-     - Not run yet; listed in ``signoff/pending`` under ``cold-power-on``.
+     - ``make cold-power-on`` at tt (schematic): in the band about 0.7 ms after the supply, set by the coupling
+       capacitors' 1.2 ms time constant (design notes, cold power-on; README). Other corners and levels were
+       not run.
    * - DR24
      - The landed sign-off took 52 to 54 minutes on 8 cores, about 300 core-minutes, against 200. A 2-core CI
        machine would pass its 120 minutes.
