@@ -72,6 +72,8 @@ the pending list.
 | `make test` | the tests: pytest on the measurement code, then `signoff run signoff/digitizer.toml` whole, after printing `signoff/pending` |
 | `make cases` | rewrites the IF records, the converter patterns and the quantizer's probe record under `tests/cases/` |
 | `make crossings` | the shortest benches at the crossings of the supply, temperature and passive ranges, outside CI |
+| `make cold-power-on` | the cold power-on at tt outside CI: input network, bias and VGA over 8 ms from 0 V, the whole channel over its first 20 us, then the whole channel from VCMI = 0.55 V; prints the time constant, the lock level and its time, and the MAG duty |
+| `make bypass` | the channel bench at tt as it stands (device bypass on), then a copy with bypass off, outside CI |
 
 `.ci/run` installs what the tests use (Debian's make and patch, and numpy, scipy and pytest in a virtual environment
 under `build/`) and then calls `make test`.
@@ -86,6 +88,16 @@ under `build/`) and then calls `make test`.
 | SIGN, MAG | out | CMOS levels, change once a period shortly after PH2 falls and hold for a period |
 | VREG | out | gain control voltage, high impedance, for observation |
 | VDD, VSS | supply | 1.62 to 1.98 V |
+
+## Power-on
+
+From a power-on at 0 V the channel reaches its duty band about 0.7 ms after the supply at tt and -15 dBm (schematic,
+`make cold-power-on`). The time is set by the two off-chip 10 nF coupling capacitors, which VCMI charges through about
+60 kohm with a time constant of 1.2 ms. Until VCMI reaches about 0.52 V the VGA's first stage has no headroom, MAG
+stays low and the integrator holds VREG at the supply. The loop locks within a few microseconds after that. Smaller
+coupling capacitors shorten the time in proportion but raise the input's high-pass corner (318 kHz with 10 nF). A
+transformer-coupled input, or a driver whose common mode sits near VCMI (1.19 V), removes the delay. The cold benches
+take about 78 minutes of CPU.
 
 ## Blocks
 
