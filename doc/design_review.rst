@@ -135,7 +135,8 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - Rows offset_pos, offset_zero and offset_neg. The shares were measured (design notes, comparator offset): the
        clock NMOS above the latch gave 6.5 mV and the small source-clearing switches 3.9 mV. The clock switches
        now sit below the latch NMOS, the clearing switches are gone and the input pair is 18/1. The 30-sample run
-       at tt gives 2.28, 3.08 and 2.48 mV (schematic, ``signoff sim``), resolve 1.43 ns at ss_cold.
+       at tt gives 1.83, 2.63 and 2.07 mV with the search of DR22 (schematic, ``signoff sim``), resolve 1.40 ns
+       at ss_cold.
    * - DR17
      - The quantizer's ideal was taken where PH1E falls through 0.75 VDD, a fraction fitted on one run. The sample
        is taken 0.18 to 0.70 ns before PH1E's midpoint depending on the corner, so the landed misses (3, 4 and 0 at
@@ -161,8 +162,11 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - Every probe of the speed and offset benches is one decision from the operating point, so the memory of an
        opposite decision is never seen.
      - serious
-     - Take resolve on the decision after a full-scale opposite one, timed from STROBE.
-     - Row resolve. Not repaired yet; listed in ``signoff/pending`` under ``comparator-memory``.
+     - Every probe of both benches follows a full-scale decision of the other sign in the same transient; the
+       speed bench finds the trip point after each history, prints the shift as ``memory_mv`` and times resolve
+       from the probe's STROBE edge. The memory was 3.1 mV at ss_cold on the first comparator and is 1.9 mV on the
+       resized one.
+     - Rows resolve, offset_pos, offset_zero and offset_neg. Covered now on the schematic.
    * - DR20
      - The converter staircase sat 20 mV from fixed thresholds (lost at ss_cold_reslow and in mismatch sample 7),
        started from a different state at each corner, and read the duty as MAG's time above VDD/2. Every MAG toggle
@@ -184,14 +188,18 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - The offset bench counts an undecided step among its first four bisection steps as an error, and the sign
        comparator's first probe sits on its own trip point, so one metastable step voids a sample.
      - moderate
-     - Start the search off the trip point and let an undecided early step narrow the bracket.
-     - Row offset_zero. Not repaired yet; listed in ``signoff/pending`` under ``offset-bench``.
+     - The window lies 0.025 mV high, so no probe falls on 0 mV, and an undecided probe is decided again
+       0.025 mV higher; a second undecided probe, a wrong full-scale decision or a trip point at the window's edge
+       prints an error.
+     - Rows offset_pos, offset_zero and offset_neg (all 30 samples give figures). Covered now.
    * - DR23
      - A power-on from 0 V with the input coupling capacitors discharged has not been shown; VCMI charges 10 nF
        through about 60 kohm.
      - moderate
      - A cold power-on run outside CI, recorded, and the power-on time stated.
-     - Not run yet; listed in ``signoff/pending`` under ``cold-power-on``.
+     - ``make cold-power-on`` at tt (schematic): in the band about 0.7 ms after the supply, set by the coupling
+       capacitors' 1.2 ms time constant (design notes, cold power-on; README). Other corners and levels were
+       not run.
    * - DR24
      - The landed sign-off took 52 to 54 minutes on 8 cores, about 300 core-minutes, against 200. A 2-core CI
        machine would pass its 120 minutes.
