@@ -19,13 +19,14 @@ signoff:
 	@cat signoff/pending
 	signoff run $(CONFIG)
 	signoff run signoff/crossings.toml
+	signoff run signoff/core.toml
 
 # drawn core under build/gds, read by the layout keys of signoff/core.toml and signoff/digitizer.toml
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds
 	mkdir -p build/lvs
 	for cell in core comparator; do \
-	  sed -e '/^cw*[a-z]* [a-z]* VSS [0-9.]*f$$/d' cells/$$cell.spice > build/lvs/$$cell.spice; \
+	  sed -e '/^c[a-z0-9]* [a-z0-9]* VSS [0-9.]*f$$/d' cells/$$cell.spice > build/lvs/$$cell.spice; \
 	done
 
 # test inputs under tests/cases, written by the project's generator

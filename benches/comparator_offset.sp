@@ -107,7 +107,7 @@ repeat 8
       alter vsp dc = $&tryp
       alter vsz dc = $&tryz
       alter vsn dc = $&tryn
-      tran 20p 18n
+      tran 20p 20n
       let tstrobe = -1
       let fp = half
       let fz = half

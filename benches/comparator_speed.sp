@@ -90,7 +90,7 @@ repeat 2
     alter vsp dc = $&mp
     alter vsz dc = $&mz
     alter vsn dc = $&mn
-    tran 20p 18n
+    tran 20p 20n
     let tstrobe = -1
     let fp = half
     let fz = half
@@ -176,7 +176,7 @@ repeat 2
   alter vsz dc = $&sz
   alter vsn dc = $&sn
   alter vfull dc = $&full
-  tran 5p 19n
+  tran 5p 20n
   let level = polarity*half
   let rp = -1
   let rz = -1

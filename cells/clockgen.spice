@@ -42,24 +42,24 @@ xe4 VDD VSS e2 PH1E clockgen_inv wn=4 wp=6 $ sharp edge: the sample is taken as 
 
 * track phase, tap2 and tap3
 xg2 VDD VSS tap2 tap3 n0 clockgen_nand wn=1.68 $ fast fall, early track edge
-xt1 VDD VSS n0 n1 clockgen_inv
-xt2 VDD VSS n1 n2 clockgen_inv
-xt3 VDD VSS n1 PH1B clockgen_inv wn=1.5 wp=3
-xt4 VDD VSS n2 PH1 clockgen_inv wn=1.5 wp=3
+xt1 VDD VSS n0 n1 clockgen_inv wn=0.84 wp=1.68
+xt2 VDD VSS n1 n2 clockgen_inv wn=0.84 wp=1.68
+xt3 VDD VSS n1 PH1B clockgen_inv wn=3 wp=6 $ drawn rails and 60 um of switch gate
+xt4 VDD VSS n2 PH1 clockgen_inv wn=3 wp=6
 
 * compare phase, neither tap2 nor tap3
 xg3 VDD VSS tap2 tap3 p0 clockgen_nor wp=0.9 $ slow rise, late compare edge
-xc1 VDD VSS p0 p1 clockgen_inv
-xc2 VDD VSS p1 p2 clockgen_inv
-xc3 VDD VSS p1 PH2 clockgen_inv wn=1.5 wp=3
-xc4 VDD VSS p2 PH2B clockgen_inv wn=1.5 wp=3
+xc1 VDD VSS p0 p1 clockgen_inv wn=1 wp=2
+xc2 VDD VSS p1 p2 clockgen_inv wn=1 wp=2
+xc3 VDD VSS p1 PH2 clockgen_inv wn=4 wp=8 $ about 0.26 pF of drawn rails and flip-flop clocks
+xc4 VDD VSS p2 PH2B clockgen_inv wn=4 wp=8
 
 * strobe, neither tap2 nor tap4
 xg4 VDD VSS tap2 tap4 s0 clockgen_nor
-xs1 VDD VSS s0 s1 clockgen_inv wn=0.84 wp=1.68
-xs2 VDD VSS s1 STROBE clockgen_inv wn=3 wp=6 $ heaviest load, latch clock switches
+xs1 VDD VSS s0 s1 clockgen_inv wn=1.5 wp=3
+xs2 VDD VSS s1 STROBE clockgen_inv wn=6 wp=12 $ latch clock switches and 0.14 pF of drawn rails
 
-* clock wiring to three comparators
+* clock wiring to three comparators, estimated; the drawn core's rails hold far more (signoff/pending, core-layout)
 cwph1 PH1 VSS 15f
 cwph1b PH1B VSS 15f
 cwph1e PH1E VSS 15f

@@ -21,7 +21,7 @@ xmn3 signb s VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xmp3 signb s VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsign VDD VSS signb SIGN core_buffer
 
-* wire loads, decisions run across the core
+* wire loads, estimated; decisions run across the core
 ca a VSS 8f
 cab ab VSS 8f
 cb b VSS 8f

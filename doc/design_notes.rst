@@ -616,6 +616,60 @@ differ, and VREG runs 2 to 5 mV higher without bypass. Device bypass therefore l
 is systematic: with bypass the figure is 1.8 points above the band's lower edge instead of 2.6, so the figure that CI
 judges is the one nearer that edge. The CPU times were taken while other runs shared the machine.
 
+Drawn core
+----------
+
+The core is drawn by ``layout/core.py`` (``make layout``) and checked in ``signoff/core.toml``, which passes DRC in
+KLayout and Magic, LVS and extraction, and a short bench of eight decisions at every corner. The converter is
+simulated extracted in every bench of ``signoff/digitizer.toml``. The failures met on the way are kept here.
+
+- Tap contacts too close to the tap's end. Magic's licon.7 asks for 0.12 um of tap round a contact in one direction,
+  but the tap columns left 0.06 um. The tap columns now keep 0.12 um at their ends.
+- Logic row running into the next comparator. After the split into two rows the cell width was taken from the front
+  row alone, so the wider logic row overran into its abutted neighbour and KLayout reported overlapping mcons. The
+  width is now taken from the wider of the two rows.
+- Single-row comparator too slow once extracted. Drawn as one 500 um row, the clock rails reached 0.28 to 0.37 pF and
+  outl 74 fF, and the core's decisions failed even at tt. The comparator was redrawn as two mirrored rows about
+  180 um wide, with the latch chain's nets kept short.
+- Converter null pulled low by coupling between the steering inputs. The extracted null came out at 36.20 % at tt
+  against 36.77 % on the schematic, because A, AB, B and BB ran side by side and the BB stub ran next to VCP, which
+  slowed the steering edges unequally. Removing those couplings from the netlist brought the null back to 36.76 %,
+  which located the cause. Grounded shield tracks between the inputs and a supply stub between each input and each
+  output now give 36.76 % (``converter`` bench at tt, extracted).
+- Redirection in the core bench. In a control block ``>`` inside ``let`` and ``if`` is taken as output redirection
+  (it wrote files named ``0`` and ``0.09``), so the bench uses ``gt`` and ``lt``.
+- Retimed decisions late at ss_cold. With the drawn wiring the core bench gave 6 wrong outputs of 16 at ss_cold and 1
+  at ff_hot. The clock rails carry 98 to 267 fF of wiring in total (PH2 261 fF, PH2B 267 fF, STROBE 149 fF) against
+  the 15 fF that the clock generator's netlist assumed, and the SR latch's 0.42 um PMOS had to charge about 30 fF of
+  wiring and the flip-flop's master node. Clock drivers four times wider alone still left 6 wrong outputs. The clock
+  generator's PH2, PH2B, STROBE and PH1 drivers were widened two to three times, and the latch chain's inverters and
+  NAND gates two to three times. The core bench then gives no wrong output at any corner (``signoff run
+  signoff/core.toml``).
+- Offset from unequal wiring of the regeneration nodes. With the comparator's extracted view the nominal trip points
+  read 6.3, 10.1 and 13.7 mV at tt instead of -1.3, -0.1 and 1.3 mV. outl carried 64.5 fF and outr 68.2 fF, because the
+  channel gives each net one track and the two crossings up to the logic row lie at different distances from the axis.
+  A schematic run puts the sensitivity at 1.6 mV per fF on outr and 0.5 mV per fF on xn. Each track of the pairs outl
+  and outr, xp and xn, tp and tn now spans its partner's mirror image, and outl, xp and tp run on past it by 22, 4.8
+  and 3.7 um, which leaves 0.1, 0.2 and 0.2 fF between the partners. That left 1.3, 4.9 and 8.5 mV. The rest came from
+  the equalizing PMOS on the axis, whose gate riser ran 0.38 um from its outr riser over 12.6 um, so outr coupled
+  0.9 fF more to STROBE than outl did (4.3 mV in a schematic run with that capacitor added). The equalizer is now
+  drawn as two parallel halves in mirrored orientation, which LVS merges into the schematic's one device, and the
+  extracted trip points read -0.1, 0.1 and 1.7 mV at tt.
+- History effect of the extracted comparator. On its extracted view the trip point after a low decision lies 7.5 mV
+  (tt) and 11.3 mV (ss_cold) below the one after a high decision (``comparator_speed``, 1.62 V and -40 C), and the
+  quantizer bench at ss_cold finds no crossing of its aperture ramp. With the same wire loads as lumped capacitors the
+  schematic shows far less, so the cause lies in how the drawn wiring couples nodes. A PMOS that equalized the latch
+  sources dl and dr during reset raised it to 11.3 mV at ss_cold and was removed again. Until the cause is found the
+  comparator's extracted view is not simulated in ``signoff/digitizer.toml``.
+- Wiring of the drawn comparator too heavy for the sampler and the power budget. The drawn comparator holds 26 fF on
+  xp and xn, 30 fF on tp and tn and 71 fF on outl and outr, the core's clock lines 98 to 267 fF each, and its
+  decision nets 24 to 90 fF. Put on the schematic as lumped estimates, these loads lowered the sampler gain from 0.49
+  to 0.36, moved the aperture to -1.36 ns and gave 6 quantization errors at ss_cold (``quantizer``, one run with
+  the aperture search widened to 4 ns in a copy of the measurement), and the clock lines alone add about 0.35 mW
+  (1.08 pF at 1.8 V and 100 MHz), which would put the channel near 2.1 mW. The schematic therefore keeps its
+  pre-layout estimates, and the rows judged on it stay optimistic until a more compact comparator is drawn with
+  short sampled-node and clock wiring (``signoff/pending``, core-layout).
+
 Crossing runs
 -------------
 

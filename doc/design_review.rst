@@ -236,3 +236,27 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
        stepping converge at every corner.
      - The gain-search checks of the channel and power-up benches (DR18), which stop a run whose search misses.
        Covered now.
+   * - DR29
+     - The drawn core loads each clock line with 98 to 267 fF and the SR latch's outputs with about 30 fF, against
+       15 fF and a few fF in the schematics, so the retimed decisions missed the fall of PH2 at ss_cold (6 wrong
+       outputs of 16 in the core's own bench).
+     - serious
+     - The clock generator's PH1, PH2 and STROBE drivers and the comparator's latch-chain inverters and NAND gates
+       are two to three times wider.
+     - Row decisions of ``signoff/core.toml`` (no wrong output at tt, ss_cold and ff_hot). Covered now.
+   * - DR30
+     - On the extracted comparator the nominal trip points read 6.3, 10.1 and 13.7 mV at tt instead of -1.3, -0.1
+       and 1.3 mV: outl and outr differed by 3.7 fF and the equalizer's gate riser coupled 0.9 fF more to outr.
+     - serious
+     - Mirrored track spans for outl and outr, xp and xn, tp and tn with short trims, and the equalizer drawn as
+       two mirrored halves. The extracted trip points then read -0.1, 0.1 and 1.7 mV.
+     - A ``comparator_offset`` run at tt with the comparator's layout key (design notes, drawn core). Not covered
+       in CI, because the comparator's extracted view is not simulated there yet.
+   * - DR31
+     - The drawn comparator's wiring is heavy: 26 fF on xp and xn, 30 fF on tp and tn, and its extracted view
+       shows a history effect of 7.5 to 11.3 mV. As lumped loads on the schematic the wiring gives 6 quantization
+       errors at ss_cold and adds about 0.35 mW on the clock lines.
+     - serious
+     - A more compact comparator with short sampled-node and clock wiring. Not repaired yet.
+     - Rows quantization, power and resolve on the extracted view. Open; listed in ``signoff/pending`` under
+       ``core-layout``.

@@ -87,15 +87,16 @@ COMPARATOR_MOS = {
     "xlpr": ("pfet_01v8_lvt", "outr", "outl", "VDD", 80, 0.5, 8),
     "xprl": ("pfet_01v8", "outl", "STROBE", "VDD", 4, 0.15, 1),
     "xprr": ("pfet_01v8", "outr", "STROBE", "VDD", 4, 0.15, 1),
-    "xeq": ("pfet_01v8", "outl", "STROBE", "outr", 2, 0.15, 1),
-    "xbl1n": ("nfet_01v8", "bl1", "outl", "VSS", 0.42, 0.15, 1),
-    "xbl1p": ("pfet_01v8", "bl1", "outl", "VDD", 0.84, 0.15, 1),
-    "xbr1n": ("nfet_01v8", "br1", "outr", "VSS", 0.42, 0.15, 1),
-    "xbr1p": ("pfet_01v8", "br1", "outr", "VDD", 0.84, 0.15, 1),
-    "xbl2n": ("nfet_01v8", "setl", "bl1", "VSS", 0.42, 0.15, 1),
-    "xbl2p": ("pfet_01v8", "setl", "bl1", "VDD", 0.84, 0.15, 1),
-    "xbr2n": ("nfet_01v8", "setr", "br1", "VSS", 0.42, 0.15, 1),
-    "xbr2p": ("pfet_01v8", "setr", "br1", "VDD", 0.84, 0.15, 1),
+    "xeqa": ("pfet_01v8", "outl", "STROBE", "outr", 1, 0.15, 1),
+    "xeqb": ("pfet_01v8", "outr", "STROBE", "outl", 1, 0.15, 1),
+    "xbl1n": ("nfet_01v8", "bl1", "outl", "VSS", 0.84, 0.15, 1),
+    "xbl1p": ("pfet_01v8", "bl1", "outl", "VDD", 1.68, 0.15, 1),
+    "xbr1n": ("nfet_01v8", "br1", "outr", "VSS", 0.84, 0.15, 1),
+    "xbr1p": ("pfet_01v8", "br1", "outr", "VDD", 1.68, 0.15, 1),
+    "xbl2n": ("nfet_01v8", "setl", "bl1", "VSS", 1.26, 0.15, 1),
+    "xbl2p": ("pfet_01v8", "setl", "bl1", "VDD", 2.52, 0.15, 1),
+    "xbr2n": ("nfet_01v8", "setr", "br1", "VSS", 1.26, 0.15, 1),
+    "xbr2p": ("pfet_01v8", "setr", "br1", "VDD", 2.52, 0.15, 1),
     "dummy_n": ("nfet_01v8", "VSS", "VSS", "VSS", 10, 0.25, 1),
     "dummy_p": ("pfet_01v8_lvt", "VDD", "VDD", "VDD", 10, 0.5, 1),
 }
@@ -104,10 +105,10 @@ COMPARATOR_MOS = {
 COMPARATOR_MIM = {"xcsp": ("xp", "tp", 9.2, 9.2), "xcsn": ("xn", "tn", 9.2, 9.2)}
 
 NAND_MOS = {
-    "xn1": ("nfet_01v8", "Y", "A", "mid", 0.84, 0.15, 1),
-    "xn2": ("nfet_01v8", "mid", "B", "VSS", 0.84, 0.15, 1),
-    "xp1": ("pfet_01v8", "Y", "A", "VDD", 0.42, 0.15, 1),
-    "xp2": ("pfet_01v8", "Y", "B", "VDD", 0.42, 0.15, 1),
+    "xn1": ("nfet_01v8", "Y", "A", "mid", 1.68, 0.15, 1),
+    "xn2": ("nfet_01v8", "mid", "B", "VSS", 1.68, 0.15, 1),
+    "xp1": ("pfet_01v8", "Y", "A", "VDD", 1.26, 0.15, 1),
+    "xp2": ("pfet_01v8", "Y", "B", "VDD", 1.26, 0.15, 1),
 }
 
 FLOP_MOS = {
@@ -143,16 +144,16 @@ COMPARATOR_SUBCELLS = {
 # each row lists its left half from the outer end to the axis, and the right half mirrors it with the partners
 COMPARATOR_FRONT = [
     "xsrpp", "xsrpn", "xsipp", "xsipn", "xcsp", "xrpp", "xrsp", "dummy_n", "xinl", "xckl", "xlnl", "dummy_p",
-    "xlpl", "xprl",
+    "xlpl", "xprl", "xeqa",
 ]
 COMPARATOR_LOGIC = ["xbl1n", "xbl1p", "xbl2n", "xbl2p", "xflb", "xlatb"]
 COMPARATOR_PARTNER = {
     "xflb": "xflq", "xlatb": "xlatq", "xbl2p": "xbr2p", "xbl2n": "xbr2n", "xbl1p": "xbr1p", "xbl1n": "xbr1n",
     "xsrpp": "xsrnp", "xsrpn": "xsrnn", "xsipp": "xsinp", "xsipn": "xsinn", "xcsp": "xcsn", "dummy_p": "dummy_p",
     "xrpp": "xrpn", "xprl": "xprr", "xlpl": "xlpr", "dummy_n": "dummy_n", "xrsp": "xrsn", "xckl": "xckr",
-    "xlnl": "xlnr", "xinl": "xinr",
+    "xlnl": "xlnr", "xinl": "xinr", "xeqa": "xeqb",
 }
-COMPARATOR_AXIS = ["xeq"]
+COMPARATOR_AXIS = []
 
 COMPARATOR_PORTS = ["VDD", "VSS", "INP", "INN", "REFP", "REFN", "VCMC", "PH1", "PH1B", "PH1E", "PH1EB",
                     "PH2", "PH2B", "STROBE", "Q", "QB"]
@@ -171,6 +172,13 @@ METAL3 = {"PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B", "STROBE", "INP", "INN"}
 
 SD = 0.29
 TRACK = 0.6
+
+# matched nets of the front channel, whose tracks are drawn to mirror each other
+BALANCED = {"outl": "outr", "outr": "outl", "xp": "xn", "xn": "xp", "tp": "tn", "tn": "tp"}
+
+# track run on past the mirrored span towards the axis (um), for what the crossings up to the logic row leave
+# unequal
+TRIM = {"outl": 22.0, "xp": 4.8, "tp": 3.7}
 WIRE = 0.32
 CUT = 0.15
 
@@ -583,7 +591,15 @@ class Drawing:
                 (front if net in ("REFP", "REFN") else logic).append((net, x, top, "met2"))
                 stubs[net] = x
 
-        self.route(cell, lower, front, spans={net: (0.3, width - 0.3) for net in COMPARATOR_RAILS})
+        # each track of a matched pair spans its partner's mirror image too, because the latch trips about 1.6 mV
+        # per fF of imbalance between outl and outr
+        spans = {net: (0.3, width - 0.3) for net in COMPARATOR_RAILS}
+        reach = {net: [pin[1] for pin in front if pin[0] == net and pin[3] != "track"] for net in BALANCED}
+        axis2 = min(reach["outl"]) + max(reach["outr"])
+        for net, partner in BALANCED.items():
+            spans[net] = (min(min(reach[net]), axis2 - max(reach[partner])),
+                          max(max(reach[net]), axis2 - min(reach[partner])) + TRIM.get(net, 0.0))
+        self.route(cell, lower, front, spans=spans)
         self.route(cell, upper, logic)
         if labels:
             for net in COMPARATOR_PORTS:
