@@ -60,10 +60,14 @@ def read_wrdata(path, nodes, min_rows=2):
 
     time = data[:, 0]
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        row = int(np.nonzero(steps <= 0)[0][0])
+    if np.any(steps < 0):
+        row = int(np.nonzero(steps < 0)[0][0])
         raise WaveformError(f"{path}: time does not increase at data row {row + 2} ({time[row]:g} then {time[row + 1]:g} s)")
-    return time, {node: data[:, index] for node, index in columns.items()}
+
+    # ngspice writes two points at some breakpoints that agree in every printed digit; the later one stands
+    kept = np.append(steps > 0, True)
+    data = data[kept]
+    return data[:, 0], {node: data[:, index] for node, index in columns.items()}
 
 
 def crossings(time, values, level, direction):

@@ -41,11 +41,19 @@ def test_reads_named_vectors(tmp_path):
     (HEADER.replace("v(mag)", "v(sign)") + "".join(ROWS), "missing"),
     (HEADER.replace(" time", " v(a)") + "".join(ROWS), "time"),
     (HEADER + ROWS[0] + ROWS[2] + ROWS[1], "does not increase"),
-    (HEADER + ROWS[0] + ROWS[0] + ROWS[1], "does not increase"),
+    (HEADER + ROWS[1] + ROWS[1] + ROWS[0] + ROWS[2], "does not increase"),
 ])
 def test_bad_file_fails(tmp_path, text, message):
     with pytest.raises(WaveformError, match=message):
         read_wrdata(write(tmp_path, text), ["ph1e", "mag"])
+
+
+def test_equal_times_keep_the_later_row(tmp_path):
+    later = " 1.00000000e-09  0.50000000e+00  1.70000000e+00 \n"
+    time, vectors = read_wrdata(write(tmp_path, HEADER + ROWS[0] + ROWS[1] + later + ROWS[2]), ["ph1e", "mag"])
+    assert time.tolist() == [0, 1e-9, 2.5e-9]
+    assert vectors["ph1e"].tolist() == [1.8, 0.5, 1.8]
+    assert vectors["mag"].tolist() == [0, 1.7, 0.9]
 
 
 def test_missing_file_fails(tmp_path):

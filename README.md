@@ -22,43 +22,50 @@ capacitor is needed. The channel runs from 1.62 to 1.98 V and -40 to 125 C on a 
 
 ## Results
 
-Every figure below is from the schematic (junction areas and estimated wire loads, no extraction), from the whole
-`signoff run signoff/digitizer.toml` that `.ci/run` made on a fresh clone of this revision, at the corner of its
-column. That run ended SIGNOFF OPEN (every failure on the pending list), took 32 minutes on 8 cores and about 155
-core-minutes, and caught both planted faults. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high),
-ff_hot (1.98 V, 125 C, res and cap low). A row marked *open* stands in `signoff/pending` with its reason.
+Every figure below is from the whole `signoff run signoff/digitizer.toml` that `.ci/run` made on a fresh clone of
+revision 62115c3, at the corner of its column; the revisions since change only the waveform reader (two rows that
+ngspice writes at one breakpoint instant), the docs and the requirements. The converter is simulated as Magic
+extracts it from the drawn layout (view "extracted"); every other cell, the comparator included, from its schematic
+with junction areas and estimated wire loads (view "schematic"). That run took 38 minutes on 8 cores and about 175
+core-minutes. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 125 C, res and
+cap low). A row marked *open* stands in `signoff/pending` with its reason.
 
-| Row | View | Limit | tt | ss_cold | ff_hot | Status | Bench |
-|---|---|---|---|---|---|---|---|
-| null | schematic | 35.8 to 37.8 % | 36.77 | 36.79 | 36.74 | pass on the schematic; extracted layout *open* | `converter` |
-| null_stretch (stretch) | schematic | 36.3 to 37.3 % | 36.77 | 36.79 | 36.74 | pass on the schematic | `converter` |
-| null_mismatch | schematic | 35.8 to 37.8 %, 30 samples at tt | 36.65 to 36.88 | | | pass on the schematic; extracted layout *open* | `converter` |
-| null_mismatch_stretch (stretch) | schematic | 36.3 to 37.3 %, 30 samples at tt | 36.65 to 36.88 | | | pass on the schematic | `converter` |
-| resolve | schematic | 3.0 ns at 1.62 V and -40 C | 1.33 to 1.34 | 1.43 to 1.43 | 1.37 to 1.38 | pass on the schematic; extracted layout *open* | `comparator_speed` |
-| offset_pos | schematic | sigma 4.0 mV, 30 samples at tt | 7.99 | | | fail, *open* | `comparator_offset` |
-| offset_zero | schematic | sigma 4.0 mV, 30 samples at tt | 10.84 | | | fail, *open* | `comparator_offset` |
-| offset_neg | schematic | sigma 4.0 mV, 30 samples at tt | 7.61 | | | fail, *open* | `comparator_offset` |
-| quantization | schematic | 0 errors of 100 | 0 | 0 | 0 | pass | `quantizer` |
-| vga_range | schematic | 16 dB or more | 28.11 | 32.08 | 22.74 | pass | `vga` |
-| loop_settle | model | 200 us | not built | | | *open* | `loop_model` |
-| loop_stability | model | 60 deg or more | not built | | | *open* | `loop_model` |
-| model_agreement | model, extracted layout | 0.3 points | not built | | | *open* | `loop_model` |
-| power | schematic | 2.0 mW at tt | 1.891 | | | pass | `channel` |
-| function_typical | schematic | 32.8 to 40.8 % at tt | 36.2 | | | pass | `powerup` |
-| function | schematic | 32.8 to 40.8 % | 34.6 | 34.7 | 34.1 | pass | `channel` |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | RTL, routed logic | | not built | | | *open* | |
-| integrator_offset (project row) | schematic | sigma 1.0 mV, 30 samples at every corner | 0.57 | 0.62 | 0.56 | pass | `integrator` |
-| channel_start (project row) | schematic | 24.8 % or less | 9 | 6 | 11 | pass | `channel` |
-| powerup_start (project row) | schematic | 48.8 % or more at tt | 67 | | | pass | `powerup` |
+| Row | View | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| null | extracted converter | 35.8 to 37.8 % | 36.76 | 36.81 | 36.73 | pass |
+| null_stretch (stretch) | extracted converter | 36.3 to 37.3 % | 36.76 | 36.81 | 36.73 | pass |
+| null_mismatch | extracted converter | 35.8 to 37.8 %, 30 samples at tt | 36.60 to 37.01 | | | pass |
+| null_mismatch_stretch (stretch) | extracted converter | 36.3 to 37.3 %, 30 samples at tt | 36.60 to 37.01 | | | pass |
+| resolve | schematic | 3.0 ns at 1.62 V and -40 C | 1.21 to 1.23 | 1.31 to 1.32 | 1.20 to 1.21 | pass on the schematic; extracted comparator *open* |
+| offset_pos | schematic | sigma 4.0 mV, 30 samples at tt | 1.63 | | | pass |
+| offset_zero | schematic | sigma 4.0 mV, 30 samples at tt | 2.33 | | | pass |
+| offset_neg | schematic | sigma 4.0 mV, 30 samples at tt | 1.85 | | | pass |
+| quantization | schematic | 0 errors of 100 | 0 | 0 | 0 | pass |
+| vga_range | schematic | 16 dB or more | 28.11 | 32.08 | 22.74 | pass |
+| loop_settle | model | 200 us | not built | | | *open* |
+| loop_stability | model | 60 deg or more | not built | | | *open* |
+| model_agreement | model, extracted layout | 0.3 points | not built | | | *open* |
+| power | schematic | 2.0 mW at tt | 1.83 | | | pass on the schematic; drawn clock wiring *open* |
+| function_typical | schematic | 32.8 to 40.8 % at tt | 36.4 | | | pass |
+| function | schematic | 32.8 to 40.8 % | 34.9 | 34.8 | 34.2 | pass |
+| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | RTL, routed logic | | not built | | | *open* |
+| integrator_offset (project row) | schematic | sigma 1.0 mV, 30 samples at every corner | 0.57 | 0.62 | 0.56 | pass |
+| channel_start (project row) | schematic | 24.8 % or less | 11 | 8 | 12 | pass |
+| powerup_start (project row) | schematic | 48.8 % or more at tt | 73 | | | pass |
+| null_crossings (project row, `signoff/crossings.toml`) | extracted converter | 35.8 to 37.8 % at the two crossings | | | | pass |
+| decisions (project row, `signoff/core.toml`) | extracted core | 0 wrong outputs of 16 | 0 | 0 | 0 | pass |
 
-Under the planted faults, the ladder's RH and RL exchanged gave 52, 56 and 52 quantization errors and R1 and R2
-exchanged gave a null of 62.6, 62.4 and 62.6 % at tt, ss_cold and ff_hot, so both are caught.
+The drawn core passes DRC in KLayout and Magic and LVS in `signoff/core.toml` (area 79,179 um2). Its comparator is
+not yet simulated extracted in the channel's benches: its drawn wiring is heavier than the schematic's estimates,
+and its extracted view shows a history effect of 7.5 to 11.3 mV (`signoff/pending`, core-layout). The rows judged
+on the schematic are optimistic until a more compact comparator is drawn.
 
-The quantizer bench measured the sampler's aperture at -0.38, -0.70 and -0.18 ns from PH1E's fall through VDD/2, the
-droop of rh - rl during the decision at 0.61, 0.47 and 0.69 mV, and the largest error of a sampled value against the
-ideal at 0.52, 2.22 and 0.17 mV, judging 90 of its 100 samples at each corner. The channel runs start with VREG
-preset for 2 dB of gain and judge the last 1,000 samples of 15 us. The power-up run starts at 1.8 V with VREG preset
-for 21 dB, dips to 1.0 V for 0.5 us, ramps back over 1 us and judges the last 1,000 samples of 16 us.
+Under the planted faults, the ladder's taps exchanged gave 53 and 55 quantization errors at two corners, and at the
+third (ff_hot) the run was voided by a waveform-reader refusal that the revision since mends (51 errors when that
+record is read again); the R1/R2 exchange in the schematic and the layout script gave a null of 62.3 to 62.5 %, and one
+R1 unit wired to R2's net in the layout script failed LVS. The comparator offsets come from a bisection in which every probe follows
+a full-scale decision of the other sign; resolve is taken on the decision after a full-scale opposite one, timed from
+STROBE.
 
 ## Commands
 
@@ -69,7 +76,8 @@ the pending list.
 | Command | What it does |
 |---|---|
 | `make run` | the main job: the whole channel at tt, closed loop at -15 dBm from below the band; prints MAG duty (`duty_pct`), VREG (`vreg_end`) and power (`power_mw`) |
-| `make test` | the tests: pytest on the measurement code, then `signoff run signoff/digitizer.toml` whole, after printing `signoff/pending` |
+| `make layout` | draws the core with `layout/core.py` into `build/gds/` (never committed) |
+| `make test` | the tests: pytest on the measurement and layout code, then `signoff run` of `signoff/digitizer.toml`, `signoff/crossings.toml` and `signoff/core.toml`, after printing `signoff/pending` |
 | `make cases` | rewrites the IF records, the converter patterns and the quantizer's probe record under `tests/cases/` |
 | `make crossings` | the shortest benches at the crossings of the supply, temperature and passive ranges, outside CI |
 | `make cold-power-on` | the cold power-on at tt outside CI: input network, bias and VGA over 8 ms from 0 V, the whole channel over its first 20 us, then the whole channel from VCMI = 0.55 V; prints the time constant, the lock level and its time, and the MAG duty |
@@ -131,23 +139,23 @@ on each node (`rshunt`), without which the channel's operating point at ss_cold 
 
 ### Transistor runs
 
-The whole channel costs about 0.9 s of CPU per period. Times below are the wall times of each run in a clean-clone CI
-run of the revision before the last bench change (a checked quantizer gain search), where no more runs than cores
-shared the machine, so they stand for CPU time. In the run above each bench took the same or up to 1.1 minutes
-less a run (the channel runs 21 to 22 minutes).
+The whole channel costs about 0.9 s of CPU per period. Times below are the wall times of each run in the clean-clone
+CI run named above, where no more runs than cores shared the machine, so they stand for CPU time.
 
 | Bench | Simulated | CPU of one run | Runs in CI | CPU in CI |
 |---|---|---|---|---|
-| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 22 to 23 min | 3 | 68 min |
-| `powerup` | whole channel, AC search, then 16 us | 23.5 min | 1 | 23.5 min |
-| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 4.0 to 4.4 min | 6 (3 corners, 3 under the ladder fault) | 25 min |
-| `converter` | converter, retiming flip-flops and MAG gate, 2.59 us (258 samples) | 34 to 38 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 20 min |
-| `comparator_offset` | nine 9 ns bisection steps | 39 s | 33 (3 corners, 30 mismatch samples) | 21 min |
-| `comparator_speed` | ten bisection steps, then two decisions | 68 s | 3 | 3.4 min |
-| `integrator` | DC and AC | 3 s | 93 (3 corners, 30 mismatch samples at each) | 4.6 min |
+| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 21 to 24 min | 3 | 67 min |
+| `powerup` | whole channel, AC search, then 16 us | 23 min | 1 | 23 min |
+| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 3.0 to 4.6 min | 6 (3 corners, 3 under the ladder fault) | 24 min |
+| `comparator_offset` | eight bisection steps of two periods, each probe after a full-scale decision | 40 to 68 s | 33 (3 corners, 30 mismatch samples) | 27 min |
+| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.59 us (258 samples) | 21 to 36 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 17 min |
+| `comparator_speed` | two eight-step searches after full-scale decisions, then two timed decisions | 134 to 142 s | 3 | 7 min |
+| `integrator` | DC and AC | 1 to 7 s | 93 (3 corners, 30 mismatch samples at each) | 4 min |
 | `vga` | DC and AC | 4 s | 3 | 0.2 min |
+| `core` (`signoff/core.toml`) | three comparators and the converter, extracted, eight decisions | about 40 s | 3, after DRC, LVS and extraction | about 5 min |
+| `converter` (`signoff/crossings.toml`) | as above, at the two crossings | 30 s | 2 | 1 min |
 
-The closed-loop runs start last, so on a 2-core machine the run takes about half of the other work (about 35
+The closed-loop runs start last, so on a 2-core machine the run takes about half of the other work (about 45
 minutes), then two rounds of closed-loop runs (about 47 minutes) and the fault reruns (about 7 minutes).
 
 The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in
