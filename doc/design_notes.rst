@@ -670,6 +670,15 @@ simulated extracted in every bench of ``signoff/digitizer.toml``. The failures m
   pre-layout estimates, and the rows judged on it stay optimistic until a more compact comparator is drawn with
   short sampled-node and clock wiring (``signoff/pending``, core-layout).
 
+Breakpoint rows in the waveform records
+---------------------------------------
+
+In the clean-clone CI run of revision 62115c3 the quantizer run at ff_hot under the ladder fault was voided: its
+record held two rows at 1.1970000000e-06 s, which ngspice writes at a breakpoint and which agree in every printed
+digit, and the waveform reader refused any time that did not increase. The fault's catch at that corner was therefore
+lost, although the same record read again gives 51 errors. The reader now keeps the later of rows that share a time
+and still refuses a time that decreases.
+
 Crossing runs
 -------------
 
