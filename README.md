@@ -23,12 +23,12 @@ capacitor is needed. The channel runs from 1.62 to 1.98 V and -40 to 125 C on a 
 ## Results
 
 Every figure below is from the whole `signoff run signoff/digitizer.toml` that `.ci/run` made on a fresh clone of
-revision 62115c3, at the corner of its column; the revisions since change only the waveform reader (two rows that
-ngspice writes at one breakpoint instant), the docs and the requirements. The converter is simulated as Magic
-extracts it from the drawn layout (view "extracted"); every other cell, the comparator included, from its schematic
-with junction areas and estimated wire loads (view "schematic"). That run took 38 minutes on 8 cores and about 175
-core-minutes. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 125 C, res and
-cap low). A row marked *open* stands in `signoff/pending` with its reason.
+revision a67f1de, at the corner of its column; the revisions since change only the docs. The converter is simulated
+as Magic extracts it from the drawn layout (view "extracted"); every other cell, the comparator included, from its
+schematic with junction areas and estimated wire loads (view "schematic"). That run ended SIGNOFF OPEN, and the
+crossings and core configurations SIGNOFF PASS; `.ci/run` took 45 minutes on 8 cores. The CPU figures below come
+from the run of revision 62115c3, about 175 core-minutes, whose row figures were the same. Corners: tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 125 C, res and cap low). A row marked *open* stands in `signoff/pending` with its reason.
 
 | Row | View | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -60,9 +60,8 @@ not yet simulated extracted in the channel's benches: its drawn wiring is heavie
 and its extracted view shows a history effect of 7.5 to 11.3 mV (`signoff/pending`, core-layout). The rows judged
 on the schematic are optimistic until a more compact comparator is drawn.
 
-Under the planted faults, the ladder's taps exchanged gave 53 and 55 quantization errors at two corners, and at the
-third (ff_hot) the run was voided by a waveform-reader refusal that the revision since mends (51 errors when that
-record is read again); the R1/R2 exchange in the schematic and the layout script gave a null of 62.3 to 62.5 %, and one
+Under the planted faults, the ladder's taps exchanged gave 53, 55 and 51 quantization errors at tt, ss_cold and ff_hot; the
+R1/R2 exchange in the schematic and the layout script gave a null of 62.3 to 62.5 %, and one
 R1 unit wired to R2's net in the layout script failed LVS. The comparator offsets come from a bisection in which every probe follows
 a full-scale decision of the other sign; resolve is taken on the decision after a full-scale opposite one, timed from
 STROBE.
@@ -140,7 +139,7 @@ on each node (`rshunt`), without which the channel's operating point at ss_cold 
 ### Transistor runs
 
 The whole channel costs about 0.9 s of CPU per period. Times below are the wall times of each run in the clean-clone
-CI run named above, where no more runs than cores shared the machine, so they stand for CPU time.
+CI run of revision 62115c3, where no more runs than cores shared the machine, so they stand for CPU time.
 
 | Bench | Simulated | CPU of one run | Runs in CI | CPU in CI |
 |---|---|---|---|---|
