@@ -62,7 +62,10 @@ on the schematic are optimistic until a more compact comparator is drawn.
 
 Under the planted faults, the ladder's taps exchanged gave 53, 55 and 51 quantization errors at tt, ss_cold and ff_hot; the
 R1/R2 exchange in the schematic and the layout script gave a null of 62.3 to 62.5 %, and one
-R1 unit wired to R2's net in the layout script failed LVS. The comparator offsets come from a bisection in which every probe follows
+R1 unit wired to R2's net in the layout script failed LVS. In the same run (schematic) the quantizer bench measured the sampler's aperture at -0.50, -0.94 and -0.22 ns from
+PH1E's fall through VDD/2, the droop of rh - rl during the decision at 1.21, 1.01 and 1.29 mV, and the largest error
+of a sampled value against the ideal at 1.92, 4.96 and 2.77 mV at tt, ss_cold and ff_hot, judging 91, 89 and 90 of
+its 100 samples. The comparator offsets come from a bisection in which every probe follows
 a full-scale decision of the other sign; resolve is taken on the decision after a full-scale opposite one, timed from
 STROBE.
 
