@@ -675,7 +675,7 @@ Comparator benches read too early
 
 To save run time the searches of ``comparator_speed`` and ``comparator_offset`` were first cut from 19 to 18 ns. With
 the drawn wiring the retimed output at ss_cold rose 1.6 ns after PH2's second fall (18.8 ns), so the last point still
-held the previous decision: the offset bench at tt reported every probe undecided and the speed bench's searches ran
+held the previous decision: the offset bench at tt found q and qb not complementary and voided the run, and the speed bench's searches ran
 to the edge of their window. Both searches now run 20 ns, which reads the retimed decision after it has settled.
 
 Breakpoint rows in the waveform records
