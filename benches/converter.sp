@@ -49,11 +49,12 @@ xmp2 magb bb mp1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.
 xmag vdd 0 magb mag core_buffer
 cmag mag 0 22f
 
-* wire loads of the core
-ca a 0 8f
-cab ab 0 8f
-cb b 0 8f
-cbb bb 0 8f
+* wiring of the decisions from the drawn core's extraction (signoff extract signoff/core.toml core), the
+* comparators' output tracks included, less what the converter's own extraction holds
+ca a 0 39f
+cab ab 0 36f
+cb b 0 42f
+cbb bb 0 45f
 
 * integrator input as the converter's load
 xint vdd 0 vcp vcn vreg ibo integrator
@@ -69,7 +70,7 @@ rreg vreg vreg_h 1k
 .control
 set num_threads=1
 save v(ph2) v(mag) v(vcp) v(vcn) i(vconv)
-tran 1n 2.59u
+tran 1n 2.84u
 set wr_singlescale
 set wr_vecnames
 wrdata converter.txt v(ph2) v(mag) v(vcp) v(vcn) i(vconv)

@@ -51,15 +51,16 @@ xt4 VDD VSS n2 PH1 clockgen_inv wn=3 wp=6
 xg3 VDD VSS tap2 tap3 p0 clockgen_nor wp=0.9 $ slow rise, late compare edge
 xc1 VDD VSS p0 p1 clockgen_inv wn=1 wp=2
 xc2 VDD VSS p1 p2 clockgen_inv wn=1 wp=2
-xc3 VDD VSS p1 PH2 clockgen_inv wn=4 wp=8 $ about 0.26 pF of drawn rails and flip-flop clocks
+xc3 VDD VSS p1 PH2 clockgen_inv wn=4 wp=8 $ about 0.12 pF of drawn rails and the flip-flops' clocks
 xc4 VDD VSS p2 PH2B clockgen_inv wn=4 wp=8
 
 * strobe, neither tap2 nor tap4
 xg4 VDD VSS tap2 tap4 s0 clockgen_nor
 xs1 VDD VSS s0 s1 clockgen_inv wn=1.5 wp=3
-xs2 VDD VSS s1 STROBE clockgen_inv wn=6 wp=12 $ latch clock switches and 0.14 pF of drawn rails
+xs2 VDD VSS s1 STROBE clockgen_inv wn=6 wp=12 $ latch clock switches and about 60 fF of drawn rails
 
-* clock wiring to three comparators, estimated; the drawn core's rails hold far more (signoff/pending, core-layout)
+* wiring from the clock generator to the core, estimated; the rails inside the core are in the comparators'
+* extraction
 cwph1 PH1 VSS 15f
 cwph1b PH1B VSS 15f
 cwph1e PH1E VSS 15f

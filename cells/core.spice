@@ -21,12 +21,13 @@ xmn3 signb s VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xmp3 signb s VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsign VDD VSS signb SIGN core_buffer
 
-* wire loads, estimated; decisions run across the core
-ca a VSS 8f
-cab ab VSS 8f
-cb b VSS 8f
-cbb bb VSS 8f
-cs s VSS 5f
+* the core's own wiring of the decisions, from the drawn core's extraction (signoff extract signoff/core.toml
+* core) less what the comparators' and the converter's extractions hold
+ca a VSS 23f
+cab ab VSS 18f
+cb b VSS 26f
+cbb bb VSS 27f
+cs s VSS 10f
 .ends core
 
 * inverting output buffer for 20 fF plus a flip-flop input

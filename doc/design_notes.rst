@@ -70,7 +70,9 @@ still 0.25 mV from the source and the comparator-side plates held 0.81 mV of res
 bench prints a ``memory_mv`` of -0.3, 1.9 and -1.2 mV at tt, ss_cold and ff_hot, with resolve of 1.27, 1.40 and
 1.24 ns (schematic, one ``signoff sim`` run at each corner, 137 to 155 s of CPU each). In a separate bisection at
 ss_cold, reference switches three times wider (6 um PMOS, 2 um NMOS) halved the shift, from 0.85 to 0.45 mV each way.
-They were not adopted, because no row needs it and they add charge to the taps.
+They were not adopted then, because no row needed it and they add charge to the taps; the extracted comparator
+later needed the PMOS halves at 4 um for the quantization row (drawn core, bottom plates not settled at the
+decision).
 
 Offset bench search
 -------------------
@@ -655,20 +657,91 @@ simulated extracted in every bench of ``signoff/digitizer.toml``. The failures m
   0.9 fF more to STROBE than outl did (4.3 mV in a schematic run with that capacitor added). The equalizer is now
   drawn as two parallel halves in mirrored orientation, which LVS merges into the schematic's one device, and the
   extracted trip points read -0.1, 0.1 and 1.7 mV at tt.
-- History effect of the extracted comparator. On its extracted view the trip point after a low decision lies 7.5 mV
-  (tt) and 11.3 mV (ss_cold) below the one after a high decision (``comparator_speed``, 1.62 V and -40 C), and the
-  quantizer bench at ss_cold finds no crossing of its aperture ramp. With the same wire loads as lumped capacitors the
-  schematic shows far less, so the cause lies in how the drawn wiring couples nodes. A PMOS that equalized the latch
-  sources dl and dr during reset raised it to 11.3 mV at ss_cold and was removed again. Until the cause is found the
-  comparator's extracted view is not simulated in ``signoff/digitizer.toml``.
-- Wiring of the drawn comparator too heavy for the sampler and the power budget. The drawn comparator holds 26 fF on
-  xp and xn, 30 fF on tp and tn and 71 fF on outl and outr, the core's clock lines 98 to 267 fF each, and its
-  decision nets 24 to 90 fF. Put on the schematic as lumped estimates, these loads lowered the sampler gain from 0.49
-  to 0.36, moved the aperture to -1.36 ns and gave 6 quantization errors at ss_cold (``quantizer``, one run with
-  the aperture search widened to 4 ns in a copy of the measurement), and the clock lines alone add about 0.35 mW
-  (1.08 pF at 1.8 V and 100 MHz), which would put the channel near 2.1 mW. The schematic therefore keeps its
-  pre-layout estimates, and the rows judged on it stay optimistic until a more compact comparator is drawn with
-  short sampled-node and clock wiring (``signoff/pending``, core-layout).
+- History effect of the extracted two-row comparator. On its extracted view the trip point after a low decision lay
+  7.5 mV (tt) and 11.3 mV (ss_cold) below the one after a high decision (``comparator_speed``, 1.62 V and -40 C), and
+  the quantizer bench at ss_cold found no crossing of its aperture ramp. With the same wire loads as lumped
+  capacitors the schematic showed far less. A PMOS that equalized the latch sources dl and dr during reset raised it
+  to 11.3 mV at ss_cold and was removed again. The cause was not traced before the comparator was redrawn (below);
+  the redrawn comparator's extracted view reads 1.8 mV at ss_cold.
+- Wiring of the two-row comparator too heavy for the sampler and the power budget. The two-row comparator (179 by
+  62 um) held 26 fF on xp and xn, 30 fF on tp and tn and 71 fF on outl and outr, its clock lines 33 to 89 fF each
+  (360 fF in all), and the core's decision nets 24 to 90 fF. Put on the schematic as lumped estimates these loads
+  gave 6 quantization errors at ss_cold, and with its extracted view the channel drew 2.39 mW at tt (``channel``,
+  tt, the first latch) against 2.0 mW.
+- Stacked comparator. The comparator is now drawn in five rows about one axis: the sampling switches, capacitors
+  and reset switches; the Lewis-Gray core; the output buffers and SR latch; and the master and the slave of the
+  retiming flip-flop. It measures 80 by 88 um, and its clock lines hold 16 to 41 fF each (165 fF in all), outl and
+  outr 39 fF, xp and xn 23 fF, and tp and tn 24 fF (``signoff extract``). The latch was halved at the same time
+  (next item).
+- Latch halved for power. The latch's NMOS and PMOS pairs went from 80 to 40 um, because their gates and junctions
+  were most of the regeneration nodes' load, switched every period: the channel drew 1.83 mW on the schematic
+  (clean-clone CI run of revision a67f1de) and draws 1.48 mW with the halved latch (``channel``, tt, schematic). On
+  the schematic the halved latch resolves in 0.97 ns at 1.62 V and -40 C against 1.31 ns before, and the 30-sample
+  offset run at tt gives sigma 2.14, 3.14 and 2.02 mV against 1.63, 2.33 and 1.85 mV, within the 3.2 mV that the
+  review asked for (DR12).
+- Risers from both sides of a channel. Once a row's pins reach the channel below as well as the one above, a riser
+  rising to its track can pass the end of another net's riser coming down. The channel puts the nets reached only
+  from below lowest and those reached only from above highest, orders the nets reached from both sides so that a
+  net whose riser from below shares a lane with another's riser from above lies under it, and stops the build when
+  no order exists. Two gaps in the rows (1.5 um among the buffers, 2 um at the flip-flop's axis) resolved the two
+  cases where the pairs' own risers shared lanes. Two risers of one net 0.065 um apart then failed met2.2 in both
+  decks; the notch between them is filled.
+- Sampled nodes across the clock rails. With every rail in the channel over the sampling row, the input pair's gate
+  riser crossed all the clock rails on its way down to xp, and xp held 28.8 fF. The sampling row's clocks, inputs
+  and references now run in a channel under it, and xp holds 22.8 fF, of which 8 fF lies across the sampling
+  capacitor to tp.
+- Pairs unequal in the stacked channels. A channel gives the two nets of a pair tracks at different heights, and the
+  extraction read outl 0.72 fF over outr and tn 0.9 fF over tp; the extracted trip points then lay at -3.3, -1.7 and
+  0.1 mV at tt against -1.7, -0.1 and 1.7 mV on the schematic. outr's and tp's tracks run on 8 um past their mirrored
+  span, which leaves 0.01 and 0.1 fF between the partners, and the extracted trip points read -0.9, -0.1 and 0.1 mV
+  at tt, -1.9, 0.7 and 2.1 mV at ss_cold and -0.1, -0.1 and 0.1 mV at ff_hot (``comparator_offset``).
+- Unequal decision wiring in the core. The MAG gate sat at the core's far end, so a ran 225 um and its complement
+  ab 20 um, and the core's own wiring read 35 fF on a against 4 fF on ab, which would skew the converter's
+  complementary steering edges. The gates now sit beside the converter's steering devices, each decision's track
+  spans its complement's, and Q and QB are balanced inside the comparator: the core's own wiring reads 23, 18, 26,
+  27 and 10 fF on a, ab, b, bb and s. Those values are the core's estimates in ``cells/core.spice``, and the converter
+  bench loads its flip-flops with the same wiring plus the comparators' output tracks (39, 36, 42 and 45 fF); the
+  null at tt moved from 36.76 to 36.78 % (``converter``, tt, extracted converter).
+- Aperture search on the extracted comparator. The quantizer bench's aperture search fitted the sampler's gain where
+  PH1E falls and then looked for each ramp's crossing within 1.5 ns of that instant. With the extracted comparator
+  at ss_cold the full-scale probes were still recovering from the previous kick there, the gain read 0.378 against
+  0.427 at the aperture, and the value inferred for a ramp after a full-scale P lay 2.03 ns before the instant, so
+  the run stopped; at tt a falling ramp passed its value twice in the window, once more in the sampler's own kick
+  after the instant. The search now starts from the delay at which a straight line through every probe's held value
+  fits best (searched 3 ns either side, a run whose best fit lies at the search's edge fails) and takes the crossing
+  nearest the current estimate. On the schematic runs it gives the same aperture as before (-0.939 ns at ss_cold),
+  and three pytest cases cover the changes, each failing on the old search.
+- Bottom plates not settled at the decision. The extracted comparator's first quantizer run at ss_cold judged 1 of
+  89 samples wrong: the sign comparator took -4.97 mV for positive. The sign comparator's decisions near zero
+  followed the previous sample (a sample at +1.0 mV after +181 mV read negative). A run that also recorded the
+  comparator's nodes showed tp - tn still 7.8 mV from zero when STROBE rose and about 3 mV when the latch decided.
+  The references lie near VDD at ss_cold (RM at 1.36 V of 1.62 V), where only the 2 um PMOS of each reference switch
+  conducts, and tp's time constant was about 0.5 ns; the value left on tp is the kick that the VGA output takes when
+  the sampling switches open, which follows the IF's slope, so consecutive samples of opposite sign moved the
+  decision by several mV. The PMOS halves are now 4 um: the same run judges no sample wrong, its largest sampled-value
+  error falls from 3.2 to 1.7 mV and the sampler gain read at STROBE rises from 0.435 to 0.517, and the trip points
+  at ss_cold move by 0.2 to 0.4 mV (``quantizer`` and ``comparator_offset``, ss_cold).
+- Converter window a bent by its starting common mode. With the extracted converter and the drawn core's decision
+  wiring, the converter bench at ff_hot_lowvdd (``signoff/crossings.toml``) gave window a's pattern means as 29.087,
+  29.608 and 29.522 mV, which no single pole fits (ratio -0.166), and the run gave no null. The initial condition
+  puts the outputs' common mode at its tt level, VDD - 0.32 V, while it settles at VDD - 0.39 V there and VDD - 0.25
+  V at ss_cold_reslow; the common mode settled over window a's first pattern and bent the differential's first
+  mean. Taking the common mode from an operating point first does not serve: at ss_cold_reslow that operating point
+  has the outputs at VDD, and the null moved by 0.4 point. Window a now repeats its pattern four times, the first
+  as a lead-in like window b's, and the bench runs 2.84 us (283 samples). The nulls read 36.77, 36.83 and 36.73 %
+  at tt, ss_cold and ff_hot and 36.83 and 36.80 % at the two crossings (``converter``, one run at each corner,
+  extracted converter).
+- Run time of the extracted comparator. With Magic's extraction of the comparator the channel bench at tt took 29
+  minutes of CPU against 23 on the schematic (``channel``, tt, the first stacked layout), which would put CI over its
+  200 core-minutes. The extraction draws each finger as a device and holds 310 capacitors, 221 of them between
+  signal nets. ``tools/reduce_netlist.py`` merges the fingers into one device each, drops the shorted dummies, and
+  splits each coupling under 0.25 fF between two signal nets into a capacitor from each net to VSS (111 of them,
+  8 fF in all), which leaves 75 devices and 213 capacitors; ``signoff/cells.toml`` simulates that netlist as the
+  comparator's own extraction, which signoff checks against the schematic and against Magic's capacitance. The
+  reduced and the full extraction read the same resolve within 7 ps and memory within 0.1 mV at tt, the same trip
+  points within 0.2 mV at ss_cold and the same aperture within 3 ps at ss_cold, and the channel at tt drew 1.77 and
+  1.76 mW. That channel run took 21 minutes with the reduced netlist against 30 with the full extraction and 23.5
+  on the schematic (wall times of runs made side by side, no more runs than cores).
 
 Comparator benches read too early
 ---------------------------------

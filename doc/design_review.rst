@@ -247,16 +247,49 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
    * - DR30
      - On the extracted comparator the nominal trip points read 6.3, 10.1 and 13.7 mV at tt instead of -1.3, -0.1
        and 1.3 mV: outl and outr differed by 3.7 fF and the equalizer's gate riser coupled 0.9 fF more to outr.
+       The stacked comparator (DR31) again left outl 0.72 fF over outr and tn 0.9 fF over tp (-3.3, -1.7 and
+       0.1 mV at tt).
      - serious
-     - Mirrored track spans for outl and outr, xp and xn, tp and tn with short trims, and the equalizer drawn as
-       two mirrored halves. The extracted trip points then read -0.1, 0.1 and 1.7 mV.
-     - A ``comparator_offset`` run at tt with the comparator's layout key (design notes, drawn core). Not covered
-       in CI, because the comparator's extracted view is not simulated there yet.
+     - Mirrored track spans for the pairs with short trims (now outr and tp, 8 um each), and the equalizer drawn as
+       two mirrored halves. The extracted trip points read -0.9, -0.1 and 0.1 mV at tt, -1.9, 0.7 and 2.1 mV at
+       ss_cold and -0.1, -0.1 and 0.1 mV at ff_hot.
+     - ``comparator_offset`` prints the nominal trip points at every corner in CI, now on the comparator's
+       extraction, and row quantization fails on a trip point more than 5 mV off. Covered now.
    * - DR31
-     - The drawn comparator's wiring is heavy: 26 fF on xp and xn, 30 fF on tp and tn, and its extracted view
-       shows a history effect of 7.5 to 11.3 mV. As lumped loads on the schematic the wiring gives 6 quantization
-       errors at ss_cold and adds about 0.35 mW on the clock lines.
+     - The two-row comparator's wiring was heavy: 26 fF on xp and xn, 30 fF on tp and tn, 360 fF of clock lines,
+       and its extracted view showed a history effect of 7.5 to 11.3 mV. With that view the channel drew 2.39 mW
+       at tt against 2.0 mW, and the quantizer bench at ss_cold found no aperture.
      - serious
-     - A more compact comparator with short sampled-node and clock wiring. Not repaired yet.
-     - Rows quantization, power and resolve on the extracted view. Open; listed in ``signoff/pending`` under
-       ``core-layout``.
+     - The comparator is drawn in five stacked rows (80 by 88 um), with the sampling row's rails under it, and its
+       latch is halved. Its clock lines hold 165 fF, xp 23 fF and tp 24 fF, and the history effect reads 1.4 mV at
+       ss_cold on the extracted view.
+     - Rows resolve, quantization, power and the offset rows, judged on the comparator's extraction in every bench
+       of ``signoff/digitizer.toml``. Covered now.
+   * - DR32
+     - With the comparator's extraction the quantizer bench at ss_cold judged 1 of 89 samples wrong (-4.97 mV read
+       positive): tp - tn was still 7.8 mV from zero as STROBE rose, because the 2 um PMOS that alone conducts near
+       VDD set a 0.5 ns time constant on tp, and the value left on it follows the IF's slope, so a decision moved by
+       several mV between samples of opposite sign.
+     - serious
+     - The reference switches' PMOS halves are 4 um. The run then judges no sample wrong, and its largest
+       sampled-value error falls from 3.2 to 1.7 mV.
+     - Row quantization at every corner on the extracted comparator. Covered now.
+   * - DR33
+     - The quantizer's aperture search fitted the sampler's gain where PH1E falls, where the full-scale probes are
+       still recovering from the previous kick, and demanded one crossing of each ramp within 1.5 ns of that
+       instant: on the extracted comparator it stopped the run at ss_cold (the crossing lay 2.03 ns early) and at
+       tt (a ramp passed its value again in the sampler's kick).
+     - serious
+     - The search starts from the delay at which one line fits every probe's held value best, fails when that lies
+       at the search's 3 ns edge, and takes the crossing nearest its estimate.
+     - Three pytest cases in ``tests/test_quantizer.py``, each failing on the old search; row quantization.
+       Covered now.
+   * - DR34
+     - Magic's extraction of the comparator (each finger a device, 310 capacitors) made the channel bench cost 29
+       minutes of CPU at tt against 23 on the schematic, which would put CI over its 200 core-minutes.
+     - moderate
+     - ``tools/reduce_netlist.py`` merges the fingers, drops shorted dummies and splits couplings under 0.25 fF
+       to VSS; signoff simulates that netlist as the comparator's own extraction after checking it against the
+       schematic and Magic's capacitance.
+     - pytest cases in ``tests/test_reduce_netlist.py``; the reduced and the full extraction agree within 7 ps on
+       resolve and 0.2 mV on the trip points (design notes). Covered now.

@@ -25,7 +25,7 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(png, 1600, 700)
+    view.save_image(png, 1200, 880)
 
 
 if __name__ == "__main__":

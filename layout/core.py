@@ -68,11 +68,11 @@ COMPARATOR_MOS = {
     "xsipn": ("nfet_01v8", "tp", "PH1", "INP", 3, 0.15, 1),
     "xsipp": ("pfet_01v8", "tp", "PH1B", "INP", 10, 0.15, 1),
     "xsrpn": ("nfet_01v8", "tp", "PH2", "REFP", 0.84, 0.15, 1),
-    "xsrpp": ("pfet_01v8", "tp", "PH2B", "REFP", 2, 0.15, 1),
+    "xsrpp": ("pfet_01v8", "tp", "PH2B", "REFP", 4, 0.15, 1),
     "xsinn": ("nfet_01v8", "tn", "PH1", "INN", 3, 0.15, 1),
     "xsinp": ("pfet_01v8", "tn", "PH1B", "INN", 10, 0.15, 1),
     "xsrnn": ("nfet_01v8", "tn", "PH2", "REFN", 0.84, 0.15, 1),
-    "xsrnp": ("pfet_01v8", "tn", "PH2B", "REFN", 2, 0.15, 1),
+    "xsrnp": ("pfet_01v8", "tn", "PH2B", "REFN", 4, 0.15, 1),
     "xrsp": ("nfet_01v8", "xp", "PH1E", "VCMC", 10, 0.15, 1),
     "xrpp": ("pfet_01v8_lvt", "xp", "PH1EB", "VCMC", 10, 0.35, 1),
     "xrsn": ("nfet_01v8", "xn", "PH1E", "VCMC", 10, 0.15, 1),
@@ -81,10 +81,10 @@ COMPARATOR_MOS = {
     "xinr": ("nfet_01v8", "sr", "xn", "VSS", 18, 1, 2),
     "xckl": ("nfet_01v8", "dl", "STROBE", "sl", 40, 0.15, 4),
     "xckr": ("nfet_01v8", "dr", "STROBE", "sr", 40, 0.15, 4),
-    "xlnl": ("nfet_01v8", "outl", "outr", "dl", 80, 0.25, 8),
-    "xlnr": ("nfet_01v8", "outr", "outl", "dr", 80, 0.25, 8),
-    "xlpl": ("pfet_01v8_lvt", "outl", "outr", "VDD", 80, 0.5, 8),
-    "xlpr": ("pfet_01v8_lvt", "outr", "outl", "VDD", 80, 0.5, 8),
+    "xlnl": ("nfet_01v8", "outl", "outr", "dl", 40, 0.25, 4),
+    "xlnr": ("nfet_01v8", "outr", "outl", "dr", 40, 0.25, 4),
+    "xlpl": ("pfet_01v8_lvt", "outl", "outr", "VDD", 40, 0.5, 4),
+    "xlpr": ("pfet_01v8_lvt", "outr", "outl", "VDD", 40, 0.5, 4),
     "xprl": ("pfet_01v8", "outl", "STROBE", "VDD", 4, 0.15, 1),
     "xprr": ("pfet_01v8", "outr", "STROBE", "VDD", 4, 0.15, 1),
     "xeqa": ("pfet_01v8", "outl", "STROBE", "outr", 1, 0.15, 1),
@@ -140,28 +140,42 @@ COMPARATOR_SUBCELLS = {
     "xflb": (FLOP_MOS, {"D": "qlb", "CK": "PH2", "CKB": "PH2B", "Q": "QB"}),
 }
 
-# front row: samplers and the comparator; logic row: output buffers, sr latch and flip-flops
-# each row lists its left half from the outer end to the axis, and the right half mirrors it with the partners
-COMPARATOR_FRONT = [
-    "xsrpp", "xsrpn", "xsipp", "xsipn", "xcsp", "xrpp", "xrsp", "dummy_n", "xinl", "xckl", "xlnl", "dummy_p",
-    "xlpl", "xprl", "xeqa",
+# rows from the bottom, each listing its left half from the outer end to the axis; the right half mirrors it with
+# the partners. The rows share one axis and are stacked, so that the rails and the clock lines run a short width:
+# row 0 samples (reset switches at the outer end, under the input pair), row 1 is the Lewis-Gray core, row 2 the
+# output buffers and the sr latch, and rows 3 and 4 the master and the slave of the retiming flip-flop
+COMPARATOR_ROWS = [
+    ["xrsp", "xrpp", "xcsp", "xsipn", "xsipp", "xsrpn", "xsrpp"],
+    ["dummy_n", "xinl", "xckl", "xlnl", "dummy_p", "xlpl", "xprl", "xeqa"],
+    ["xbl1n", "xbl1p", "gap_buffers", "xbl2n", "xbl2p", "xlatb"],
+    ["xflb.master", "gap_flop"],
+    ["xflb.slave"],
 ]
-COMPARATOR_LOGIC = ["xbl1n", "xbl1p", "xbl2n", "xbl2p", "xflb", "xlatb"]
 COMPARATOR_PARTNER = {
     "xflb": "xflq", "xlatb": "xlatq", "xbl2p": "xbr2p", "xbl2n": "xbr2n", "xbl1p": "xbr1p", "xbl1n": "xbr1n",
     "xsrpp": "xsrnp", "xsrpn": "xsrnn", "xsipp": "xsinp", "xsipn": "xsinn", "xcsp": "xcsn", "dummy_p": "dummy_p",
     "xrpp": "xrpn", "xprl": "xprr", "xlpl": "xlpr", "dummy_n": "dummy_n", "xrsp": "xrsn", "xckl": "xckr",
     "xlnl": "xlnr", "xinl": "xinr", "xeqa": "xeqb",
 }
-COMPARATOR_AXIS = []
+
+# spaces in a row (um), where a riser from the row below would meet one from the row above
+GAPS = {"gap_buffers": 1.5, "gap_flop": 2.0}
+
+# the flip-flop's two latches, drawn in rows of their own
+FLOP_PARTS = {"master": ["xm1n", "xm1p", "xm2n", "xm2p", "xm3n", "xm3p", "xm4n", "xm4p"],
+              "slave": ["xs1n", "xs1p", "xs2n", "xs2p", "xs3n", "xs3p", "xs4n", "xs4p", "xon", "xop"]}
 
 COMPARATOR_PORTS = ["VDD", "VSS", "INP", "INN", "REFP", "REFN", "VCMC", "PH1", "PH1B", "PH1E", "PH1EB",
                     "PH2", "PH2B", "STROBE", "Q", "QB"]
-# these run the whole width of the comparator, so that abutted instances share them
+# these run the whole width of the comparator, so that abutted instances share them: the sampling row's in the
+# channel under it, STROBE and the supplies over it
 COMPARATOR_RAILS = ["VDD", "VSS", "INP", "INN", "VCMC", "PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B", "STROBE"]
 
 COMPARATOR_PAIRS = ["outl", "outr", "dl", "dr", "sl", "sr", "xp", "xn", "tp", "tn", "bl1", "br1", "setl", "setr",
                     "ql", "qlb"]
+
+# the sampling row's nets that run in the channel under it
+SAMPLER_RAILS = {"INP", "INN", "REFP", "REFN", "VCMC", "PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B"}
 
 # clock rails and the regeneration and sampled nodes keep their distance from other tracks
 WIDE = {"PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B", "STROBE", "INP", "INN", "outl", "outr", "xp", "xn",
@@ -173,12 +187,11 @@ METAL3 = {"PH1", "PH1B", "PH1E", "PH1EB", "PH2", "PH2B", "STROBE", "INP", "INN"}
 SD = 0.29
 TRACK = 0.6
 
-# matched nets of the front channel, whose tracks are drawn to mirror each other
-BALANCED = {"outl": "outr", "outr": "outl", "xp": "xn", "xn": "xp", "tp": "tn", "tn": "tp"}
+# matched nets, whose tracks are drawn to mirror each other
+BALANCED = {"outl": "outr", "outr": "outl", "xp": "xn", "xn": "xp", "tp": "tn", "tn": "tp", "Q": "QB", "QB": "Q"}
 
-# track run on past the mirrored span towards the axis (um), for what the crossings up to the logic row leave
-# unequal
-TRIM = {"outl": 22.0, "xp": 4.8, "tp": 3.7}
+# track run on past the right end of the mirrored span (um), for what the stacked channels leave unequal
+TRIM = {"outr": 8.0, "tp": 8.0}
 WIRE = 0.32
 CUT = 0.15
 
@@ -412,6 +425,9 @@ class Drawing:
                         break
                     if other != net and v1 < y2 + 0.14 and y1 < v2 + 0.14:
                         raise SystemExit(f"{name}: met2 of {net} and {other} meet near x = {x1:.2f}")
+                    if other == net and x2 < u1 < x2 + 0.14 and v1 < y2 and y1 < v2:
+                        # two risers of one net from either side of a track: fill the notch between them
+                        self.box(self.layout.cell(name), "met2", x2, max(y1, v1), u1, min(y2, v2))
 
     def converter(self, labels):
         cell = self.layout.create_cell("converter")
@@ -463,6 +479,7 @@ class Drawing:
             x = self.place(cell, dev, x, row_top - dev[1]["d"][1], False,
                            {"d": drain, "g": gate, "s": source, "b": "VSS"}, mos_pins)
         bottom_pins += mos_pins
+        devices_end = x
         bottom_edge = min(pin[2] for pin in mos_pins) - 1.5
 
         # ports leave through the bottom edge, left of the array, with a supply between the steering inputs
@@ -496,118 +513,201 @@ class Drawing:
         if labels:
             for net in CONVERTER_PORTS:
                 self.label(cell, net, stubs[net], lower[net])
-        return cell, stubs, bottom_edge, width
+        return cell, stubs, bottom_edge, width, devices_end
 
     def comparator_entries(self, name):
-        # one table entry, or the devices of a latch or flip-flop instance with its nets mapped
+        # one table entry, or the devices of a latch or flip-flop instance (or of one part of it) with its nets mapped
         if name in COMPARATOR_MIM:
             return [(name, "mim", *COMPARATOR_MIM[name])]
+        if name in GAPS:
+            return [(name, "gap", GAPS[name])]
         if name in COMPARATOR_MOS:
             return [(name, *COMPARATOR_MOS[name])]
-        table, ports = COMPARATOR_SUBCELLS[name]
+        instance, _, part = name.partition(".")
+        table, ports = COMPARATOR_SUBCELLS[instance]
         entries = []
         for device_name, (device, *nets, w, l, fingers) in table.items():
-            mapped = [ports.get(net, net if net in ("VDD", "VSS") else f"{name}.{net}") for net in nets]
-            entries.append((f"{name}.{device_name}", device, *mapped, w, l, fingers))
+            if part and device_name not in FLOP_PARTS[part]:
+                continue
+            mapped = [ports.get(net, net if net in ("VDD", "VSS") else f"{instance}.{net}") for net in nets]
+            entries.append((f"{instance}.{device_name}", device, *mapped, w, l, fingers))
 
-        # a flip-flop turns its input end to the axis, where the sr latch sits
+        # a flip-flop turns its input end to the axis, over the sr latch
         return entries[::-1] if table is FLOP_MOS else entries
 
-    def comparator_row(self, cell, left, axis, x, y, pins, lanes=()):
-        # the right half mirrors the left about the axis; devices step over the lanes that links pass up
+    def partner(self, name):
+        if name in GAPS:
+            return name
+        instance, dot, part = name.partition(".")
+        return COMPARATOR_PARTNER[instance] + dot + part
+
+    def item(self, entry):
+        # the drawn device of a table entry, its terminals' nets and the height at which it is placed
+        name, device, *rest = entry
+        if device == "mim":
+            top_net, bottom_net, w, l = rest
+            return self.mim(w, l), {"top": top_net, "bottom": bottom_net}, l
+        drain, gate, source, w, l, fingers = rest
+        bulk = "VDD" if device.startswith("pfet") else "VSS"
+        return self.mos(device, w, l, fingers), {"d": drain, "g": gate, "s": source, "b": bulk}, 0
+
+    def half_width(self, left):
+        entries = [entry for name in left for entry in self.comparator_entries(name)]
+        return sum(entry[2] if entry[1] == "gap" else self.item(entry)[0][2][1] - self.item(entry)[0][2][0]
+                   for entry in entries)
+
+    def row_nets(self, left):
+        nets = set()
+        for name in left:
+            for entry in self.comparator_entries(name) + self.comparator_entries(self.partner(name)):
+                if entry[1] != "gap":
+                    nets |= set(self.item(entry)[1].values())
+        return nets
+
+    def comparator_row(self, cell, left, x, y, pins):
+        # the left half from x to the axis, then the right half mirrored about it
         row = [(entry, False) for name in left for entry in self.comparator_entries(name)]
-        row += [(entry, False) for name in axis for entry in self.comparator_entries(name)]
         row += [(entry, True) for name in reversed(left)
-                for entry in reversed(self.comparator_entries(COMPARATOR_PARTNER[name]))]
+                for entry in reversed(self.comparator_entries(self.partner(name)))]
         for (name, device, *rest), mirror in row:
-            if device == "mim":
-                top_net, bottom_net, w, l = rest
-                item, nets, height = self.mim(w, l), {"top": top_net, "bottom": bottom_net}, l
-            else:
-                drain, gate, source, w, l, fingers = rest
-                bulk = "VDD" if device.startswith("pfet") else "VSS"
-                item, nets, height = self.mos(device, w, l, fingers), {"d": drain, "g": gate, "s": source, "b": bulk}, 0
-            width = item[2][1] - item[2][0]
-            for lane in sorted(lanes):
-                if x - 0.5 < lane < x + width + 0.5:
-                    x = lane + 0.5
+            if device == "gap":
+                x += rest[0]
+                continue
+            item, nets, height = self.item((name, device, *rest))
             x = self.place(cell, item, x, y + height, mirror, nets, pins, flip=device == "mim")
         return x
 
-    def free_lane(self, pins, near, taken):
-        # nearest x with no riser of the row below within reach
-        for step in range(400):
-            for x in (near + step * 0.1, near - step * 0.1):
-                if all(abs(x - pin[1]) > 0.7 for pin in pins) and all(abs(x - other) > 0.7 for other in taken):
-                    return snap(x)
-        raise SystemExit(f"no free lane near {near}")
+    def stacked(self, group, up, down, c):
+        # nets with pins on both sides of a channel: a net whose riser from below shares its lane with another's
+        # riser from above takes the lower track
+        order = []
+        waiting = list(group)
+        while waiting:
+            for net in waiting:
+                if not any(abs(x - u) < 0.7 for other in waiting if other != net
+                           for x in up[other] for u in down[net]):
+                    order.append(net)
+                    waiting.remove(net)
+                    break
+            else:
+                raise SystemExit(f"comparator: risers of {waiting} cross in channel {c}")
+        return order
 
     def comparator(self, labels):
         cell = self.layout.create_cell("comparator")
 
-        # lanes at the left edge: links between the two channels and stubs up to the top edge
+        # lanes at the left edge: links between channels and stubs up to the top edge
         lanes = [("stub", "REFP"), ("stub", "REFN"), ("link", "PH2"), ("link", "PH2B"), ("link", "VDD"),
                  ("link", "VSS"), ("stub", "VDD"), ("stub", "VSS"), ("stub", "Q"), ("stub", "QB")]
         zone = {lane: 0.6 + index * TRACK * 1.5 for index, lane in enumerate(lanes)}
         start = max(zone.values()) + 1.5
+        halves = [self.half_width(left) for left in COMPARATOR_ROWS]
+        axis = snap(start + max(halves))
+        width = axis + max(halves) + 1.0
+        count = len(COMPARATOR_ROWS)
 
-        # front row with its channel, whose rails run the whole width
-        front = []
-        width = self.comparator_row(cell, COMPARATOR_FRONT, COMPARATOR_AXIS, start, 0, front)
-        present = {pin[0] for pin in front}
-        pairs = [net for net in COMPARATOR_PAIRS if net in present]
-        local = sorted(present - set(pairs) - set(COMPARATOR_RAILS) - {"REFP", "REFN"})
-        lower = self.channel(cell, pairs + local + ["REFP", "REFN"] + COMPARATOR_RAILS,
-                             max(pin[2] for pin in front) + 1.0, True, WIDE)
+        # channel k runs under row k and channel k + 1 over it. The sampling row's clocks, inputs and references
+        # go down to channel 0, so that the sampled nodes rise to channel 1 across no clock line; the strobe runs
+        # in channel 1 under the latch. Above row 0 a pin goes down when the row below has its net, and up
+        # otherwise; the supplies go up from every row
+        nets = [self.row_nets(left) for left in COMPARATOR_ROWS]
 
-        # logic row over it; a trial placement finds where the regeneration nodes pass up between its devices
+        def channel_of(k, net):
+            if net in ("VDD", "VSS"):
+                return k + 1
+            if k == 0:
+                return 0 if net in SAMPLER_RAILS else 1
+            if k == 1 and net == "STROBE" or net in nets[k - 1]:
+                return k
+            return k + 1
+
+        # a trial placement gives each row's lanes, which do not depend on its height
         trial = self.layout.create_cell("trial")
-        logic = []
-        self.comparator_row(trial, COMPARATOR_LOGIC, [], start, 0, logic)
+        lanes_of = {}
+        for k, left in enumerate(COMPARATOR_ROWS):
+            placed = []
+            self.comparator_row(trial, left, snap(axis - halves[k]), 0.0, placed)
+            for net, x, _, _ in placed:
+                lanes_of.setdefault((k, net, channel_of(k, net)), []).append(x)
         self.layout.delete_cell(trial.cell_index())
-        crossings = {}
-        for net in ("outl", "outr"):
-            near = [pin[1] for pin in logic if pin[0] == net]
-            crossings[net] = self.free_lane(front, sum(near) / len(near), crossings.values())
-        logic = []
-        row_bottom = max(lower.values()) + 2.5
-        width = max(width, self.comparator_row(cell, COMPARATOR_LOGIC, [], start, row_bottom, logic,
-                                               crossings.values())) + 1.0
+        members = [set() for _ in range(count + 1)]
+        for k in range(count):
+            for net in nets[k]:
+                members[channel_of(k, net)].add(net)
+        spread = {}
+        for c in range(count + 1):
+            for net in members[c]:
+                spread.setdefault(net, []).append(c)
+        linked = {lane[1] for lane in lanes if lane[0] == "link"}
+        for net, channels in spread.items():
+            if len(channels) > 1 and net not in linked:
+                raise SystemExit(f"comparator: {net} needs channels {channels}; give it a link lane")
 
-        # the sr latch's outputs are pulled up by its weak pmos, so they get the shortest risers
-        shared = ["Q", "QB", "PH2", "PH2B", "VDD", "VSS"]
-        logic_nets = ["ql", "qlb", "setl", "setr"]
-        logic_nets += sorted({pin[0] for pin in logic} - set(logic_nets) - set(shared))
-        upper = self.channel(cell, logic_nets + shared, max(pin[2] for pin in logic) + 1.0, True, WIDE)
-        top = max(upper.values()) + 1.0
+        # channels and rows from the bottom up; in a channel the nets reached only from below take the lowest
+        # tracks and those reached only from above the highest, so that a riser from below never passes the
+        # end of one from above
+        def ordered(group):
+            own = [net for net in COMPARATOR_PAIRS if net in group]
+            rails = [net for net in COMPARATOR_RAILS if net in group and net not in ("VDD", "VSS")]
+            refs = [net for net in ("REFP", "REFN") if net in group]
+            supplies = [net for net in ("VDD", "VSS") if net in group]
+            local = sorted(group - set(own) - set(rails) - set(refs) - set(supplies))
+            return own + local + refs + supplies + rails
 
-        for net, x in crossings.items():
-            self.link(cell, net, x, lower, upper, front, logic)
+        pins = [[] for _ in range(count + 1)]
+        tracks = []
+        base = 0.0
+        for c in range(count + 1):
+            below = {net for net in members[c] if c > 0 and channel_of(c - 1, net) == c and net in nets[c - 1]}
+            above = {net for net in members[c] if c < count and channel_of(c, net) == c and net in nets[c]}
+            both = below & above
+            up = {net: lanes_of.get((c - 1, net, c), []) for net in both}
+            down = {net: lanes_of.get((c, net, c), []) for net in both}
+            order = ordered(below - both) + self.stacked(ordered(both), up, down, c) + ordered(above - both)
+            tracks.append(self.channel(cell, order, base, True, WIDE))
+            if c == count:
+                break
+            placed = []
+            self.comparator_row(cell, COMPARATOR_ROWS[c], snap(axis - halves[c]), max(tracks[c].values()) + 2.5,
+                                placed)
+            for pin in placed:
+                pins[channel_of(c, pin[0])].append(pin)
+            base = max(pin[2] for pin in placed) + 1.0
+        top = max(tracks[-1].values()) + 1.0
+
         stubs = {}
         for (kind, net), x in zone.items():
+            channels = spread[net]
             if kind == "link":
-                self.link(cell, net, x, lower, upper, front, logic)
+                for low, high in zip(channels, channels[1:]):
+                    self.link(cell, net, x, tracks[low], tracks[high], pins[low], pins[high])
             else:
-                (front if net in ("REFP", "REFN") else logic).append((net, x, top, "met2"))
+                pins[channels[-1]].append((net, x, top, "met2"))
                 stubs[net] = x
 
         # each track of a matched pair spans its partner's mirror image too, because the latch trips about 1.6 mV
-        # per fF of imbalance between outl and outr
-        spans = {net: (0.3, width - 0.3) for net in COMPARATOR_RAILS}
-        reach = {net: [pin[1] for pin in front if pin[0] == net and pin[3] != "track"] for net in BALANCED}
-        axis2 = min(reach["outl"]) + max(reach["outr"])
-        for net, partner in BALANCED.items():
-            spans[net] = (min(min(reach[net]), axis2 - max(reach[partner])),
-                          max(max(reach[net]), axis2 - min(reach[partner])) + TRIM.get(net, 0.0))
-        self.route(cell, lower, front, spans=spans)
-        self.route(cell, upper, logic)
+        # per fF of imbalance between outl and outr; the rails and supplies run the whole width
+        rails = {}
+        for c in range(count + 1):
+            spans = {}
+            for net in tracks[c]:
+                if net in ("VDD", "VSS") or net in COMPARATOR_RAILS and net not in rails:
+                    spans[net] = (0.3, width - 0.3)
+                    rails.setdefault(net, tracks[c][net])
+            reach = {net: [pin[1] for pin in pins[c] if pin[0] == net and pin[3] != "track"]
+                     for net in BALANCED if net in tracks[c]}
+            for net in reach:
+                partner = BALANCED[net]
+                spans[net] = (min(min(reach[net]), 2 * axis - max(reach[partner])),
+                              max(max(reach[net]), 2 * axis - min(reach[partner])) + TRIM.get(net, 0.0))
+            self.route(cell, tracks[c], pins[c], spans=spans)
         if labels:
             for net in COMPARATOR_PORTS:
                 if net in stubs:
-                    self.label(cell, net, stubs[net], upper[net] if net in upper else lower[net])
+                    self.label(cell, net, stubs[net], tracks[spread[net][-1]][net])
                 else:
-                    self.label(cell, net, 1.0 + COMPARATOR_RAILS.index(net) * 0.5, lower[net])
-        return cell, stubs, lower, width, top
+                    self.label(cell, net, 1.0 + COMPARATOR_RAILS.index(net) * 0.5, rails[net])
+        return cell, stubs, rails, width, top
 
     def core(self):
         cell = self.layout.create_cell("core")
@@ -627,19 +727,28 @@ class Drawing:
                 "VCP", "VCN", "IBC", "VDD"]
         tracks = self.channel(cell, nets, comparator_top + 1.0, True)
         channel_top = max(tracks.values()) + 1.5
-        converter, converter_stubs, converter_bottom, converter_width = self.converter(False)
+        converter, converter_stubs, converter_bottom, converter_width, devices_end = self.converter(False)
         x0 = 10.0 - min(converter_stubs.values())
         cell.insert(db.DCellInstArray(converter.cell_index(),
                                       db.DTrans(db.DVector(snap(x0), snap(channel_top - converter_bottom)))))
         names = {"A": "a", "AB": "ab", "B": "b", "BB": "bb"}
         for port, x in converter_stubs.items():
             pins.append((names.get(port, port), snap(x0) + x, channel_top, "met2"))
-        x = x0 + converter_width + 5.0
+        # the gates sit beside the converter's steering devices, near its inputs
+        x = x0 + devices_end + 3.0
         for name, device, drain, gate, source, w, l, fingers in CORE_MOS:
             bulk = "VDD" if device.startswith("pfet") else "VSS"
             x = self.place(cell, self.mos(device, w, l, fingers), x, channel_top + 1.92, False,
                            {"d": drain, "g": gate, "s": source, "b": bulk}, pins)
-        self.route(cell, tracks, pins)
+
+        # each decision's track spans its complement's too, so that the converter's steering pairs see equal
+        # wiring and switch together
+        spans = {}
+        for pair in (("a", "ab"), ("b", "bb")):
+            reach = [pin[1] for pin in pins if pin[0] in pair]
+            for net in pair:
+                spans[net] = (min(reach), max(reach))
+        self.route(cell, tracks, pins, spans=spans)
 
         # ports on the core's tracks and on the first comparator's rails
         for net in CORE_PORTS:

@@ -11,9 +11,13 @@ GUARD = 5e-3
 MIN_JUDGED = 80
 MIN_OUTER = 10
 
-# full-scale probes must read beyond this, and ramp probes cross within this of the instant
+# full-scale probes must read beyond this, and ramp probes cross within this of the aperture's estimate
 FULL_SCALE_MIN = 0.12
 RAMP_REACH = 1.5e-9
+
+# the first estimate of the aperture is sought this far either side of PH1E's fall, in these steps
+APERTURE_SPAN = 3e-9
+APERTURE_STEP = 10e-12
 
 # the comparators resolve within 1.5 ns of STROBE at every corner
 DECISION_WINDOW = 1.5e-9
@@ -108,14 +112,38 @@ def sampler_gain(x, held):
     return gain, offset
 
 
-def probe_instant(time, x, instant, value, direction):
-    """Where the ramp x passes through value, near the sampling instant."""
-    window = (time > instant - RAMP_REACH) & (time < instant + RAMP_REACH)
+def probe_instant(time, x, instant, value, direction, delay=0.0):
+    """Where the ramp x passes through value, nearest the aperture's estimate instant + delay.
+
+    The sampler's own kick lands on x just after the instant, so a ramp can pass the value again there.
+    """
+    near = instant + delay
+    window = (time > near - RAMP_REACH) & (time < near + RAMP_REACH)
     found = crossings(time[window], x[window], value, direction)
-    if found.size != 1:
-        raise WaveformError(f"the {direction} ramp at {instant:g} s passes {value * 1e3:.3g} mV "
-                            f"{found.size} times within {RAMP_REACH * 1e9:g} ns of the instant")
-    return found[0]
+    if found.size == 0:
+        raise WaveformError(f"the {direction} ramp at {instant:g} s never passes {value * 1e3:.3g} mV "
+                            f"within {RAMP_REACH * 1e9:g} ns of {delay * 1e9:.3g} ns from the instant")
+    return found[np.argmin(np.abs(found - near))]
+
+
+def first_delay(time, x, instants, held):
+    """The delay at which held = -gain x + offset fits every probe best, where the ramp search starts.
+
+    At PH1E's fall itself the full-scale probes still carry the recovery from the previous kick, which
+    biases a gain fitted there; the ramps make the fit's residual sharply least at the aperture.
+    """
+    delays = np.arange(-APERTURE_SPAN, APERTURE_SPAN + APERTURE_STEP / 2, APERTURE_STEP)
+    residual = []
+    for delay in delays:
+        values = sample(time, x, instants + delay)
+        fit = np.stack([values, np.ones_like(values)], axis=1)
+        coefficients = np.linalg.lstsq(fit, held, rcond=None)[0]
+        residual.append(float(np.sum((held - fit @ coefficients) ** 2)))
+    best = int(np.argmin(residual))
+    if best in (0, delays.size - 1):
+        raise WaveformError(f"the probes fit best at the edge of the aperture search, "
+                            f"{delays[best] * 1e9:.3g} ns from PH1E's fall")
+    return float(delays[best])
 
 
 def aperture(time, x, instants, held, pattern, passes=3):
@@ -130,7 +158,7 @@ def aperture(time, x, instants, held, pattern, passes=3):
     full = np.isin(kinds, ["P", "N"])
 
     # the gain is refitted at the found aperture, because the sampler's own kick lands on x just after it
-    delay = 0.0
+    delay = first_delay(time, x, instants, held)
     for _ in range(passes):
         gain, offset = sampler_gain(sample(time, x, instants[full] + delay), held[full])
 
@@ -142,7 +170,8 @@ def aperture(time, x, instants, held, pattern, passes=3):
                 chosen = [i for i in range(1, len(kinds)) if kinds[i] == kind and kinds[i - 1] == before]
                 if not chosen:
                     raise WaveformError(f"the probes hold no {kind} ramp after a full-scale {before}")
-                crossed = [probe_instant(time, x, instants[i], (offset - held[i]) / gain, direction) for i in chosen]
+                crossed = [probe_instant(time, x, instants[i], (offset - held[i]) / gain, direction, delay)
+                           for i in chosen]
                 found.append(np.mean(np.array(crossed) - instants[chosen]))
                 step = 0.1e-9
                 slopes += list(np.abs(sample(time, x, np.add(crossed, step)) - sample(time, x, np.subtract(crossed, step)))

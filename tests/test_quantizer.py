@@ -29,11 +29,14 @@ LEVELS = [0.15, 0.06, 0.03, -0.02, -0.07, -0.2, 0.092, -0.003, 0.2, -0.12, 0.082
 
 
 def sampler_file(folder, delay=-0.25e-9, gain=0.75, offset=2e-3, levels=None, slopes=None, memory=0.0,
-                 skew=0.0, droops=None, held_error=None, decided=None):
+                 skew=0.0, droops=None, held_error=None, decided=None, full_slope=0.0, kick=False):
     """A quantizer run: probes, then IF samples taken delay after PH1E falls and held as -gain x + offset.
 
     memory shifts a probe's held value toward the previous probe's sign, and skew shifts every ramp's
-    held value alike, as an offset that only the direction average removes.
+    held value alike, as an offset that only the direction average removes. full_slope makes the
+    full-scale probes still grow at the aperture, as after a kick, so that their level where PH1E falls
+    differs from the sampled one; kick turns each falling ramp back through its sampled value just after
+    PH1E falls, as the sampler's own kick does.
     """
     levels = list(LEVELS * 8 if levels is None else levels)
     count = len(PATTERN) + 1 + len(levels)
@@ -46,7 +49,7 @@ def sampler_file(folder, delay=-0.25e-9, gain=0.75, offset=2e-3, levels=None, sl
     for index, kind in enumerate(PATTERN):
         if kind in "PN":
             value.append(FULL_SCALE if kind == "P" else -FULL_SCALE)
-            slope.append(0.0)
+            slope.append(full_slope if kind == "P" else -full_slope)
             extra.append(0.0)
         else:
             direction = 1 if kind == "R" else -1
@@ -70,6 +73,15 @@ def sampler_file(folder, delay=-0.25e-9, gain=0.75, offset=2e-3, levels=None, sl
     x_value = np.ravel(np.column_stack([value - slope * 1e-9, value + slope * 1e-9]))
     x_time = np.concatenate([[0.0], x_time])
     x_value = np.concatenate([[0.0], x_value])
+    if kick:
+        ramps = np.array([kind == "F" for kind in PATTERN] + [False] * (count - len(PATTERN)))
+        x_time = np.concatenate([x_time, apertures[ramps] - 0.1e-9, apertures[ramps] + 0.1e-9,
+                                 falls[ramps] + 0.3e-9])
+        x_value = np.concatenate([x_value, value[ramps] - slope[ramps] * 0.1e-9,
+                                  value[ramps] + slope[ramps] * 0.1e-9,
+                                  value[ramps] - np.sign(slope[ramps]) * 5e-3])
+        order = np.argsort(x_time)
+        x_time, x_value = x_time[order], x_value[order]
 
     changes = np.sort(np.concatenate([falls, falls - PH1E_FALL + PH1E_RISE]))
     waves = {"ph1e": steps(VDD, changes, np.resize([0.0, VDD], changes.size))}
@@ -126,6 +138,29 @@ def test_memory_cancels_between_probes_after_either_sign(tmp_path, monkeypatch):
     sampler_file(tmp_path, memory=3e-3)
     figures = figures_of(monkeypatch, tmp_path)
     assert figures["aperture_ns"] == pytest.approx(-0.25, abs=2e-3)
+
+
+def test_aperture_far_before_ph1e_is_found_when_the_full_scale_probes_still_grow(tmp_path, monkeypatch):
+    # a gain fitted where PH1E falls reads 0.69, which puts the ramps after a full-scale decision more than
+    # 1.5 ns from PH1E's fall
+    sampler_file(tmp_path, delay=-1.3e-9, memory=20e-3, full_slope=30e6)
+    figures = figures_of(monkeypatch, tmp_path)
+    assert figures["aperture_ns"] == pytest.approx(-1.3, abs=2e-3)
+    assert figures["sampler_gain"] == pytest.approx(0.75, rel=1e-3)
+    assert figures["errors"] == 0
+
+
+def test_ramp_turned_back_by_the_kick_is_read_where_it_was_sampled(tmp_path, monkeypatch):
+    sampler_file(tmp_path, kick=True)
+    figures = figures_of(monkeypatch, tmp_path)
+    assert figures["aperture_ns"] == pytest.approx(-0.25, abs=2e-3)
+
+
+def test_probes_that_fit_best_at_the_edge_of_the_search_fail(tmp_path, monkeypatch):
+    sampler_file(tmp_path, delay=-0.25e-9)
+    monkeypatch.setattr(quantizer, "APERTURE_SPAN", 0.1e-9)
+    with pytest.raises(WaveformError, match="edge of the aperture search"):
+        figures_of(monkeypatch, tmp_path)
 
 
 def test_probe_offset_cancels_between_directions(tmp_path, monkeypatch):

@@ -35,10 +35,11 @@ MOST_BEFORE = 8
 # toggles and jumps follow a flat 2 to 40 MHz IF sampled at 100 MS/s at each duty: 0.43 and 0.03 a sample at 32 %,
 # 0.47 and 0.05 at 40 %
 # window c holds window b's levels in two runs, so the two differ in toggles alone
-# window b's first pattern is a lead-in, as its start still depends on the corner's time constant
+# the first pattern of windows a and b is a lead-in, as their start still depends on the corner's time constant
+# and, for window a, on the outputs' common mode
 PATTERNS = [
     ("conv_patterns", 2, [
-        ("a", 25, 8, 10, 1, 3, "converter-pattern-a"),
+        ("a", 25, 8, 10, 1, 4, "converter-pattern-a"),
         ("b", 25, 10, 12, 2, 4, "converter-pattern-b"),
         ("c", 25, 10, 4, 2, 3, "b"),
     ]),

@@ -1,10 +1,10 @@
 * written by tools/make_cases.py: python3 tools/make_cases.py tests/cases --only conv_patterns
 * inputs a, ab, b, bb of the converter's retiming flip-flops, one sample a 10 ns period, changing 8.5 ns into the period with 100 ps edges, levels 0 and vdd
 * the upper and lower comparators make equally many MAG toggles in every pattern
-* window a: samples 2 to 77, pattern 25, high 8, toggles 10, jumps 1
-* window b: samples 82 to 182, pattern 25, high 10, toggles 12, jumps 2
-* window c: samples 182 to 257, pattern 25, high 10, toggles 4, jumps 2
-* levels 000+000-0+000-++000--0000000+000-0+000-++000--0000000+000-0+000-++000--000000+++++0+0000000--++-000+0-0+0-00+0000000--++-000+0-0+0-00+0000000--++-000+0-0+0-00+0000000--++-000+0-0+0-000000--++0000000+++---00000000--++0000000+++---00000000--++0000000+++---0000
+* window a: samples 2 to 102, pattern 25, high 8, toggles 10, jumps 1
+* window b: samples 107 to 207, pattern 25, high 10, toggles 12, jumps 2
+* window c: samples 207 to 282, pattern 25, high 10, toggles 4, jumps 2
+* levels 000+000-0+000-++000--0000000+000-0+000-++000--0000000+000-0+000-++000--0000000+000-0+000-++000--000000+++++0+0000000--++-000+0-0+0-00+0000000--++-000+0-0+0-00+0000000--++-000+0-0+0-00+0000000--++-000+0-0+0-000000--++0000000+++---00000000--++0000000+++---00000000--++0000000+++---0000
 .subckt conv_patterns a ab b bb
 va a 0 pwl(
 + 0n 0
@@ -44,26 +44,22 @@ va a 0 pwl(
 + 638.6n {vdd}
 + 658.5n {vdd}
 + 658.6n 0
-+ 768.5n 0
-+ 768.6n {vdd}
-+ 818.5n {vdd}
-+ 818.6n 0
-+ 828.5n 0
-+ 828.6n {vdd}
-+ 838.5n {vdd}
-+ 838.6n 0
-+ 928.5n 0
-+ 928.6n {vdd}
-+ 948.5n {vdd}
-+ 948.6n 0
-+ 988.5n 0
-+ 988.6n {vdd}
-+ 998.5n {vdd}
-+ 998.6n 0
-+ 1028.5n 0
-+ 1028.6n {vdd}
-+ 1038.5n {vdd}
-+ 1038.6n 0
++ 778.5n 0
++ 778.6n {vdd}
++ 788.5n {vdd}
++ 788.6n 0
++ 838.5n 0
++ 838.6n {vdd}
++ 848.5n {vdd}
++ 848.6n 0
++ 888.5n 0
++ 888.6n {vdd}
++ 908.5n {vdd}
++ 908.6n 0
++ 1018.5n 0
++ 1018.6n {vdd}
++ 1068.5n {vdd}
++ 1068.6n 0
 + 1078.5n 0
 + 1078.6n {vdd}
 + 1088.5n {vdd}
@@ -112,14 +108,22 @@ va a 0 pwl(
 + 1778.6n {vdd}
 + 1788.5n {vdd}
 + 1788.6n 0
-+ 1888.5n 0
-+ 1888.6n {vdd}
-+ 1908.5n {vdd}
-+ 1908.6n 0
-+ 1978.5n 0
-+ 1978.6n {vdd}
-+ 2008.5n {vdd}
-+ 2008.6n 0
++ 1828.5n 0
++ 1828.6n {vdd}
++ 1838.5n {vdd}
++ 1838.6n 0
++ 1928.5n 0
++ 1928.6n {vdd}
++ 1948.5n {vdd}
++ 1948.6n 0
++ 1988.5n 0
++ 1988.6n {vdd}
++ 1998.5n {vdd}
++ 1998.6n 0
++ 2028.5n 0
++ 2028.6n {vdd}
++ 2038.5n {vdd}
++ 2038.6n 0
 + 2138.5n 0
 + 2138.6n {vdd}
 + 2158.5n {vdd}
@@ -136,7 +140,15 @@ va a 0 pwl(
 + 2478.6n {vdd}
 + 2508.5n {vdd}
 + 2508.6n 0
-+ 2580n 0
++ 2638.5n 0
++ 2638.6n {vdd}
++ 2658.5n {vdd}
++ 2658.6n 0
++ 2728.5n 0
++ 2728.6n {vdd}
++ 2758.5n {vdd}
++ 2758.6n 0
++ 2830n 0
 + )
 vab ab 0 pwl(
 + 0n {vdd}
@@ -176,26 +188,22 @@ vab ab 0 pwl(
 + 638.6n 0
 + 658.5n 0
 + 658.6n {vdd}
-+ 768.5n {vdd}
-+ 768.6n 0
-+ 818.5n 0
-+ 818.6n {vdd}
-+ 828.5n {vdd}
-+ 828.6n 0
-+ 838.5n 0
-+ 838.6n {vdd}
-+ 928.5n {vdd}
-+ 928.6n 0
-+ 948.5n 0
-+ 948.6n {vdd}
-+ 988.5n {vdd}
-+ 988.6n 0
-+ 998.5n 0
-+ 998.6n {vdd}
-+ 1028.5n {vdd}
-+ 1028.6n 0
-+ 1038.5n 0
-+ 1038.6n {vdd}
++ 778.5n {vdd}
++ 778.6n 0
++ 788.5n 0
++ 788.6n {vdd}
++ 838.5n {vdd}
++ 838.6n 0
++ 848.5n 0
++ 848.6n {vdd}
++ 888.5n {vdd}
++ 888.6n 0
++ 908.5n 0
++ 908.6n {vdd}
++ 1018.5n {vdd}
++ 1018.6n 0
++ 1068.5n 0
++ 1068.6n {vdd}
 + 1078.5n {vdd}
 + 1078.6n 0
 + 1088.5n 0
@@ -244,14 +252,22 @@ vab ab 0 pwl(
 + 1778.6n 0
 + 1788.5n 0
 + 1788.6n {vdd}
-+ 1888.5n {vdd}
-+ 1888.6n 0
-+ 1908.5n 0
-+ 1908.6n {vdd}
-+ 1978.5n {vdd}
-+ 1978.6n 0
-+ 2008.5n 0
-+ 2008.6n {vdd}
++ 1828.5n {vdd}
++ 1828.6n 0
++ 1838.5n 0
++ 1838.6n {vdd}
++ 1928.5n {vdd}
++ 1928.6n 0
++ 1948.5n 0
++ 1948.6n {vdd}
++ 1988.5n {vdd}
++ 1988.6n 0
++ 1998.5n 0
++ 1998.6n {vdd}
++ 2028.5n {vdd}
++ 2028.6n 0
++ 2038.5n 0
++ 2038.6n {vdd}
 + 2138.5n {vdd}
 + 2138.6n 0
 + 2158.5n 0
@@ -268,7 +284,15 @@ vab ab 0 pwl(
 + 2478.6n 0
 + 2508.5n 0
 + 2508.6n {vdd}
-+ 2580n {vdd}
++ 2638.5n {vdd}
++ 2638.6n 0
++ 2658.5n 0
++ 2658.6n {vdd}
++ 2728.5n {vdd}
++ 2728.6n 0
++ 2758.5n 0
++ 2758.6n {vdd}
++ 2830n {vdd}
 + )
 vb b 0 pwl(
 + 0n {vdd}
@@ -308,22 +332,18 @@ vb b 0 pwl(
 + 688.6n 0
 + 708.5n 0
 + 708.6n {vdd}
-+ 908.5n {vdd}
-+ 908.6n 0
-+ 928.5n 0
-+ 928.6n {vdd}
-+ 948.5n {vdd}
-+ 948.6n 0
++ 818.5n {vdd}
++ 818.6n 0
++ 828.5n 0
++ 828.6n {vdd}
++ 878.5n {vdd}
++ 878.6n 0
++ 888.5n 0
++ 888.6n {vdd}
++ 938.5n {vdd}
++ 938.6n 0
 + 958.5n 0
 + 958.6n {vdd}
-+ 1008.5n {vdd}
-+ 1008.6n 0
-+ 1018.5n 0
-+ 1018.6n {vdd}
-+ 1048.5n {vdd}
-+ 1048.6n 0
-+ 1058.5n 0
-+ 1058.6n {vdd}
 + 1158.5n {vdd}
 + 1158.6n 0
 + 1178.5n 0
@@ -372,14 +392,22 @@ vb b 0 pwl(
 + 1798.6n 0
 + 1808.5n 0
 + 1808.6n {vdd}
-+ 1868.5n {vdd}
-+ 1868.6n 0
-+ 1888.5n 0
-+ 1888.6n {vdd}
++ 1908.5n {vdd}
++ 1908.6n 0
++ 1928.5n 0
++ 1928.6n {vdd}
++ 1948.5n {vdd}
++ 1948.6n 0
++ 1958.5n 0
++ 1958.6n {vdd}
 + 2008.5n {vdd}
 + 2008.6n 0
-+ 2038.5n 0
-+ 2038.6n {vdd}
++ 2018.5n 0
++ 2018.6n {vdd}
++ 2048.5n {vdd}
++ 2048.6n 0
++ 2058.5n 0
++ 2058.6n {vdd}
 + 2118.5n {vdd}
 + 2118.6n 0
 + 2138.5n 0
@@ -396,7 +424,15 @@ vb b 0 pwl(
 + 2508.6n 0
 + 2538.5n 0
 + 2538.6n {vdd}
-+ 2580n {vdd}
++ 2618.5n {vdd}
++ 2618.6n 0
++ 2638.5n 0
++ 2638.6n {vdd}
++ 2758.5n {vdd}
++ 2758.6n 0
++ 2788.5n 0
++ 2788.6n {vdd}
++ 2830n {vdd}
 + )
 vbb bb 0 pwl(
 + 0n 0
@@ -436,22 +472,18 @@ vbb bb 0 pwl(
 + 688.6n {vdd}
 + 708.5n {vdd}
 + 708.6n 0
-+ 908.5n 0
-+ 908.6n {vdd}
-+ 928.5n {vdd}
-+ 928.6n 0
-+ 948.5n 0
-+ 948.6n {vdd}
++ 818.5n 0
++ 818.6n {vdd}
++ 828.5n {vdd}
++ 828.6n 0
++ 878.5n 0
++ 878.6n {vdd}
++ 888.5n {vdd}
++ 888.6n 0
++ 938.5n 0
++ 938.6n {vdd}
 + 958.5n {vdd}
 + 958.6n 0
-+ 1008.5n 0
-+ 1008.6n {vdd}
-+ 1018.5n {vdd}
-+ 1018.6n 0
-+ 1048.5n 0
-+ 1048.6n {vdd}
-+ 1058.5n {vdd}
-+ 1058.6n 0
 + 1158.5n 0
 + 1158.6n {vdd}
 + 1178.5n {vdd}
@@ -500,14 +532,22 @@ vbb bb 0 pwl(
 + 1798.6n {vdd}
 + 1808.5n {vdd}
 + 1808.6n 0
-+ 1868.5n 0
-+ 1868.6n {vdd}
-+ 1888.5n {vdd}
-+ 1888.6n 0
++ 1908.5n 0
++ 1908.6n {vdd}
++ 1928.5n {vdd}
++ 1928.6n 0
++ 1948.5n 0
++ 1948.6n {vdd}
++ 1958.5n {vdd}
++ 1958.6n 0
 + 2008.5n 0
 + 2008.6n {vdd}
-+ 2038.5n {vdd}
-+ 2038.6n 0
++ 2018.5n {vdd}
++ 2018.6n 0
++ 2048.5n 0
++ 2048.6n {vdd}
++ 2058.5n {vdd}
++ 2058.6n 0
 + 2118.5n 0
 + 2118.6n {vdd}
 + 2138.5n {vdd}
@@ -524,6 +564,14 @@ vbb bb 0 pwl(
 + 2508.6n {vdd}
 + 2538.5n {vdd}
 + 2538.6n 0
-+ 2580n 0
++ 2618.5n 0
++ 2618.6n {vdd}
++ 2638.5n {vdd}
++ 2638.6n 0
++ 2758.5n 0
++ 2758.6n {vdd}
++ 2788.5n {vdd}
++ 2788.6n 0
++ 2830n 0
 + )
 .ends conv_patterns

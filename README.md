@@ -150,7 +150,7 @@ CI run of revision 62115c3, where no more runs than cores shared the machine, so
 | `powerup` | whole channel, AC search, then 16 us | 23 min | 1 | 23 min |
 | `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 3.0 to 4.6 min | 6 (3 corners, 3 under the ladder fault) | 24 min |
 | `comparator_offset` | eight bisection steps of two periods, each probe after a full-scale decision | 40 to 68 s | 33 (3 corners, 30 mismatch samples) | 27 min |
-| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.59 us (258 samples) | 21 to 36 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 17 min |
+| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.84 us (283 samples) | 21 to 36 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 17 min |
 | `comparator_speed` | two eight-step searches after full-scale decisions, then two timed decisions | 134 to 142 s | 3 | 7 min |
 | `integrator` | DC and AC | 1 to 7 s | 93 (3 corners, 30 mismatch samples at each) | 4 min |
 | `vga` | DC and AC | 4 s | 3 | 0.2 min |

@@ -19,13 +19,13 @@ Each record is white Gaussian noise from a generator seeded by the CRC-32 of its
 
 The subcircuit `conv_patterns` has the ports `a`, `ab`, `b` and `bb`, one PWL source to ground on each, which the converter bench feeds through 5 kohm into the D inputs of the retiming flip-flops. Each sample is one level of the IF against the outer thresholds: +1 sets `a` (above +90 mV), -1 clears `b` (below -90 mV), and `ab` and `bb` are the complements. MAG is high for +1 and -1. Each input changes 8.5 ns into the period with 100 ps edges, inside PH2 as the comparators' SR latches do, and the flip-flops pass sample k to the converter at the k-th fall of PH2.
 
-Each window repeats one pattern, three times in windows a and c and four times in window b, whose first pattern is a lead-in. The patterns of windows a and b are the first cyclic runs of a Gaussian IF record (flat 2 to 40 MHz, 1 ns points, sampled every 10 ns, thresholds at the Gaussian quantile of the duty, generator seeded by the CRC-32 of the seed name) that hold exactly the stated counts, with the upper and lower comparators making equally many MAG toggles. Window c holds window b's levels regrouped into two MAG-high runs, one stepping from +1 to -1 and one the reverse, so it differs from window b in its toggles alone. The comment lines give each window's first and last sample, pattern length and counts, and the `levels` line gives every sample as `+`, `0` or `-`. The measurement reads both.
+Each window repeats one pattern, four times in windows a and b, whose first pattern is a lead-in, and three times in window c. The patterns of windows a and b are the first cyclic runs of a Gaussian IF record (flat 2 to 40 MHz, 1 ns points, sampled every 10 ns, thresholds at the Gaussian quantile of the duty, generator seeded by the CRC-32 of the seed name) that hold exactly the stated counts, with the upper and lower comparators making equally many MAG toggles. Window c holds window b's levels regrouped into two MAG-high runs, one stepping from +1 to -1 and one the reverse, so it differs from window b in its toggles alone. The comment lines give each window's first and last sample, pattern length and counts, and the `levels` line gives every sample as `+`, `0` or `-`. The measurement reads both.
 
 | Window | Samples | Pattern | MAG high | MAG toggles | Direct jumps | Seed name |
 |---|---|---|---|---|---|---|
-| a | 2 to 77 | 25 | 8 (32 %) | 10 (0.40 a sample) | 1 | `converter-pattern-a` |
-| b | 82 to 182 | 25 | 10 (40 %) | 12 (0.48 a sample) | 2 | `converter-pattern-b` |
-| c | 182 to 257 | 25 | 10 (40 %) | 4 (0.16 a sample) | 2 | window b regrouped |
+| a | 2 to 102 | 25 | 8 (32 %) | 10 (0.40 a sample) | 1 | `converter-pattern-a` |
+| b | 107 to 207 | 25 | 10 (40 %) | 12 (0.48 a sample) | 2 | `converter-pattern-b` |
+| c | 207 to 282 | 25 | 10 (40 %) | 4 (0.16 a sample) | 2 | window b regrouped |
 
 A flat 2 to 40 MHz IF makes 0.43 MAG toggles and 0.03 direct jumps a sample at 32 % duty, 0.46 and 0.04 at 36.8 %, and 0.47 and 0.05 at 40 %. Each pattern is rotated so that the converter's load starts the window near the state that the window's own settling reaches at that point of its pattern, on a first-order model with a time constant of 26 samples (about 260 ns, tt). The two samples before window a repeat the end of its rotated pattern and start from the bench's initial condition at window a's settled mean. The five MAG-high samples before window b move the load from window a's state to window b's.
 
