@@ -804,6 +804,35 @@ null_crossings of ``signoff/crossings.toml``, which CI runs after the main confi
 outer comparators' thresholds lie 3 to 4.5% inside plus and minus 90 mV at the crossings, which the quantizer's 5 mV
 guard covers at the three corners where the quantization row is judged.
 
+After the comparator was redrawn (stacked rows, halved latch, 4 um reference PMOS) and its reduced extraction was
+simulated in every bench, ``make crossings`` ran to the end again (one run of each bench at each crossing; vga and
+integrator on the schematic, the comparator and the converter extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_reslow
+     - ff_hot_lowvdd
+   * - vga gain range (dB)
+     - 27.26
+     - 27.14
+   * - integrator offset (mV)
+     - 0.27
+     - 0.48
+   * - converter null (%)
+     - 36.83
+     - 36.80
+   * - nominal trip points of the +90, 0 and -90 mV comparators (mV from threshold)
+     - -0.28, -0.08, 0.13
+     - -0.28, -0.08, 0.13
+   * - resolve at 1.62 V and -40 C, worst of six (ns)
+     - 1.13
+     - 0.95
+
+Every block still meets its rows at both crossings. The trip points read the same at both crossings to within the
+offset search's 0.2 mV step.
+
 Gain search on a PWL source
 ---------------------------
 

@@ -23,51 +23,56 @@ capacitor is needed. The channel runs from 1.62 to 1.98 V and -40 to 125 C on a 
 ## Results
 
 Every figure below is from the whole `signoff run signoff/digitizer.toml` that `.ci/run` made on a fresh clone of
-revision a67f1de, at the corner of its column; the revisions since change only the docs. The converter is simulated
-as Magic extracts it from the drawn layout (view "extracted"); every other cell, the comparator included, from its
-schematic with junction areas and estimated wire loads (view "schematic"). That run ended SIGNOFF OPEN, and the
-crossings and core configurations SIGNOFF PASS; `.ci/run` took 45 minutes on 8 cores. The CPU figures below come
-from the run of revision 62115c3, about 175 core-minutes, whose row figures were the same. Corners: tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 125 C, res and cap low). A row marked *open* stands in `signoff/pending` with its reason.
+revision 2b38948, at the corner of its column; the revisions since change only the docs. The comparator and the
+converter are simulated extracted from the drawn layout: the converter as Magic extracts it, the comparator from
+Magic's extraction reduced by `tools/reduce_netlist.py` (parallel fingers merged, couplings under 0.25 fF between
+signal nets split to VSS), which signoff checks against the schematic and Magic's capacitance. The VGA, ladder,
+bias, clock generator and integrator are simulated from their schematics with junction areas and estimated wire
+loads, and the core's own wiring of the decisions as lumped estimates taken from the drawn core's extraction. The
+View column names what a row's figure rests on. That run ended SIGNOFF OPEN, with the planted faults caught, and
+the crossings and core configurations SIGNOFF PASS; `.ci/run` took 38 minutes on 8 cores, and its runs add up to
+about 191 core-minutes. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V,
+125 C, res and cap low). A row marked *open* stands in `signoff/pending` with its reason.
 
 | Row | View | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| null | extracted converter | 35.8 to 37.8 % | 36.76 | 36.81 | 36.73 | pass |
-| null_stretch (stretch) | extracted converter | 36.3 to 37.3 % | 36.76 | 36.81 | 36.73 | pass |
-| null_mismatch | extracted converter | 35.8 to 37.8 %, 30 samples at tt | 36.60 to 37.01 | | | pass |
-| null_mismatch_stretch (stretch) | extracted converter | 36.3 to 37.3 %, 30 samples at tt | 36.60 to 37.01 | | | pass |
-| resolve | schematic | 3.0 ns at 1.62 V and -40 C | 1.21 to 1.23 | 1.31 to 1.32 | 1.20 to 1.21 | pass on the schematic; extracted comparator *open* |
-| offset_pos | schematic | sigma 4.0 mV, 30 samples at tt | 1.63 | | | pass |
-| offset_zero | schematic | sigma 4.0 mV, 30 samples at tt | 2.33 | | | pass |
-| offset_neg | schematic | sigma 4.0 mV, 30 samples at tt | 1.85 | | | pass |
-| quantization | schematic | 0 errors of 100 | 0 | 0 | 0 | pass |
+| null | extracted converter | 35.8 to 37.8 % | 36.77 | 36.83 | 36.73 | pass |
+| null_stretch (stretch) | extracted converter | 36.3 to 37.3 % | 36.77 | 36.83 | 36.73 | pass |
+| null_mismatch | extracted converter | 35.8 to 37.8 %, 30 samples at tt | 36.62 to 37.01 | | | pass |
+| null_mismatch_stretch (stretch) | extracted converter | 36.3 to 37.3 %, 30 samples at tt | 36.62 to 37.01 | | | pass |
+| resolve | extracted comparator | 3.0 ns at 1.62 V and -40 C | 1.00 to 1.01 | 1.11 to 1.12 | 0.95 | pass |
+| offset_pos | extracted comparator | sigma 4.0 mV, 30 samples at tt | 3.18 | | | pass |
+| offset_zero | extracted comparator | sigma 4.0 mV, 30 samples at tt | 2.12 | | | pass |
+| offset_neg | extracted comparator | sigma 4.0 mV, 30 samples at tt | 2.64 | | | pass |
+| quantization | schematic front end, extracted comparators | 0 errors of 100 | 0 | 0 | 0 | pass |
 | vga_range | schematic | 16 dB or more | 28.11 | 32.08 | 22.74 | pass |
 | loop_settle | model | 200 us | not built | | | *open* |
 | loop_stability | model | 60 deg or more | not built | | | *open* |
 | model_agreement | model, extracted layout | 0.3 points | not built | | | *open* |
-| power | schematic | 2.0 mW at tt | 1.83 | | | pass on the schematic; drawn clock wiring *open* |
-| function_typical | schematic | 32.8 to 40.8 % at tt | 36.4 | | | pass |
-| function | schematic | 32.8 to 40.8 % | 34.9 | 34.8 | 34.2 | pass |
+| power | channel, extracted comparators and converter | 2.0 mW at tt | 1.77 | | | pass |
+| function_typical | channel, extracted comparators and converter | 32.8 to 40.8 % at tt | 36.1 | | | pass |
+| function | channel, extracted comparators and converter | 32.8 to 40.8 % | 34.5 | 34.8 | 33.9 | pass |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | RTL, routed logic | | not built | | | *open* |
 | integrator_offset (project row) | schematic | sigma 1.0 mV, 30 samples at every corner | 0.57 | 0.62 | 0.56 | pass |
-| channel_start (project row) | schematic | 24.8 % or less | 11 | 8 | 12 | pass |
-| powerup_start (project row) | schematic | 48.8 % or more at tt | 73 | | | pass |
-| null_crossings (project row, `signoff/crossings.toml`) | extracted converter | 35.8 to 37.8 % at the two crossings | | | | pass |
+| channel_start (project row) | channel, extracted comparators and converter | 24.8 % or less | 9 | 7 | 11 | pass |
+| powerup_start (project row) | channel, extracted comparators and converter | 48.8 % or more at tt | 71 | | | pass |
+| null_crossings (project row, `signoff/crossings.toml`) | extracted converter | 35.8 to 37.8 % at the two crossings | 36.83 (ss_cold_reslow) | | 36.80 (ff_hot_lowvdd) | pass |
 | decisions (project row, `signoff/core.toml`) | extracted core | 0 wrong outputs of 16 | 0 | 0 | 0 | pass |
 
-The drawn core passes DRC in KLayout and Magic and LVS in `signoff/core.toml` (area 79,179 um2). Its comparator is
-not yet simulated extracted in the channel's benches: its drawn wiring is heavier than the schematic's estimates,
-and its extracted view shows a history effect of 7.5 to 11.3 mV (`signoff/pending`, core-layout). The rows judged
-on the schematic are optimistic until a more compact comparator is drawn.
+The drawn core (`make layout`, picture in `doc/core_layout.png`) passes DRC in KLayout and Magic and LVS in
+`signoff/core.toml`, in 41,191 um2. Each comparator is drawn in five rows about one axis, 80 by 88 um: the sampling
+switches and capacitors, the Lewis-Gray core, the output buffers and SR latch, and the two halves of the retiming
+flip-flop. The three comparators abut on their rails, under the converter's common-centroid R1/R2 array.
 
-Under the planted faults, the ladder's taps exchanged gave 53, 55 and 51 quantization errors at tt, ss_cold and ff_hot; the
-R1/R2 exchange in the schematic and the layout script gave a null of 62.3 to 62.5 %, and one
-R1 unit wired to R2's net in the layout script failed LVS. In the same run (schematic) the quantizer bench measured the sampler's aperture at -0.50, -0.94 and -0.22 ns from
-PH1E's fall through VDD/2, the droop of rh - rl during the decision at 1.21, 1.01 and 1.29 mV, and the largest error
-of a sampled value against the ideal at 1.92, 4.96 and 2.77 mV at tt, ss_cold and ff_hot, judging 91, 89 and 90 of
-its 100 samples. The comparator offsets come from a bisection in which every probe follows
-a full-scale decision of the other sign; resolve is taken on the decision after a full-scale opposite one, timed from
-STROBE.
+Under the planted faults, the ladder's taps exchanged gave 54, 59 and 53 quantization errors at tt, ss_cold and
+ff_hot, the R1/R2 exchange in the schematic and the layout script gave a null of 62.48 to 62.56 %, and one R1 unit
+wired to R2's net in the layout script failed LVS. In the same run the quantizer bench measured the sampler's
+aperture at -0.51, -0.94 and -0.23 ns from PH1E's fall through VDD/2, the droop of rh - rl during the decision at
+1.85, 1.42 and 1.88 mV, and the largest error of a sampled value against the ideal at 0.74, 1.69 and 0.47 mV at tt,
+ss_cold and ff_hot, judging 90, 91 and 91 of its 100 samples. The comparator offsets come from a bisection in which
+every probe follows a full-scale decision of the other sign; resolve is taken on the decision after a full-scale
+opposite one, timed from STROBE, and the trip point after a low decision lies -0.8, 1.4 and -1.7 mV from the one
+after a high decision (`memory_mv`).
 
 ## Commands
 
@@ -77,14 +82,13 @@ the pending list.
 
 | Command | What it does |
 |---|---|
-| `make run` | the main job: the whole channel at tt, closed loop at -15 dBm from below the band; prints MAG duty (`duty_pct`), VREG (`vreg_end`) and power (`power_mw`) |
-| `make layout` | draws the core with `layout/core.py` into `build/gds/` (never committed) |
-| `make test` | the tests: pytest on the measurement and layout code, then `signoff run` of `signoff/digitizer.toml`, `signoff/crossings.toml` and `signoff/core.toml`, after printing `signoff/pending` |
+| `make run` | after `make layout`, the main job: the whole channel at tt, closed loop at -15 dBm from below the band; prints MAG duty (`duty_pct`), VREG (`vreg_end`) and power (`power_mw`) |
+| `make test` | the tests: pytest on the measurement, layout and netlist-reduction code, then `make layout` and `signoff run` of `signoff/digitizer.toml`, `signoff/crossings.toml` and `signoff/core.toml`, after printing `signoff/pending` |
 | `make cases` | rewrites the IF records, the converter patterns and the quantizer's probe record under `tests/cases/` |
 | `make crossings` | the shortest benches at the crossings of the supply, temperature and passive ranges, outside CI |
 | `make cold-power-on` | the cold power-on at tt outside CI: input network, bias and VGA over 8 ms from 0 V, the whole channel over its first 20 us, then the whole channel from VCMI = 0.55 V; prints the time constant, the lock level and its time, and the MAG duty |
 | `make bypass` | the channel bench at tt as it stands (device bypass on), then a copy with bypass off, outside CI |
-| `make layout` | draws the core with `layout/core.py` into `build/gds/` (core, comparator and converter) and writes the netlists that LVS compares with it under `build/lvs/`; needs `PYTHON_EXE`, a Python with the klayout module |
+| `make layout` | draws the core with `layout/core.py` into `build/gds/` (core, comparator and converter), writes the netlist that LVS compares with the core under `build/lvs/`, and reduces Magic's extraction of the comparator into `build/reduced/` (`signoff/magic.toml`, `tools/reduce_netlist.py`); needs `PYTHON_EXE`, a Python with the klayout module |
 | `signoff run signoff/core.toml` | DRC, LVS and extraction of the drawn core, a short run of its decisions and the planted layout fault |
 
 `.ci/run` installs what the tests use (Debian's make and patch, and numpy, scipy and pytest in a virtual environment
@@ -114,8 +118,8 @@ take about 78 minutes of CPU.
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`. The leaf cells are listed in `signoff/digitizer.toml`,
-and `core` and `channel` are included by the benches.
+Each block is one hand-written SPICE subcircuit in `cells/`. The leaf cells are listed in `signoff/cells.toml`, which
+the channel's configurations include, and `core` and `channel` are included by the benches.
 
 | Cell | Contents |
 |---|---|
@@ -141,24 +145,25 @@ on each node (`rshunt`), without which the channel's operating point at ss_cold 
 
 ### Transistor runs
 
-The whole channel costs about 0.9 s of CPU per period. Times below are the wall times of each run in the clean-clone
-CI run of revision 62115c3, where no more runs than cores shared the machine, so they stand for CPU time.
+The whole channel costs about 0.85 s of CPU per period. Times below are the wall times of each run in the
+clean-clone CI run of revision 2b38948, where no more runs than cores shared the machine, so they stand for CPU
+time.
 
 | Bench | Simulated | CPU of one run | Runs in CI | CPU in CI |
 |---|---|---|---|---|
-| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 21 to 24 min | 3 | 67 min |
-| `powerup` | whole channel, AC search, then 16 us | 23 min | 1 | 23 min |
-| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 3.0 to 4.6 min | 6 (3 corners, 3 under the ladder fault) | 24 min |
-| `comparator_offset` | eight bisection steps of two periods, each probe after a full-scale decision | 40 to 68 s | 33 (3 corners, 30 mismatch samples) | 27 min |
-| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.84 us (283 samples) | 21 to 36 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 17 min |
-| `comparator_speed` | two eight-step searches after full-scale decisions, then two timed decisions | 134 to 142 s | 3 | 7 min |
-| `integrator` | DC and AC | 1 to 7 s | 93 (3 corners, 30 mismatch samples at each) | 4 min |
-| `vga` | DC and AC | 4 s | 3 | 0.2 min |
-| `core` (`signoff/core.toml`) | three comparators and the converter, extracted, eight decisions | about 40 s | 3, after DRC, LVS and extraction | about 5 min |
-| `converter` (`signoff/crossings.toml`) | as above, at the two crossings | 30 s | 2 | 1 min |
+| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 21 to 22.5 min | 3 | 66 min |
+| `powerup` | whole channel, AC search, then 16 us | 22.5 min | 1 | 22.5 min |
+| `comparator_offset` | eight bisection steps of two periods, each probe after a full-scale decision | 59 to 79 s | 30 (mismatch samples at tt) | 35 min |
+| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 3.4 to 5.1 min | 6 (3 corners, 3 under the ladder fault) | 25 min |
+| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.84 us (283 samples) | 31 to 41 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 22.5 min |
+| `comparator_speed` | two eight-step searches after full-scale decisions, then two timed decisions | 188 to 199 s | 3 | 10 min |
+| `integrator` | DC and AC | 1 to 7 s | 90 (30 mismatch samples at each corner) | 5 min |
+| `vga` | DC and AC | 2 to 4 s | 3 | 0.2 min |
+| `core` (`signoff/core.toml`) | three comparators and the converter, extracted, eight decisions | 92 to 101 s | 3, after DRC, LVS and extraction | 5 min |
+| `converter` (`signoff/crossings.toml`) | as above, at the two crossings | 25 to 34 s | 2 | 1 min |
 
-The closed-loop runs start last, so on a 2-core machine the run takes about half of the other work (about 45
-minutes), then two rounds of closed-loop runs (about 47 minutes) and the fault reruns (about 7 minutes).
+The closed-loop runs start last, so on a 2-core machine the run takes about half of the other work (about 50
+minutes), then two rounds of closed-loop runs (about 45 minutes) and the fault reruns (about 6 minutes).
 
 The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in
 `doc/design_review.rst`.
