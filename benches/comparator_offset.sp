@@ -53,7 +53,7 @@ cqbn qbn 0 20f
 
 .control
 set num_threads=1
-save v(qp) v(qbp) v(qz) v(qbz) v(qn) v(qbn) v(rh) v(rl) v(vdd) v(strobe)
+save v(xpos.ql) v(xpos.qlb) v(xzero.ql) v(xzero.qlb) v(xneg.ql) v(xneg.qlb) v(rh) v(rl) v(vdd) v(strobe)
 
 * thresholds from the ladder
 op
@@ -70,8 +70,10 @@ alter vthn dc = $&thrn
 * bisection over +/-25.6 mV, eight steps to 0.2 mV, one sample a run
 * the window sits 0.025 mV high so that no probe falls on a nominal trip point (0 mV for the sign comparator)
 * each probe follows a full-scale decision of the other sign, -200 mV before a probe above the threshold
-* an undecided probe is decided again 0.025 mV higher and that decision is kept, because q and qb
-* stay equal only within microvolts of the trip point, where either branch is right
+* an undecided probe is decided again 0.025 mV higher and that decision is kept, because the sr latch's
+* outputs stay equal only within microvolts of the trip point, where either branch is right
+* each decision is read on the comparators' sr latches, which hold it from about 1.5 ns after the strobe;
+* the retimed outputs follow only after the next fall of ph2, which would need 3 ns more of each run
 * the 20 ps step limit is needed, because 100 ps moved the trip point of one mismatch sample by 4 to 5 mV
 let lop = -25.575e-3
 let hip = 25.625e-3
@@ -107,24 +109,24 @@ repeat 8
       alter vsp dc = $&tryp
       alter vsz dc = $&tryz
       alter vsn dc = $&tryn
-      tran 20p 20n
+      tran 20p 17n
       let tstrobe = -1
       let fp = half
       let fz = half
       let fn = half
       meas tran tstrobe when v(strobe)=half rise=2
       if tstrobe > 0
-        meas tran fp find v(qp) at=$&tstrobe
-        meas tran fz find v(qz) at=$&tstrobe
-        meas tran fn find v(qn) at=$&tstrobe
+        meas tran fp find v(xpos.ql) at=$&tstrobe
+        meas tran fz find v(xzero.ql) at=$&tstrobe
+        meas tran fn find v(xneg.ql) at=$&tstrobe
       end
       let last = length(time) - 1
-      let qpv = v(qp)[last]
-      let qzv = v(qz)[last]
-      let qnv = v(qn)[last]
-      let dp = abs(v(qp)[last] - v(qbp)[last])
-      let dz = abs(v(qz)[last] - v(qbz)[last])
-      let dn = abs(v(qn)[last] - v(qbn)[last])
+      let qpv = v(xpos.ql)[last]
+      let qzv = v(xzero.ql)[last]
+      let qnv = v(xneg.ql)[last]
+      let dp = abs(v(xpos.ql)[last] - v(xpos.qlb)[last])
+      let dz = abs(v(xzero.ql)[last] - v(xzero.qlb)[last])
+      let dn = abs(v(xneg.ql)[last] - v(xneg.qlb)[last])
       setplot const
       if fullp*(tran1.fp - half) <= 0
         let wrong = 1
@@ -193,7 +195,7 @@ let offn = 1e3*(lon + hin)/2
 let edge = 25.4
 echo "undecided_steps = $&undecided"
 if bad > 0
-  echo "error: q and qb are not complementary, also 0.025 mV away"
+  echo "error: the sr latch outputs are not complementary, also 0.025 mV away"
 else
   if wrong > 0
     echo "error: a full-scale decision went the wrong way"

@@ -57,7 +57,7 @@ bdn dneg 0 v = v(xneg.outl) - v(xneg.outr)
 
 .control
 set num_threads=1
-save v(qp) v(qbp) v(qz) v(qbz) v(qn) v(qbn) v(rh) v(rl) v(vdd) v(strobe) v(dpos) v(dzero) v(dneg)
+save v(xpos.ql) v(xpos.qlb) v(xzero.ql) v(xzero.qlb) v(xneg.ql) v(xneg.qlb) v(rh) v(rl) v(vdd) v(strobe) v(dpos) v(dzero) v(dneg)
 
 * thresholds from the ladder
 op
@@ -72,7 +72,8 @@ alter vthp dc = $&thrp
 alter vthn dc = $&thrn
 let bad = 0
 
-* trip points after a -200 mV decision, then after a +200 mV decision
+* trip points after a -200 mV decision, then after a +200 mV decision, each decision read on the
+* comparators' sr latches, which hold it from about 1.5 ns after the strobe
 * bisection over +/-12.8 mV, eight steps to 0.1 mV
 let full = -0.2
 repeat 2
@@ -90,21 +91,21 @@ repeat 2
     alter vsp dc = $&mp
     alter vsz dc = $&mz
     alter vsn dc = $&mn
-    tran 20p 20n
+    tran 20p 17n
     let tstrobe = -1
     let fp = half
     let fz = half
     let fn = half
     meas tran tstrobe when v(strobe)=half rise=2
     if tstrobe > 0
-      meas tran fp find v(qp) at=$&tstrobe
-      meas tran fz find v(qz) at=$&tstrobe
-      meas tran fn find v(qn) at=$&tstrobe
+      meas tran fp find v(xpos.ql) at=$&tstrobe
+      meas tran fz find v(xzero.ql) at=$&tstrobe
+      meas tran fn find v(xneg.ql) at=$&tstrobe
     end
     let last = length(time) - 1
-    let qpv = v(qp)[last]
-    let qzv = v(qz)[last]
-    let qnv = v(qn)[last]
+    let qpv = v(xpos.ql)[last]
+    let qzv = v(xzero.ql)[last]
+    let qnv = v(xneg.ql)[last]
     setplot const
     if full*(tran1.fp - half) <= 0
       let bad = 1
@@ -176,7 +177,7 @@ repeat 2
   alter vsz dc = $&sz
   alter vsn dc = $&sn
   alter vfull dc = $&full
-  tran 5p 20n
+  tran 5p 17n
   let level = polarity*half
   let rp = -1
   let rz = -1
@@ -187,9 +188,9 @@ repeat 2
   let fn = half
   meas tran tstrobe when v(strobe)=half rise=2
   if tstrobe > 0
-    meas tran fp find v(qp) at=$&tstrobe
-    meas tran fz find v(qz) at=$&tstrobe
-    meas tran fn find v(qn) at=$&tstrobe
+    meas tran fp find v(xpos.ql) at=$&tstrobe
+    meas tran fz find v(xzero.ql) at=$&tstrobe
+    meas tran fn find v(xneg.ql) at=$&tstrobe
   end
   if polarity > 0
     meas tran rp trig v(strobe) val=half rise=2 targ v(dpos) val=level rise=1
@@ -201,9 +202,9 @@ repeat 2
     meas tran rn trig v(strobe) val=half rise=2 targ v(dneg) val=level fall=1
   end
   let last = length(time) - 1
-  let qpv = v(qp)[last]
-  let qzv = v(qz)[last]
-  let qnv = v(qn)[last]
+  let qpv = v(xpos.ql)[last]
+  let qzv = v(xzero.ql)[last]
+  let qnv = v(xneg.ql)[last]
   setplot const
   if full*(tran1.fp - half) <= 0
     let bad = 1

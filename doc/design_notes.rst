@@ -748,8 +748,14 @@ Comparator benches read too early
 
 To save run time the searches of ``comparator_speed`` and ``comparator_offset`` were first cut from 19 to 18 ns. With
 the drawn wiring the retimed output at ss_cold rose 1.6 ns after PH2's second fall (18.8 ns), so the last point still
-held the previous decision: the offset bench at tt found q and qb not complementary and voided the run, and the speed bench's searches ran
-to the edge of their window. Both searches now run 20 ns, which reads the retimed decision after it has settled.
+held the previous decision: the offset bench at tt found q and qb not complementary and voided the run, and the speed
+bench's searches ran to the edge of their window. Both searches now run 20 ns, which reads the retimed decision after
+it has settled. With the comparator's extraction simulated, the two benches took 35 and 10 minutes of CI's budget
+(clean-clone runs of revision 2b38948 and 4d46195), which then stood at its edge. Both now read each decision on the
+comparators' SR latches, which hold it 1.06 to 1.13 ns after the probe's STROBE edge at tt and 1.39 to 1.55 ns at
+ss_cold (a bench copy that timed the latch outputs of the +90 mV and sign comparators), and end at 17 ns, 3.3 ns after
+that edge at ss_cold. The 30-sample offset run at tt and the speed runs at the three corners give the same figures as
+before to the last digit, and the offset run takes 30 instead of 35 minutes of CPU.
 
 Breakpoint rows in the waveform records
 ---------------------------------------

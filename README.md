@@ -26,13 +26,15 @@ Every figure below is from the whole `signoff run signoff/digitizer.toml` that `
 revision 2b38948, at the corner of its column; the revisions since change only the docs. The comparator and the
 converter are simulated extracted from the drawn layout: the converter as Magic extracts it, the comparator from
 Magic's extraction reduced by `tools/reduce_netlist.py` (parallel fingers merged, couplings under 0.25 fF between
-signal nets split to VSS), which signoff checks against the schematic and Magic's capacitance. The VGA, ladder,
-bias, clock generator and integrator are simulated from their schematics with junction areas and estimated wire
-loads, and the core's own wiring of the decisions as lumped estimates taken from the drawn core's extraction. The
-View column names what a row's figure rests on. That run ended SIGNOFF OPEN, with the planted faults caught, and
-the crossings and core configurations SIGNOFF PASS; `.ci/run` took 38 minutes on 8 cores, and its runs add up to
-about 191 core-minutes. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V,
-125 C, res and cap low). A row marked *open* stands in `signoff/pending` with its reason.
+signal nets split to VSS), which signoff checks against the schematic and Magic's capacitance. The VGA, ladder, bias,
+clock generator and integrator are simulated from their schematics with junction areas and estimated wire loads, and
+the core's own wiring of the decisions as lumped estimates taken from the drawn core's extraction. The View column
+names what a row's figure rests on. That run ended SIGNOFF OPEN, with the planted faults caught, and the crossings and
+core configurations SIGNOFF PASS; `.ci/run` took 38 minutes on 8 cores, and the wall times of its runs add up to about
+191 minutes. A second clean-clone run of revision 4d46195 (docs only since) gave the same figures in 42 minutes, with
+runs adding up to about 201 minutes, so the run sits at the edge of its 200 core-minute budget (the channel runs took
+22 to 25 minutes each there against 21 to 22.5). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high),
+ff_hot (1.98 V, 125 C, res and cap low). A row marked *open* stands in `signoff/pending` with its reason.
 
 | Row | View | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
