@@ -290,6 +290,7 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - moderate
      - ``tools/reduce_netlist.py`` merges the fingers, drops shorted dummies and splits couplings under 0.25 fF
        to VSS; signoff simulates that netlist as the comparator's own extraction after checking it against the
-       schematic and Magic's capacitance.
+       schematic and Magic's capacitance. Two clean-clone runs still added up to 191 and 201 run-minutes, so the
+       comparator benches now read the SR latches and end at 17 ns (the offset run 30 instead of 35 minutes).
      - pytest cases in ``tests/test_reduce_netlist.py``; the reduced and the full extraction agree within 7 ps on
        resolve and 0.2 mV on the trip points (design notes). Covered now.

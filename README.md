@@ -23,18 +23,18 @@ capacitor is needed. The channel runs from 1.62 to 1.98 V and -40 to 125 C on a 
 ## Results
 
 Every figure below is from the whole `signoff run signoff/digitizer.toml` that `.ci/run` made on a fresh clone of
-revision 2b38948, at the corner of its column; the revisions since change only the docs. The comparator and the
+revision 6968d13, at the corner of its column; the revisions since change only the docs. The comparator and the
 converter are simulated extracted from the drawn layout: the converter as Magic extracts it, the comparator from
 Magic's extraction reduced by `tools/reduce_netlist.py` (parallel fingers merged, couplings under 0.25 fF between
 signal nets split to VSS), which signoff checks against the schematic and Magic's capacitance. The VGA, ladder, bias,
 clock generator and integrator are simulated from their schematics with junction areas and estimated wire loads, and
 the core's own wiring of the decisions as lumped estimates taken from the drawn core's extraction. The View column
 names what a row's figure rests on. That run ended SIGNOFF OPEN, with the planted faults caught, and the crossings and
-core configurations SIGNOFF PASS; `.ci/run` took 38 minutes on 8 cores, and the wall times of its runs add up to about
-191 minutes. A second clean-clone run of revision 4d46195 (docs only since) gave the same figures in 42 minutes, with
-runs adding up to about 201 minutes, so the run sits at the edge of its 200 core-minute budget (the channel runs took
-22 to 25 minutes each there against 21 to 22.5). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high),
-ff_hot (1.98 V, 125 C, res and cap low). A row marked *open* stands in `signoff/pending` with its reason.
+core configurations SIGNOFF PASS; `.ci/run` took 37 minutes on 8 cores, and the wall times of its runs add up to about
+174 minutes. Clean-clone runs of revisions 2b38948 and 4d46195, before the comparator benches were shortened, gave the
+same figures with runs adding up to 191 and 201 minutes; the same work varies by about 8% between runs on this
+machine, so the budget of 200 core-minutes has little room. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and
+cap high), ff_hot (1.98 V, 125 C, res and cap low). A row marked *open* stands in `signoff/pending` with its reason.
 
 | Row | View | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -147,25 +147,24 @@ on each node (`rshunt`), without which the channel's operating point at ss_cold 
 
 ### Transistor runs
 
-The whole channel costs about 0.85 s of CPU per period. Times below are the wall times of each run in the
-clean-clone CI run of revision 2b38948, where no more runs than cores shared the machine, so they stand for CPU
-time.
+The whole channel costs about 0.8 s of CPU per period. Times below are the wall times of each run in the clean-clone
+CI run of revision 6968d13, where no more runs than cores shared the machine, so they stand for CPU time.
 
 | Bench | Simulated | CPU of one run | Runs in CI | CPU in CI |
 |---|---|---|---|---|
-| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 21 to 22.5 min | 3 | 66 min |
-| `powerup` | whole channel, AC search, then 16 us | 22.5 min | 1 | 22.5 min |
-| `comparator_offset` | eight bisection steps of two periods, each probe after a full-scale decision | 59 to 79 s | 30 (mismatch samples at tt) | 35 min |
-| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 3.4 to 5.1 min | 6 (3 corners, 3 under the ladder fault) | 25 min |
-| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.84 us (283 samples) | 31 to 41 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 22.5 min |
-| `comparator_speed` | two eight-step searches after full-scale decisions, then two timed decisions | 188 to 199 s | 3 | 10 min |
-| `integrator` | DC and AC | 1 to 7 s | 90 (30 mismatch samples at each corner) | 5 min |
-| `vga` | DC and AC | 2 to 4 s | 3 | 0.2 min |
-| `core` (`signoff/core.toml`) | three comparators and the converter, extracted, eight decisions | 92 to 101 s | 3, after DRC, LVS and extraction | 5 min |
-| `converter` (`signoff/crossings.toml`) | as above, at the two crossings | 25 to 34 s | 2 | 1 min |
+| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 19.5 to 22 min | 3 | 62 min |
+| `powerup` | whole channel, AC search, then 16 us | 21.5 min | 1 | 21.5 min |
+| `comparator_offset` | eight bisection steps of two periods, each probe after a full-scale decision | 41 to 64 s | 30 (mismatch samples at tt) | 27 min |
+| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 3.9 to 5.0 min | 6 (3 corners, 3 under the ladder fault) | 26 min |
+| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.84 us (283 samples) | 26 to 46 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 20 min |
+| `comparator_speed` | two eight-step searches after full-scale decisions, then two timed decisions | 140 to 155 s | 3 | 7.5 min |
+| `integrator` | DC and AC | 1 to 6 s | 90 (30 mismatch samples at each corner) | 4 min |
+| `vga` | DC and AC | 3 to 4 s | 3 | 0.2 min |
+| `core` (`signoff/core.toml`) | three comparators and the converter, extracted, eight decisions | 106 to 119 s | 3, after DRC, LVS and extraction | 5.5 min |
+| `converter` (`signoff/crossings.toml`) | as above, at the two crossings | 35 to 39 s | 2 | 1 min |
 
-The closed-loop runs start last, so on a 2-core machine the run takes about half of the other work (about 50
-minutes), then two rounds of closed-loop runs (about 45 minutes) and the fault reruns (about 6 minutes).
+The closed-loop runs start last, so on a 2-core machine the run takes about half of the other work (about 35
+minutes), then two rounds of closed-loop runs (about 43 minutes) and the fault reruns (about 8 minutes).
 
 The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in
 `doc/design_review.rst`.
