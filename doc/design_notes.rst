@@ -741,7 +741,11 @@ simulated extracted in every bench of ``signoff/digitizer.toml``. The failures m
   reduced and the full extraction read the same resolve within 7 ps and memory within 0.1 mV at tt, the same trip
   points within 0.2 mV at ss_cold and the same aperture within 3 ps at ss_cold, and the channel at tt drew 1.77 and
   1.76 mW. That channel run took 21 minutes with the reduced netlist against 30 with the full extraction and 23.5
-  on the schematic (wall times of runs made side by side, no more runs than cores).
+  on the schematic (wall times of runs made side by side, no more runs than cores). Splitting couplings up to 1 fF
+  saved no time (71 against 73 s for one offset run) and moved two trip points by 0.4 and 0.6 mV, so the threshold
+  stays at 0.25 fF. ``signoff extract`` on a configuration that names an own extraction writes that netlist into
+  ``build/extracted/``, not Magic's, so ``make layout`` takes Magic's extraction from ``signoff/magic.toml``, which
+  names the comparator's layout alone.
 
 Comparator benches read too early
 ---------------------------------

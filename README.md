@@ -111,7 +111,7 @@ the drawn core, written by `doc/plot_layout.py`.
 ## Power-on
 
 From a power-on at 0 V the channel reaches its duty band about 0.7 ms after the supply at tt and -15 dBm (schematic,
-`make cold-power-on`). The time is set by the two off-chip 10 nF coupling capacitors, which VCMI charges through about
+`make cold-power-on` run with the first comparator, before its offset resize and its redraw; not run since). The time is set by the two off-chip 10 nF coupling capacitors, which VCMI charges through about
 60 kohm with a time constant of 1.2 ms. Until VCMI reaches about 0.52 V the VGA's first stage has no headroom, MAG
 stays low and the integrator holds VREG at the supply. The loop locks within a few microseconds after that. Smaller
 coupling capacitors shorten the time in proportion but raise the input's high-pass corner (318 kHz with 10 nF). A
