@@ -1,6 +1,6 @@
 CONFIG := signoff/digitizer.toml
 
-.PHONY: run test pytest signoff cases crossings plots cold-power-on bypass layout
+.PHONY: run test pytest signoff cases crossings plots cold-power-on bypass channel-30us loop-check loop-long layout
 
 PYTHON_EXE ?= python3
 
@@ -40,7 +40,7 @@ cases:
 CROSSINGS := ss_cold_reslow ff_hot_lowvdd
 crossings: layout
 	for corner in $(CROSSINGS); do \
-	  for bench in vga integrator converter comparator_offset comparator_speed; do \
+	  for bench in vga integrator converter comparator_offset comparator_speed loop_model; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	  done; \
 	done
@@ -60,3 +60,25 @@ bypass: layout
 	sed 's/^\.options bypass=1$$/.options bypass=0/' benches/channel.sp > build/bypass/channel.sp
 	grep -qx '\.options bypass=0' build/bypass/channel.sp
 	signoff sim signoff/bypass.toml channel_no_bypass --corner tt
+
+# the channel bench at tt for 30 us without device bypass, saving the integrator's inputs, outside ci.
+# grep stops the run if a substitution missed
+channel-30us: layout
+	mkdir -p build/bypass
+	sed -e 's/^\.options bypass=1$$/.options bypass=0/' -e 's/^tran 1n 15u$$/tran 1n 30u/' \
+	    -e 's/from=5u to=15u/from=15u to=30u/' -e 's/at=15u$$/at=30u/' \
+	    -e 's/^save v(mag) v(xdut.ph1e) v(vreg)/save v(xdut.vcp) v(xdut.vcn) v(mag) v(xdut.ph1e) v(vreg)/' \
+	    -e 's/^wrdata channel.txt v(xdut.ph1e) v(mag) v(vreg)$$/wrdata channel.txt v(xdut.ph1e) v(mag) v(vreg) v(xdut.vcp) v(xdut.vcn)/' \
+	    benches/channel.sp > build/bypass/channel_30us.sp
+	for line in '^\.options bypass=0$$' '^tran 1n 30u$$' 'avg i(vdd) from=15u to=30u$$' 'at=30u$$' \
+	    '^save v(xdut.vcp)' 'v(xdut.vcn)$$'; do grep -q -e "$$line" build/bypass/channel_30us.sp || exit 1; done
+	signoff sim signoff/bypass.toml channel_30us --corner tt
+
+# the loop model against the closed-loop transistor runs of the last whole sign-off run, outside ci
+loop-check:
+	python3 -m model.check --runs build/signoff/digitizer/spec
+
+# the loop model on long records from the block simulations of the last whole sign-off run, outside ci:
+# input steps from -20 to -10 dBm and back, and a cold start from the low rail
+loop-long:
+	python3 -m model.long --runs build/signoff/digitizer/spec

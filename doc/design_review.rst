@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it. Each fault found is kept
 below with its failing case, its severity, the fix and the test or run that covers it. A row marked *waits* is
-covered only once the named part (drawn core, loop model or AGC monitor) exists, and that part stands in
+covered only once the named part (the AGC monitor) exists, and that part stands in
 ``signoff/pending`` until then.
 
 .. list-table::
@@ -30,7 +30,8 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - serious
      - Balanced OTA with a mirrored output. The ``vga`` bench finds the integrator's reach in the same deck and
        measures the gain range over it.
-     - Row vga_range, covered now. The model's clamp *waits* for the loop model (row loop_settle).
+     - Row vga_range, covered now. The model takes the integrator's measured current against input and VREG,
+       which holds its reach (row loop_settle), covered now.
    * - DR3
      - The channel bench preset VREG near lock and judged 20 us against a 3 to 10 us loop, so a dead or inverted
        integrator could pass.
@@ -43,8 +44,7 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
        ones and the converter reads the duty 0.3 to 1.3 points low.
      - serious
      - A, B and S are retimed by flip-flops on the fall of PH2, so every transition is at one instant.
-     - Row null on the schematic now; on the extracted layout and row model_agreement *wait* for the drawn core and
-       the model.
+     - Rows null and model_agreement on the extracted converter, covered now.
    * - DR5
      - The offset budget counted the input pair only. The Lewis-Gray latch pair's mismatch reaches the input
        multiplied by Vov/Vds of the triode inputs (3 to 6), giving 8 to 34 mV with 1 to 4 um2 latch devices.
@@ -74,7 +74,7 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
        reaches 1.9 points against 1.0 left in the budget.
      - serious
      - MAG duty is counted over 4,096-sample windows stepped by 1,024, as the monitor counts it.
-     - Row loop_settle and the model's own tests. *Waits* for the loop model.
+     - Row loop_settle and the window counter's tests in ``tests/test_model.py``, covered now.
    * - DR9
      - Three sampling capacitors load the VGA with about 0.5 pF a side and the comparator-side node still holds
        about 0.8 of the previous sample, so the previous sample's residue at the VGA reaches 24 mV after PH1.
@@ -91,7 +91,8 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - moderate
      - VGA slope within four times over the lock range, RC pole at 0.5 to 1 MHz placed from the fastest case, loop
        time constant 1.5 to 6 us.
-     - Row loop_stability. *Waits* for the loop model.
+     - Row loop_stability, taken at the steepest lock point of both input levels and both offset bounds, covered
+       now (DR35).
    * - DR11
      - The R1/R2 budget left out the resistor heads. With 1 kohm units 1 um wide the null's 3 sigma is 0.51
        points.
@@ -124,7 +125,8 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - A fixed-seed 30-sample mismatch run of the integrator, loaded as in the channel, holds its offset sigma to
        the 1.0 mV that the budget assumes (project row integrator_offset). The model is to take the measured mean
        plus and minus 3 sigma at its corner.
-     - Row integrator_offset, covered now at every corner. The model's use of the measured figure *waits* for the model.
+     - Row integrator_offset, covered now at every corner. The model takes the integrator's nominal current table
+       at its corner and adds plus and minus 3 mV (DR25), covered now.
    * - DR16
      - Offset sigma 8.5 and 7.4 mV on the outer comparators at tt, single samples of 16 mV on the sign comparator.
        The latch and clock NMOS (W/L 320 and 267) swamp the triode input pair (W/L 18), so the latch's mismatch
@@ -212,21 +214,21 @@ covered only once the named part (drawn core, loop model or AGC monitor) exists,
      - A bench without samples cannot draw the integrator's mismatch, so a model bench would take 0 mV of offset.
      - serious
      - The model takes the nominal offset plus and minus 3 mV, the bound that row integrator_offset holds.
-     - Row loop_settle. *Waits* for the loop model.
+     - Row loop_settle, covered now.
    * - DR26
      - Under the R1/R2 fault no window ever enters the band, so the settling figure would have no value and the
        fault would count as a crash.
      - serious
      - A record that never settles reports its own length; the converter's null is extrapolated outside its
        bracket.
-     - The model fault. The converter half is covered now (62.6 % printed under the fault); the model half
-       *waits* for the loop model.
+     - The faults check: the R1/R2 fault fails row null (62.6 % printed) and row loop_settle (400 us, the record's
+       length). Covered now.
    * - DR27
      - A phase margin from the RC pole alone ignores the OTA's mirror poles near 1 MHz, about 15 degrees at the
        fastest loop.
      - moderate
      - The model takes the integrator's own AC response at the corner.
-     - Row loop_stability. *Waits* for the loop model.
+     - Row loop_stability, covered now (DR35, DR40).
    * - DR28
      - At ss_cold the whole channel's operating point ended true gmin stepping on a false solution (IBIAS at
        10 mV with 10 uA flowing into it, VCMI at 25 mV), so every gain search read -90 dB and the landed channel
