@@ -82,3 +82,7 @@ loop-check:
 # input steps from -20 to -10 dBm and back, and a cold start from the low rail
 loop-long:
 	python3 -m model.long --runs build/signoff/digitizer/spec
+
+# datasheet plots from the last make loop-check
+plots:
+	python3 doc/plot_loop.py build/loop_check doc/loop_check.png

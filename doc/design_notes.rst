@@ -862,3 +862,119 @@ point at ss_cold (IBIAS 0.77 V, VCMI 0.96 V) but fails at tt. A shunt of 1 Tohm 
 (``rshunt=1e12`` in the configuration's spice options) lets dynamic gmin stepping converge at all three corners
 (IBIAS 0.736, 0.774 and 0.693 V, VCMI 1.19, 0.96 and 1.42 V at tt, ss_cold and ff_hot). It leaks at most 2 pA, which
 moves a sampled node of 170 fF by less than a nanovolt in a period.
+
+Loop phase margin
+-----------------
+
+The first run of the ``loop_model`` bench (blocks simulated at each corner, the comparator and the converter
+extracted) gave a phase margin of 49.2, 45.4 and 58.5 degrees at tt, ss_cold and ff_hot against the 60 degrees of
+row loop_stability. The worst lock point lies at -10 dBm, where the VGA's control slope is steepest (70 dB/V at tt,
+75 dB/V at ss_cold). With 15 pF the loop crossed over at 202 and 209 kHz there. The converter's pole (252 ns at tt,
+318 ns at ss_cold) cost 18 and 23 degrees at that frequency, and the OTA's response about 20 degrees more, read
+through the RC described below.
+
+The integrator is now 22.5 pF (MIM 106 by 106 um) and its PMOS mirrors are shorter and wider (next section). The
+crossover falls to 142 kHz at tt and 152 kHz at ss_cold, and the margin is 69.1, 66.5 and 74.1 degrees at tt,
+ss_cold and ff_hot (``loop_model`` bench, ``signoff sim``, every lock point at -20 and -10 dBm with the offset at both
+bounds). The loop time constant at the steepest lock point is 1.0 to 1.5 us. A faster converter pole (half its
+capacitance) would have bought the same margin with 1.5 times the capacitor and no slower start, but the converter is
+drawn, so its capacitor was left alone. In the model the larger capacitor moves the MAG duty of the channel bench's
+last 1,000 samples by 0.1 to 0.4 point, and the transistor runs read 34.7, 34.7 and 33.9 % against 34.5, 34.8 and
+33.9 % before (``channel`` bench, ``signoff sim`` at each corner).
+
+The first figure of the OTA's phase lag (22 degrees at 200 kHz) came from a deck that drove the OTA through the
+40 kohm and 2 pF with which the ``integrator`` bench stands in for the converter. In the loop that RC is already
+part of the converter's own response, whose deck loads the converter with the integrator's input, so the pole was
+counted twice. On the changed OTA the lag reads 19 degrees at 200 kHz through that RC and 11 degrees driven stiffly,
+which is how the model's integrator deck now drives it.
+
+Integrator output near the top of its reach
+-------------------------------------------
+
+At ff_hot the loop locks at -20 dBm with VREG at 1.70 V, 0.28 V below VDD, because the VGA's control curve sits about
+0.3 V higher there. The OTA's output PMOS (4/16, low-Vt, 0.5 uA) needed about 0.26 V across it, so it had left
+saturation there. The input differential at which its current balanced rose from 1.5 mV at 1.3 V to 7.3 mV at 1.7 V
+and 21 mV at 1.8 V, and the static error at that lock point was -2.2 points with the offset at -3 mV. No window of
+the ff_hot records stayed in the band (the lowest read 33.8 %), so ``settle_us`` read the record's length, 400 us.
+
+A mirror's share of the input-referred offset goes as 1/L at a fixed current, whatever its W/L, while its saturation
+voltage goes as the inverse square root of W/L. The PMOS loads are now 30/10 and the outputs 10/10, three times the
+W/L at 0.63 times the length, so the saturation voltage halves. The balance input at 1.7 V is now 3.3 mV at ff_hot,
+the static error at that lock point -1.3 points at -3 mV, and every ff_hot record settles within 82 us. The offset
+sigma over the 30-sample mismatch run rose from 0.57, 0.62 and 0.56 mV to 0.70, 0.76 and 0.70 mV at tt, ss_cold and
+ff_hot (``integrator`` bench, ``signoff sim``), against the 1.0 mV that row integrator_offset holds.
+
+DC sweeps under the compatibility mode
+--------------------------------------
+
+The loop model's integrator deck sweeps the output current over the input differential and VREG. Run by hand it took
+2 s, and inside the bench 46 s, with 6,586 of its 8,917 points going through dynamic gmin stepping. signoff runs
+ngspice with ``ngbehavior=hsa``, and that setting alone reproduces the slow sweep (``numdgt``, ``ng_nomodcheck`` and
+``norefvalue`` do not). The cause inside ngspice was not traced. The sweep now steps 5 mV and 0.1 V, about a quarter
+of the points, which keeps its share of the bench near 13 s.
+
+Simulator notes inside table lines
+----------------------------------
+
+At ff_hot one row of the VGA table came back as ``table vga 1.77883Note: Starting dynamic gmin stepping``, because
+ngspice writes its notes to standard error and both streams went to one file, so the run failed on an unreadable
+row. The bench's runner now keeps the two streams apart and reads figures and tables from standard output alone,
+while an error line in either still fails the run.
+
+Model converter against the converter bench
+-------------------------------------------
+
+The model's converter null, from the converter's two DC states and the charge that each toggle moves, computed for
+the converter bench's own two patterns, lies 0.17, 0.20 and 0.19 point below the bench's null at tt, ss_cold and
+ff_hot (36.60 against 36.77 % at tt), within the 0.3 point of row model_agreement. The DC states alone null at
+36.84 %, and the toggle charge (0.35 fC, 0.55 % of duty a toggle at tt) moves that to 36.59 % at the patterns' 0.45
+toggles a sample. The bench's two pattern means sit 1.2 and 0.6 mV above the states' prediction. A charge that each
+period moves whatever the decision, such as clock feedthrough of the retiming flip-flops into the steering gates,
+would act so, but no run has isolated it.
+
+Model against the transistor loop
+---------------------------------
+
+``make loop-check`` runs the model on the channel bench's own IF record from the channel bench's preset VREG at each
+corner, with the block parameters of the same corner, and compares the last 1,000 samples and the final VREG with
+the channel runs. On the design above (``loop_model`` and ``channel`` benches by ``signoff sim``, comparator and
+converter extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MAG duty, model
+     - MAG duty, transistors
+     - VREG at 15 us, model
+     - VREG at 15 us, transistors
+   * - tt
+     - 35.5 %
+     - 34.7 %
+     - 1.3067 V
+     - 1.3068 V
+   * - ss_cold
+     - 35.6 %
+     - 34.7 %
+     - 1.0497 V
+     - 1.0645 V
+   * - ff_hot
+     - 34.7 %
+     - 33.9 %
+     - 1.5865 V
+     - 1.5754 V
+
+Every corner agrees within the 1 point and 20 mV that the check holds. The model reads 0.8 to 0.9 point above the
+transistors at every corner, about the 0.8 point by which device bypass lowers the transistor runs (device bypass,
+above). Over the first half microsecond the transistors' VREG falls by 11 to 16 mV before it rises, and the model's
+does not, so the transistor trajectory lags by about 1 us until both meet near 4 us (``doc/loop_check.png``).
+
+Long records on the model
+-------------------------
+
+``make loop-long`` runs the model outside CI on one record of 2 ms at each corner: -20 dBm from its lock point, a
+step to -10 dBm at 0.6 ms and back to -20 dBm at 1.2 ms, and three starts from VREG at 0 V at -20, -15 and -10 dBm.
+With the parameters of the ``loop_model`` runs above, every step settles within 45 us (to -10 dBm) and 49 us (back
+to -20 dBm), counted to the end of the first window from which every window lies in the band, and the window duty
+from 200 us after each step on stays within 35.4 to 37.0 %. From VREG at 0 V the loop settles within 72 to 82 us at
+every corner and level. The windows are 41 us long, so no settling time can read below that.

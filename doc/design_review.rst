@@ -296,3 +296,54 @@ covered only once the named part (the AGC monitor) exists, and that part stands 
        comparator benches now read the SR latches and end at 17 ns (the offset run 30 instead of 35 minutes).
      - pytest cases in ``tests/test_reduce_netlist.py``; the reduced and the full extraction agree within 7 ps on
        resolve and 0.2 mV on the trip points (design notes). Covered now.
+   * - DR35
+     - The VGA rises 70 to 75 dB/V at the -10 dBm lock points, so with 15 pF the loop crossed over at 202 kHz (tt)
+       and 209 kHz (ss_cold), where the converter's pole and the OTA left 49.2 and 45.4 degrees of phase margin
+       against 60 (``loop_model`` bench, first run).
+     - serious
+     - The margin is taken at the steepest lock point over both input levels and both offset bounds. The
+       integrating capacitor is 22.5 pF and the OTA's PMOS mirrors faster (DR36): 69.1, 66.5 and 74.1 degrees at tt,
+       ss_cold and ff_hot. The channel and power-up runs were made again on the changed loop.
+     - Row loop_stability at every corner; rows function and function_typical. Covered now.
+   * - DR36
+     - At ff_hot the -20 dBm lock point lies 0.28 V below VDD, where the OTA's output PMOS (saturation voltage about
+       0.26 V) had left saturation: the OTA balanced at 7.3 mV, the loop sat 2.2 points low with the offset at
+       -3 mV, and no record settled (``settle_us`` 400 us).
+     - serious
+     - PMOS mirrors at three times the W/L and 10 um length, which halves their saturation voltage for the same
+       offset share per unit length: every ff_hot record settles within 82 us, and the offset sigma reads 0.70 to
+       0.76 mV against 1.0 mV.
+     - Rows loop_settle and integrator_offset at every corner. Covered now.
+   * - DR37
+     - With an OTA gain of 49 to 52 dB the loop settles below the converter's null wherever VREG sits away from
+       mid-supply, which a gm with a fixed offset does not show.
+     - serious
+     - The model's integrator is its output current against input differential and VREG from DC sweeps at the
+       corner, and the bench prints the static error at each lock point (-0.96 to +0.33 points at tt, -1.3 to
+       +0.2 points at ff_hot).
+     - ``static_error_*`` figures of the ``loop_model`` bench; row loop_settle. Covered now.
+   * - DR38
+     - Nothing compared the model's loop with the transistor loop, so a model that missed an effect would still
+       pass its rows.
+     - serious
+     - ``make loop-check`` runs the model on the channel bench's record from its preset at each corner and holds the
+       last 1,000 samples' duty within 1 point and the final VREG within 20 mV of the channel runs of the last
+       sign-off run; it fails when those runs are missing.
+     - ``make loop-check``, outside CI: 0.8 to 0.9 point and 0.1 to 14.8 mV at the three corners (design notes).
+       Covered now.
+   * - DR39
+     - The sampler attenuates the signal about 2 to 1 into the comparator's gate, so a ``.noise`` estimate at the
+       latch understates the noise referred to the VGA output twice over.
+     - moderate
+     - The ``loop_model`` bench measures the sampler's charge gain (0.51 to 0.56) and the sampling capacitance in the
+       same run, refers the latch's ``.noise`` estimate through that gain and adds the sampled kT/C of both
+       capacitors, printing each part.
+     - ``comparator_noise_*`` figures of the ``loop_model`` bench. Covered now.
+   * - DR40
+     - The integrator's phase lag was read through the 40 kohm and 2 pF that stand in for the converter, which the
+       converter's own response already holds, so the loop's margin counted that pole twice (19 against 11 degrees
+       at 200 kHz on the changed OTA).
+     - moderate
+     - The model's integrator deck drives the OTA's inputs stiffly; the converter's deck loads the converter with
+       the integrator's input.
+     - Row loop_stability. Covered now.

@@ -90,6 +90,10 @@ the pending list.
 | `make crossings` | the shortest benches at the crossings of the supply, temperature and passive ranges, outside CI |
 | `make cold-power-on` | the cold power-on at tt outside CI: input network, bias and VGA over 8 ms from 0 V, the whole channel over its first 20 us, then the whole channel from VCMI = 0.55 V; prints the time constant, the lock level and its time, and the MAG duty |
 | `make bypass` | the channel bench at tt as it stands (device bypass on), then a copy with bypass off, outside CI |
+| `make channel-30us` | the channel bench at tt for 30 us without device bypass, with the integrator's inputs written out, outside CI |
+| `make loop-check` | after a whole sign-off run, the loop model on the channel bench's record and start at each corner against the channel runs (last 1,000 samples' duty within 1 point, final VREG within 20 mV); writes the trajectories to `build/loop_check/` |
+| `make loop-long` | after a whole sign-off run, the loop model on 2 ms records at each corner: input steps from -20 to -10 dBm and back, and starts from VREG at 0 V |
+| `make plots` | `doc/loop_check.png` from the trajectories of `make loop-check` (matplotlib) |
 | `make layout` | draws the core with `layout/core.py` into `build/gds/` (core, comparator and converter), writes the netlist that LVS compares with the core under `build/lvs/`, and reduces Magic's extraction of the comparator into `build/reduced/` (`signoff/magic.toml`, `tools/reduce_netlist.py`); needs `PYTHON_EXE`, a Python with the klayout module |
 | `signoff run signoff/core.toml` | DRC, LVS and extraction of the drawn core, a short run of its decisions and the planted layout fault |
 
@@ -133,7 +137,7 @@ the channel's configurations include, and `core` and `channel` are included by t
 | `comparator_flop` | master-slave retiming flip-flop on the fall of PH2, also driven directly by the converter bench |
 | `converter` | current-steering OR of A and BB into R1 (12 units) and NOR into R2 (7 units), shared common-mode resistor, self-cascoded tail, RC load |
 | `core` | three comparators on +90, 0 and -90 mV, the converter, MAG and SIGN gates and buffers |
-| `integrator` | NMOS-input balanced OTA with low-threshold PMOS mirrors and a 15 pF MIM integrating capacitor |
+| `integrator` | NMOS-input balanced OTA with low-threshold PMOS mirrors and a 22.5 pF MIM integrating capacitor |
 | `channel` | the top level |
 
 ## Verification
@@ -144,6 +148,35 @@ converter null). The code has its own pytest tests in `tests/`, and the test inp
 records, the converter patterns and the quantizer's probe record) are in `tests/cases/` with the generator
 `tools/make_cases.py`. The planted faults are patches in `tests/faults/`. Every simulation runs with a 1 Tohm shunt
 on each node (`rshunt`), without which the channel's operating point at ss_cold is a false one.
+
+### Loop model
+
+The loop model (`model/`, numpy and scipy) steps the AGC once a sample on flat 2 to 40 MHz Gaussian records. Each
+block is an equation whose parameters the command bench `loop_model` simulates at the corner, through signoff's
+header and netlist, with the comparator and the converter extracted. The decks are in `benches/loop_model/`, and the
+bench also runs the project's own `converter` and `comparator_offset` decks.
+
+| Block | Equation | Parameters |
+|---|---|---|
+| VGA | output sigma = g(VREG) x EMF sigma | band gain from the source EMF over 2 to 40 MHz against VREG, AC with the core as load, every 40 mV over the integrator's reach (`vga_gain`) |
+| Comparators | MAG = (x + n1 > span + offset_pos) or (x + n3 < -span + offset_neg), SIGN = x + n2 > offset_zero | span RH - RL, nominal trip points (`comparator_offset` deck), input-referred noise (`comparator_noise`, below) |
+| Converter | v <- v + (1 - exp(-T/tau)) (V_low + (V_high - V_low)(MAG + q toggled) - v) | the two DC states, the differential impedance Z(f) and its pole tau (`converter_states`); the charge per toggle q from the `converter` deck |
+| Integrator | C dVREG/dt = I(v + offset, VREG) | the output current over +/-0.3 V and 0 V to VDD (DC sweeps), C and the response Gm(f)/Y(f) at each VREG (AC) (`integrator`) |
+
+The integrator's offset enters as its nominal table at the corner plus and minus 3 mV, three times the 1.0 mV sigma
+that row integrator_offset holds, because a bench without samples cannot draw mismatch. `settle_us` is the worst over
+VREG starting at 0 V and VDD, -20 and -10 dBm, both offset bounds and four records of 400 us (32 runs, counted in
+4,096-sample windows stepped by 1,024), and a record that never settles reports its 400 us. `phase_margin_deg` is
+the worst of the linearised loop at the lock points of both levels and both bounds, with the converter's Z(f), the
+integrator's own response and a delay of 1.5 periods. `null_agreement_pts` compares the model's null, from the DC
+states and the toggle charge for the converter bench's own patterns, with the null that the converter deck measures
+in the same run. The bench also prints each lock point's VREG, VGA slope, crossover and static error.
+
+Comparator noise is an estimate from `.noise` (ngspice has no periodic noise analysis and its devices are silent in
+transient). The sign comparator rests at its balance point with STROBE high, its output noise over the latch's own
+band is referred to the gates through the gain at 1 MHz, then to the VGA output through the sampler's charge gain,
+measured in the same deck, and the sampled kT/C of both sampling capacitors is added. The same deck checks that a
+res_high_po makes its 4kTR (`resistor_noise_ratio`) and that an nfet makes noise.
 
 ### Transistor runs
 
