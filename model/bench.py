@@ -74,7 +74,6 @@ class Simulations:
 
     def converter_bench(self):
         self.deck("converter", "benches/converter.sp")
-        os.environ.setdefault("SIGNOFF_DIR", self.folder)
         try:
             return dict(converter_bench.measure(["--file", "converter.txt", "--case", CASES]))
         except WaveformError as error:
@@ -188,7 +187,7 @@ def build(sim):
         "vga": {"vreg": vga_rows[:, 0].tolist(), "gain_db": vga_rows[:, 1].tolist(),
                 "gain_10mhz_db": vga_rows[:, 2].tolist(),
                 "phase_10mhz_deg": vga_rows[:, 3].tolist(), "reach": [reach["reach_low"], reach["reach_high"]]},
-        "quantizer": {"span": quantizer.upper - offsets["offset_pos_mv"] * 1e-3,
+        "quantizer": {"span": noise_figures["span_mv"] * 1e-3,
                       "offsets": [offsets["offset_pos_mv"] * 1e-3, offsets["offset_zero_mv"] * 1e-3,
                                   offsets["offset_neg_mv"] * 1e-3], "noise": noise},
         "converter": {"high_v": converter.high_v, "low_v": converter.low_v, "toggle_duty": toggle_duty, "tau": tau,
@@ -220,12 +219,12 @@ def blocks_from(parameters):
 
 def records(count=RECORDS, samples=RECORD_SAMPLES):
     """Flat 2 to 40 MHz Gaussian records of unit rms at the sample rate, one named seed each."""
-    rng_records = []
+    columns = []
     for index in range(count):
         rng = np.random.default_rng(seed(f"loop-record-{index + 1}"))
         values = band_limited(samples, loop.PERIOD, BAND, rng)
-        rng_records.append(values / np.sqrt(np.mean(values ** 2)))
-    return np.array(rng_records).T
+        columns.append(values / np.sqrt(np.mean(values ** 2)))
+    return np.array(columns).T
 
 
 def settling(blocks, vdd, unit_records):
@@ -246,7 +245,7 @@ def stability_figures(blocks, unit_records):
     """Lock point, static error and phase margin at each input level and offset bound."""
     vga, quantizer, converter, integrator = blocks
     frequency = np.logspace(4, 7, 1201)
-    rate = stability.toggle_rate(unit_records[:, 0], converter.null(0.46))
+    rate = stability.toggle_rate(unit_records[:, 0], converter.null(0.0))
     rows = []
     for level in LEVELS_DBM:
         for bound in (-1, 1):
