@@ -244,7 +244,7 @@ def settling(blocks, vdd, unit_records):
 def stability_figures(blocks, unit_records):
     """Lock point, static error and phase margin at each input level and offset bound."""
     vga, quantizer, converter, integrator = blocks
-    frequency = np.logspace(4, 7, 1201)
+    frequency = np.logspace(3, 7, 1601)
     rate = stability.toggle_rate(unit_records[:, 0], converter.null(0.0))
     rows = []
     for level in LEVELS_DBM:
@@ -268,24 +268,31 @@ def main():
         sim = Simulations(root)
         parameters, blocks = build(sim)
         unit = records()
-        rate, rows = stability_figures(blocks, unit)
         cases, times, final_duty, final_vreg = settling(blocks, sim.vdd, unit)
     except (spice.SimulationError, ModelError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    # a loop that has no lock point in range, or never crosses unity, has no margin: its figure is left out, so its
+    # row fails as unmeasured, while the settling figure stands. An error line would void every figure of the run
+    try:
+        rate, rows = stability_figures(blocks, unit)
+    except ModelError as error:
+        print(f"no phase margin: {error}", file=sys.stderr)
+        rate, rows = None, []
 
     with open(sim.file("model.json"), "w") as handle:
         json.dump(parameters, handle)
 
     noise = parameters["quantizer"]["noise"]
     bench = parameters["bench"]
-    figures = [
-        ("settle_us", times.max() * 1e6),
-        ("phase_margin_deg", min(row["margin"] for row in rows)),
+    figures = [("settle_us", times.max() * 1e6)]
+    if rows:
+        figures += [("phase_margin_deg", min(row["margin"] for row in rows)), ("toggle_rate", rate)]
+    figures += [
         ("null_agreement_pts", abs(parameters["null_model_pct"] - bench["null_pct"])),
         ("null_model_pct", parameters["null_model_pct"]),
         ("null_bench_pct", bench["null_pct"]),
-        ("toggle_rate", rate),
         ("converter_tau_ns", blocks[2].tau * 1e9),
         ("integrator_cap_pf", blocks[3].capacitance * 1e12),
         ("comparator_noise_latch_mv", noise["latch"] * 1e3),

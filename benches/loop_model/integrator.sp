@@ -34,10 +34,12 @@ wrdata integrator_dc.txt iout v(vreg)
 destroy
 setplot const
 
-* transconductance into a held vreg, then the admittance of vreg with the inputs quiet
+* transconductance into a held vreg, then the admittance of vreg with the inputs quiet, at 19 points from 50 mV
+* above VSS to 50 mV below VDD, so that every lock point within the reach has a response on either side
 let k = 0
-let vset = 0.2
-while vset < vtop - 0.15
+let vset = 0.05
+let vstep = (vtop - 0.1)/18
+while k < 19
   let kk = k
   set tag = "$&kk"
   echo "table integrator_ac $&kk $&vset"
@@ -59,7 +61,7 @@ while vset < vtop - 0.15
   destroy
   setplot const
   let k = k + 1
-  let vset = vset + 0.1
+  let vset = vset + vstep
 end
 .endc
 .end
