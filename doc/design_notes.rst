@@ -965,9 +965,30 @@ converter extracted):
      - 1.5754 V
 
 Every corner agrees within the 1 point and 20 mV that the check holds. The model reads 0.8 to 0.9 point above the
-transistors at every corner, about the 0.8 point by which device bypass lowers the transistor runs (device bypass,
-above). Over the first half microsecond the transistors' VREG falls by 11 to 16 mV before it rises, and the model's
-does not, so the transistor trajectory lags by about 1 us until both meet near 4 us (``doc/loop_check.png``).
+transistors at every corner, and device bypass accounts for it: on the 30 us run without bypass (next section) the
+model and the transistors agree within 0.1 point and 1.8 mV. Over the first half microsecond the transistors' VREG
+falls by 11 to 16 mV before it rises, and the model's does not. The channel bench's operating point leaves the
+converter at VCP - VCN = -144 mV (tt), between its two states, and the integrator pulls VREG down until that has
+decayed 0.35 us later. The model starts the converter at its null, so the transistor trajectory lags by about 1 us
+until both meet near 4 us (``doc/loop_check.png``).
+
+Function rows below the null
+----------------------------
+
+The ``channel`` runs read 34.7, 34.7 and 33.9 % against a converter null of 36.77 % at tt. ``make channel-30us`` ran
+the channel bench at tt for 30 us without device bypass, with the integrator's inputs written out (schematic front
+end, comparator and converter extracted). Over 15 to 30 us it read 35.87 % and VREG 1.3208 V at the end, and the
+model on the same record from the same preset reads 35.96 % and 1.3190 V.
+
+The OTA's input differential averages +3.9 mV over those samples, which at 494 mV of converter output per unit of
+duty is 0.8 point. Its own balance at that VREG is 1.6 mV (the nominal offset and its finite gain, from the model's
+DC table), and the rest is the converter's ripple rectified by the OTA, which the model also holds. The model's
+converter null at the IF's toggle rate is 36.59 %, 0.2 point under the converter bench's (model converter, above).
+Over 5 to 15 us the run without bypass reads 35.5 % against 34.7 % in the channel run with bypass, so device
+bypass lowers the function figure by a further 0.8 point. The IF record's own rms
+falls from 82.7 mV over its first 5 us to 79.8 mV over 5 to 15 us and 78.6 mV over 15 to 30 us, and VREG follows it
+from 1.288 V at 5 us to 1.309 V at 15 us and 1.321 V at 30 us. Following that drift needs about 50 pA from the OTA,
+4 uV at its input, so the drift itself moves the duty by much less than 0.01 point.
 
 Long records on the model
 -------------------------
