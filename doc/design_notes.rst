@@ -937,8 +937,8 @@ Model against the transistor loop
 
 ``make loop-check`` runs the model on the channel bench's own IF record from the channel bench's preset VREG at each
 corner, with the block parameters of the same corner, and compares the last 1,000 samples and the final VREG with
-the channel runs. On the design above (``loop_model`` and ``channel`` benches by ``signoff sim``, comparator and
-converter extracted):
+the channel runs. On the runs of the clean-clone CI run of revision 7912cc8 (comparator and converter extracted; the
+``signoff sim`` runs of the same design gave the same table):
 
 .. list-table::
    :header-rows: 1
@@ -995,7 +995,7 @@ Long records on the model
 
 ``make loop-long`` runs the model outside CI on one record of 2 ms at each corner: -20 dBm from its lock point, a
 step to -10 dBm at 0.6 ms and back to -20 dBm at 1.2 ms, and three starts from VREG at 0 V at -20, -15 and -10 dBm.
-With the parameters of the ``loop_model`` runs above, every step settles within 45 us (to -10 dBm) and 49 us (back
-to -20 dBm), counted to the end of the first window from which every window lies in the band, and the window duty
-from 200 us after each step on stays within 35.4 to 37.0 %. From VREG at 0 V the loop settles within 72 to 82 us at
+With the parameters of the ``loop_model`` runs of the CI run of revision 7912cc8, every step settles within 45 us
+(to -10 dBm) and 49 us (back to -20 dBm), counted to the end of the first window from which every window lies in the
+band, and the window duty from 200 us after each step on stays within 35.4 to 37.0 %. From VREG at 0 V the loop settles within 72 to 82 us at
 every corner and level. The windows are 41 us long, so no settling time can read below that.

@@ -23,18 +23,17 @@ capacitor is needed. The channel runs from 1.62 to 1.98 V and -40 to 125 C on a 
 ## Results
 
 Every figure below is from the whole `signoff run signoff/digitizer.toml` that `.ci/run` made on a fresh clone of
-revision 6968d13, at the corner of its column; the revisions since change only the docs. The comparator and the
+revision 7912cc8, at the corner of its column; the revisions since change only the docs. The comparator and the
 converter are simulated extracted from the drawn layout: the converter as Magic extracts it, the comparator from
 Magic's extraction reduced by `tools/reduce_netlist.py` (parallel fingers merged, couplings under 0.25 fF between
 signal nets split to VSS), which signoff checks against the schematic and Magic's capacitance. The VGA, ladder, bias,
 clock generator and integrator are simulated from their schematics with junction areas and estimated wire loads, and
-the core's own wiring of the decisions as lumped estimates taken from the drawn core's extraction. The View column
-names what a row's figure rests on. That run ended SIGNOFF OPEN, with the planted faults caught, and the crossings and
-core configurations SIGNOFF PASS; `.ci/run` took 37 minutes on 8 cores, and the wall times of its runs add up to about
-174 minutes. Clean-clone runs of revisions 2b38948 and 4d46195, before the comparator benches were shortened, gave the
-same figures with runs adding up to 191 and 201 minutes; the same work varies by about 8% between runs on this
-machine, so the budget of 200 core-minutes has little room. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and
-cap high), ff_hot (1.98 V, 125 C, res and cap low). A row marked *open* stands in `signoff/pending` with its reason.
+the core's own wiring of the decisions as lumped estimates taken from the drawn core's extraction. The loop rows come
+from the model, whose parameters the `loop_model` bench simulates at the same corner. The View column names what a
+row's figure rests on. That run ended SIGNOFF OPEN, with only the logic rows open and the three planted faults
+caught, and the crossings and core configurations SIGNOFF PASS. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
+res and cap high), ff_hot (1.98 V, 125 C, res and cap low). A row marked *open* stands in `signoff/pending` with its
+reason.
 
 | Row | View | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -47,16 +46,16 @@ cap high), ff_hot (1.98 V, 125 C, res and cap low). A row marked *open* stands i
 | offset_zero | extracted comparator | sigma 4.0 mV, 30 samples at tt | 2.12 | | | pass |
 | offset_neg | extracted comparator | sigma 4.0 mV, 30 samples at tt | 2.64 | | | pass |
 | quantization | schematic front end, extracted comparators | 0 errors of 100 | 0 | 0 | 0 | pass |
-| vga_range | schematic | 16 dB or more | 28.11 | 32.08 | 22.74 | pass |
-| loop_settle | model | 200 us | not built | | | *open* |
-| loop_stability | model | 60 deg or more | not built | | | *open* |
-| model_agreement | model, extracted layout | 0.3 points | not built | | | *open* |
+| vga_range | schematic | 16 dB or more | 28.20 | 32.12 | 22.95 | pass |
+| loop_settle | model | 200 us | 81.9 | 81.9 | 81.9 | pass |
+| loop_stability | model | 60 deg or more | 69.1 | 66.5 | 74.1 | pass |
+| model_agreement | model, extracted converter | 0.3 points | 0.17 | 0.20 | 0.19 | pass |
 | power | channel, extracted comparators and converter | 2.0 mW at tt | 1.77 | | | pass |
-| function_typical | channel, extracted comparators and converter | 32.8 to 40.8 % at tt | 36.1 | | | pass |
-| function | channel, extracted comparators and converter | 32.8 to 40.8 % | 34.5 | 34.8 | 33.9 | pass |
+| function_typical | channel, extracted comparators and converter | 32.8 to 40.8 % at tt | 36.6 | | | pass |
+| function | channel, extracted comparators and converter | 32.8 to 40.8 % | 34.7 | 34.7 | 33.9 | pass |
 | logic_bench, logic_reset, logic_setup, logic_hold, logic_route | RTL, routed logic | | not built | | | *open* |
-| integrator_offset (project row) | schematic | sigma 1.0 mV, 30 samples at every corner | 0.57 | 0.62 | 0.56 | pass |
-| channel_start (project row) | channel, extracted comparators and converter | 24.8 % or less | 9 | 7 | 11 | pass |
+| integrator_offset (project row) | schematic | sigma 1.0 mV, 30 samples at every corner | 0.70 | 0.76 | 0.70 | pass |
+| channel_start (project row) | channel, extracted comparators and converter | 24.8 % or less | 11 | 8 | 13 | pass |
 | powerup_start (project row) | channel, extracted comparators and converter | 48.8 % or more at tt | 71 | | | pass |
 | null_crossings (project row, `signoff/crossings.toml`) | extracted converter | 35.8 to 37.8 % at the two crossings | 36.83 (ss_cold_reslow) | | 36.80 (ff_hot_lowvdd) | pass |
 | decisions (project row, `signoff/core.toml`) | extracted core | 0 wrong outputs of 16 | 0 | 0 | 0 | pass |
@@ -67,14 +66,26 @@ switches and capacitors, the Lewis-Gray core, the output buffers and SR latch, a
 flip-flop. The three comparators abut on their rails, under the converter's common-centroid R1/R2 array.
 
 Under the planted faults, the ladder's taps exchanged gave 54, 59 and 53 quantization errors at tt, ss_cold and
-ff_hot, the R1/R2 exchange in the schematic and the layout script gave a null of 62.48 to 62.56 %, and one R1 unit
-wired to R2's net in the layout script failed LVS. In the same run the quantizer bench measured the sampler's
+ff_hot, the R1/R2 exchange in the schematic and the layout script gave a null of 62.48 to 62.58 % and held the
+model's loop near 63 % (`settle_us` 400 us, the record's length, at every corner), and one R1 unit wired to R2's net
+in the layout script failed LVS. In the same run the quantizer bench measured the sampler's
 aperture at -0.51, -0.94 and -0.23 ns from PH1E's fall through VDD/2, the droop of rh - rl during the decision at
 1.85, 1.42 and 1.88 mV, and the largest error of a sampled value against the ideal at 0.74, 1.69 and 0.47 mV at tt,
 ss_cold and ff_hot, judging 90, 91 and 91 of its 100 samples. The comparator offsets come from a bisection in which
 every probe follows a full-scale decision of the other sign; resolve is taken on the decision after a full-scale
 opposite one, timed from STROBE, and the trip point after a low decision lies -0.8, 1.4 and -1.7 mV from the one
 after a high decision (`memory_mv`).
+
+In the same run the `loop_model` bench found the steepest lock point at -10 dBm at every corner (VGA slope 70, 75
+and 59 dB/V at tt, ss_cold and ff_hot), where the loop crosses over at 142, 152 and 110 kHz, a time constant of 1.1,
+1.0 and 1.5 us. The static error at the lock points, from the OTA's finite gain and the offset at its bounds, lies
+within -0.96 to +0.44 points at tt and ss_cold and -1.30 to +0.20 at ff_hot, and every window of the 32 records per
+corner ends within 34.8 to 37.1 %. The comparator noise, an estimate from `.noise` referred to the VGA output, is 1.38,
+4.38 and 0.97 mV rms at tt, ss_cold and ff_hot (of which the sampled kT/C is 0.25, 0.22 and 0.31 mV), against a signal
+of about 100 mV rms at lock. The integrating capacitance reads 22.6, 25.2 and 20.0 pF and the converter's pole 252,
+318 and 200 ns. On the model the loop agrees with the transistor channel runs within 0.8 to 0.9 point of duty and
+15 mV of VREG (`make loop-check`, `doc/loop_check.png`, design notes), the difference being device bypass in the
+transistor runs.
 
 ## Commands
 
@@ -97,9 +108,10 @@ the pending list.
 | `make layout` | draws the core with `layout/core.py` into `build/gds/` (core, comparator and converter), writes the netlist that LVS compares with the core under `build/lvs/`, and reduces Magic's extraction of the comparator into `build/reduced/` (`signoff/magic.toml`, `tools/reduce_netlist.py`); needs `PYTHON_EXE`, a Python with the klayout module |
 | `signoff run signoff/core.toml` | DRC, LVS and extraction of the drawn core, a short run of its decisions and the planted layout fault |
 
-`.ci/run` installs what the tests use (Debian's make and patch, and numpy, scipy and pytest in a virtual environment
-under `build/`), draws the core with `make layout` and then calls `make test`. `doc/core_layout.png` is a picture of
-the drawn core, written by `doc/plot_layout.py`.
+`.ci/run` installs what the tests use (Debian's make and patch, and the packages of `requirements.txt` in a virtual
+environment under `build/`), draws the core with `make layout` and then calls `make test`. `doc/core_layout.png` is a
+picture of the drawn core, written by `doc/plot_layout.py`, and `doc/loop_check.png` the VREG of the model and of the
+transistor channel runs of the CI run of revision 7912cc8, written by `doc/plot_loop.py` from `make loop-check`.
 
 ## Ports
 
@@ -180,24 +192,30 @@ res_high_po makes its 4kTR (`resistor_noise_ratio`) and that an nfet makes noise
 
 ### Transistor runs
 
-The whole channel costs about 0.8 s of CPU per period. Times below are the wall times of each run in the clean-clone
-CI run of revision 6968d13, where no more runs than cores shared the machine, so they stand for CPU time.
+Times below are the wall times of each run in the clean-clone CI run of revision 7912cc8, where no more runs than
+cores shared the machine, so they stand for CPU time. They depend on the machine: `.ci/run` took 23 minutes on this
+8-core machine and its runs add up to 101 minutes, while the same work before the loop model took 37 minutes and
+174 run-minutes on another 8-core machine of the same kind and 19 minutes and 88 run-minutes on a third. On a machine
+of the slower kind the runs below would add up to about 200 minutes, the whole of the 200 core-minute budget, which
+stands in `signoff/pending`. The whole channel costs about 0.45 s of CPU per period on this machine.
 
 | Bench | Simulated | CPU of one run | Runs in CI | CPU in CI |
 |---|---|---|---|---|
-| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 19.5 to 22 min | 3 | 62 min |
-| `powerup` | whole channel, AC search, then 16 us | 21.5 min | 1 | 21.5 min |
-| `comparator_offset` | eight bisection steps of two periods, each probe after a full-scale decision | 41 to 64 s | 30 (mismatch samples at tt) | 27 min |
-| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 3.9 to 5.0 min | 6 (3 corners, 3 under the ladder fault) | 26 min |
-| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.84 us (283 samples) | 26 to 46 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 20 min |
-| `comparator_speed` | two eight-step searches after full-scale decisions, then two timed decisions | 140 to 155 s | 3 | 7.5 min |
-| `integrator` | DC and AC | 1 to 6 s | 90 (30 mismatch samples at each corner) | 4 min |
-| `vga` | DC and AC | 3 to 4 s | 3 | 0.2 min |
-| `core` (`signoff/core.toml`) | three comparators and the converter, extracted, eight decisions | 106 to 119 s | 3, after DRC, LVS and extraction | 5.5 min |
-| `converter` (`signoff/crossings.toml`) | as above, at the two crossings | 35 to 39 s | 2 | 1 min |
+| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 11.4 to 12.4 min | 3 | 35.8 min |
+| `powerup` | whole channel, AC search, then 16 us | 12.5 min | 1 | 12.5 min |
+| `comparator_offset` | eight bisection steps of two periods, each probe after a full-scale decision | 22 to 32 s | 30 (mismatch samples at tt) | 14.4 min |
+| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.84 us (283 samples) | 15 to 23 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 11.1 min |
+| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 96 to 120 s | 6 (3 corners, 3 under the ladder fault) | 10.6 min |
+| `loop_model` | converter, comparator offset, VGA, integrator and noise decks at the corner, then the model | 57 to 79 s | 6 (3 corners, 3 under the R1/R2 fault) | 6.8 min |
+| `comparator_speed` | two eight-step searches after full-scale decisions, then two timed decisions | 71 to 87 s | 3 | 4.0 min |
+| `integrator` | DC and AC | 0 to 3 s | 90 (30 mismatch samples at each corner) | 1.7 min |
+| `vga` | DC and AC | 1 to 3 s | 3 | 0.1 min |
+| `core` (`signoff/core.toml`) | three comparators and the converter, extracted, eight decisions | 59 to 76 s | 3, after DRC, LVS and extraction | 3.4 min |
+| `converter` (`signoff/crossings.toml`) | as above, at the two crossings | 19 to 23 s | 2 | 0.7 min |
 
-The closed-loop runs start last, so on a 2-core machine the run takes about half of the other work (about 35
-minutes), then two rounds of closed-loop runs (about 43 minutes) and the fault reruns (about 8 minutes).
+The closed-loop runs start last. On a 2-core machine of the slower kind the other work would take about 53 minutes,
+the four closed-loop runs two rounds of about 24 minutes each, and the fault reruns, crossings and core about
+15 minutes more, so such a run would come within a few minutes of CI's 120.
 
 The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in
 `doc/design_review.rst`.
