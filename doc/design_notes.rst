@@ -843,6 +843,13 @@ integrator on the schematic, the comparator and the converter extracted):
 Every block still meets its rows at both crossings. The trip points read the same at both crossings to within the
 offset search's 0.2 mV step.
 
+With the changed integrator (22.5 pF and the shorter PMOS mirrors) the vga, integrator and ``loop_model`` benches
+were run once more at both crossings (``signoff sim benches/crossings.toml``, without mismatch samples). The gain
+range reads 27.33 and 27.29 dB and the integrator's offset 0.30 and 0.52 mV at ss_cold_reslow and ff_hot_lowvdd. The
+model settles within 72 us at both, with a phase margin of 72.2 and 71.5 degrees and a null agreement of 0.18 and
+0.20 point. ``make crossings`` now runs the ``loop_model`` bench too; the comparator benches were not run again, as
+the comparator did not change.
+
 Gain search on a PWL source
 ---------------------------
 

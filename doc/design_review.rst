@@ -117,7 +117,8 @@ covered only once the named part (the AGC monitor) exists, and that part stands 
      - moderate
      - Phases of 4.75 and 0.25 ns. The vga bench is run once at both crossings outside CI.
      - ``make crossings``, run once and stopped at its first failure (no converter null at ss_cold_reslow), results
-       in ``doc/design_notes.rst``, open. The loop model's crossing runs *wait* for the model.
+       in ``doc/design_notes.rst``. ``make crossings`` has since run to the end, and the ``loop_model`` bench was run at
+       both crossings on the changed integrator (design notes, crossing runs). Covered now.
    * - DR15
      - The loop model applies an assumed integrator offset sigma of 1.0 mV and no bench measures it. An OTA with
        3 mV sigma would put the loop 1.2 points further off while every row stays green.
