@@ -19,7 +19,6 @@ OFFSET_BOUND = 3e-3
 LEVELS_DBM = (-20, -10)
 RECORDS = 4
 RECORD_SAMPLES = 40000
-OFFSET_DRIVE = 0.1
 
 
 def read_columns(path, names):
@@ -54,7 +53,7 @@ class Simulations:
         self.folder, self.header, self.netlist = spice.environment()
         self.root = root
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        self.temperature = float(os.environ["SIGNOFF_TEMP"])
 
     def deck(self, name, path, params=None):
         text = spice.assemble(os.path.join(self.root, path), self.header, self.netlist, self.root, params)
@@ -170,8 +169,9 @@ def build(sim):
     period = loop.PERIOD
     toggle_duty = bench["charge_per_toggle_fc"] * 1e-15 / (bench["tail_ua"] * 1e-6 * period)
     tau = time_constant(rc_frequency, rc_response)
-    converter = Converter(states["diff_high_a_mv"] * 1e-3, states["diff_low_mv"] * 1e-3, toggle_duty, tau,
-                          (rc_frequency, rc_response))
+    # mag is high through a above the upper threshold and through bb below the lower one
+    high = (states["diff_high_a_mv"] + states["diff_high_b_mv"]) / 2 * 1e-3
+    converter = Converter(high, states["diff_low_mv"] * 1e-3, toggle_duty, tau, (rc_frequency, rc_response))
     capacitance = float(np.median([np.imag(point[2][np.argmin(np.abs(frequency - 1e4))]) / (2 * np.pi * 1e4)
                                    for point in responses]))
     integrator = Integrator(vdiff, vreg_axis, current, capacitance, (frequency, responses))

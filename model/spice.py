@@ -13,7 +13,7 @@ class SimulationError(Exception):
 
 def environment():
     """Run folder, header and netlist that signoff gives a command bench."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SimulationError(f"{', '.join(missing)} not set: the loop model runs as a signoff command bench")
