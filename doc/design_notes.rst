@@ -883,9 +883,8 @@ through the RC described below.
 The integrator is now 22.5 pF (MIM 106 by 106 um) and its PMOS mirrors are shorter and wider (next section). The
 crossover falls to 142 kHz at tt and 152 kHz at ss_cold, and the margin is 69.1, 66.5 and 74.1 degrees at tt,
 ss_cold and ff_hot (``loop_model`` bench, ``signoff sim``, every lock point at -20 and -10 dBm with the offset at both
-bounds). The loop time constant at the steepest lock point is 1.0 to 1.5 us. A faster converter pole (half its
-capacitance) would have bought the same margin with 1.5 times the capacitor and no slower start, but the converter is
-drawn, so its capacitor was left alone. In the model the larger capacitor moves the MAG duty of the channel bench's
+bounds). The loop time constant at the steepest lock point is 1.0 to 1.5 us. Halving the converter's load capacitor
+would add about 7 degrees more on the model, but the converter is drawn, so it was left alone. In the model the larger capacitor moves the MAG duty of the channel bench's
 last 1,000 samples by 0.1 to 0.4 point, and the transistor runs read 34.7, 34.7 and 33.9 % against 34.5, 34.8 and
 33.9 % before (``channel`` bench, ``signoff sim`` at each corner).
 
@@ -906,7 +905,7 @@ the ff_hot records stayed in the band (the lowest read 33.8 %), so ``settle_us``
 
 A mirror's share of the input-referred offset goes as 1/L at a fixed current, whatever its W/L, while its saturation
 voltage goes as the inverse square root of W/L. The PMOS loads are now 30/10 and the outputs 10/10, three times the
-W/L at 0.63 times the length, so the saturation voltage halves. The balance input at 1.7 V is now 3.3 mV at ff_hot,
+W/L at 0.63 times the length, so the saturation voltage halves. The balance input at 1.7 V is now 3.0 mV at ff_hot,
 the static error at that lock point -1.3 points at -3 mV, and every ff_hot record settles within 82 us. The offset
 sigma over the 30-sample mismatch run rose from 0.57, 0.62 and 0.56 mV to 0.70, 0.76 and 0.70 mV at tt, ss_cold and
 ff_hot (``integrator`` bench, ``signoff sim``), against the 1.0 mV that row integrator_offset holds.
@@ -944,8 +943,8 @@ Model against the transistor loop
 
 ``make loop-check`` runs the model on the channel bench's own IF record from the channel bench's preset VREG at each
 corner, with the block parameters of the same corner, and compares the last 1,000 samples and the final VREG with
-the channel runs. On the runs of the clean-clone CI run of revision 7912cc8 (comparator and converter extracted; the
-``signoff sim`` runs of the same design gave the same table):
+the channel runs. On the runs of the clean-clone CI run of revision 63391a6 (comparator and converter extracted; the
+CI run of 7912cc8 and the ``signoff sim`` runs of the same design gave the same table):
 
 .. list-table::
    :header-rows: 1
@@ -1002,7 +1001,7 @@ Long records on the model
 
 ``make loop-long`` runs the model outside CI on one record of 2 ms at each corner: -20 dBm from its lock point, a
 step to -10 dBm at 0.6 ms and back to -20 dBm at 1.2 ms, and three starts from VREG at 0 V at -20, -15 and -10 dBm.
-With the parameters of the ``loop_model`` runs of the CI run of revision 7912cc8, every step settles within 45 us
+With the parameters of the ``loop_model`` runs of the CI run of revision 63391a6, every step settles within 45 us
 (to -10 dBm) and 49 us (back to -20 dBm), counted to the end of the first window from which every window lies in the
 band, and the window duty from 200 us after each step on stays within 35.4 to 37.0 %. From VREG at 0 V the loop settles within 72 to 82 us at
 every corner and level. The windows are 41 us long, so no settling time can read below that.
