@@ -927,6 +927,25 @@ ngspice writes its notes to standard error and both streams went to one file, so
 row. The bench's runner now keeps the two streams apart and reads figures and tables from standard output alone,
 while an error line in either still fails the run.
 
+Model fault that crashed
+------------------------
+
+In the clean-clone CI run of revision 2c9c434 the R1/R2 fault did not fail row loop_settle but voided its ff_hot run.
+With the null at 63 % the loop locks at -20 dBm with VREG at 1.895 V, and the integrator's small-signal response had
+been simulated only from 0.2 to 1.80 V, so the phase-margin step stopped the bench with an error, and signoff counts a
+voided run as a crash, not a catch. The response is now simulated at 19 points from 50 mV above VSS to 50 mV below
+VDD. A loop that still has no lock point, or whose gain never crosses unity, prints no phase margin, so that row
+fails as unmeasured while the settling figure of the same run stands. Under the fault ``settle_us`` reads 400 us at
+every corner (CI runs of 7912cc8 and 63391a6).
+
+Gain lookup in the model
+------------------------
+
+The model's sample loop reads the VGA gain from a table on a 1 mV grid of VREG. Rounding to the nearest point, as
+first written, quantised the gain in steps of up to 0.07 dB where the VGA rises 70 dB/V, enough to move the duty by a
+few hundredths of a point and to leave a dead band around the lock point. The pytest case of an ideal loop found it
+(its lock read 40.04 % against a 40 % null). The table is now interpolated linearly between its points.
+
 Model converter against the converter bench
 -------------------------------------------
 

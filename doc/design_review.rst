@@ -348,3 +348,11 @@ covered only once the named part (the AGC monitor) exists, and that part stands 
      - The model's integrator deck drives the OTA's inputs stiffly; the converter's deck loads the converter with
        the integrator's input.
      - Row loop_stability. Covered now.
+   * - DR41
+     - Under the R1/R2 fault the ff_hot loop locks at VREG 1.895 V, outside the VREG points where the integrator's
+       AC response was simulated, so the bench stopped with an error and the fault counted as a crash (clean-clone
+       CI run of 2c9c434).
+     - serious
+     - The response is simulated over the whole reach, and a loop with no lock point or no unity crossing leaves
+       only its phase margin unprinted, which fails that row, while the settling figure stands.
+     - The faults check: ``settle_us`` 400 us under the fault at every corner. Covered now.

@@ -23,8 +23,8 @@ def column_index(names, node):
     return found[0]
 
 
-def read_wrdata(path, nodes, min_rows=2):
-    """Return time and the named vectors of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, min_rows=1):
+    """Header names and data rows of a file written by wrdata with wr_vecnames, every value finite."""
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: file not found")
     with open(path) as handle:
@@ -36,11 +36,8 @@ def read_wrdata(path, nodes, min_rows=2):
 
     header, _, body = text.partition("\n")
     names = header.split()
-    if not names or names[0] != "time":
-        raise WaveformError(f"{path}: header does not start with time: {header.strip()[:80]!r}")
-    if names.count("time") > 1:
-        raise WaveformError(f"{path}: several time columns, write with wr_singlescale")
-    columns = {node: column_index(names, node) for node in nodes}
+    if not names:
+        raise WaveformError(f"{path}: no header line")
     if not body.strip():
         raise WaveformError(f"{path}: no data rows after the header")
 
@@ -57,6 +54,17 @@ def read_wrdata(path, nodes, min_rows=2):
     if not np.all(np.isfinite(data)):
         row = int(np.nonzero(~np.all(np.isfinite(data), axis=1))[0][0])
         raise WaveformError(f"{path}: value not finite in data row {row + 1}")
+    return names, data
+
+
+def read_wrdata(path, nodes, min_rows=2):
+    """Return time and the named vectors of a wrdata file written with wr_singlescale and wr_vecnames."""
+    names, data = read_table(path, min_rows)
+    if names[0] != "time":
+        raise WaveformError(f"{path}: header does not start with time: {' '.join(names)[:80]!r}")
+    if names.count("time") > 1:
+        raise WaveformError(f"{path}: several time columns, write with wr_singlescale")
+    columns = {node: column_index(names, node) for node in nodes}
 
     time = data[:, 0]
     steps = np.diff(time)

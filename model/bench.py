@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from measure import converter as converter_bench
-from measure.waveforms import WaveformError
+from measure.waveforms import WaveformError, read_table
 from tools.make_cases import BAND, band_limited, emf_rms, seed
 
 from . import loop, spice, stability
@@ -22,22 +22,14 @@ RECORD_SAMPLES = 40000
 
 
 def read_columns(path, names):
-    """Columns of a wrdata file, by header name, all finite."""
-    if not os.path.isfile(path):
-        raise spice.SimulationError(f"{path}: file not found")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = handle.read().splitlines()
+    """Columns of a wrdata file by their exact header names."""
+    try:
+        header, data = read_table(path)
+    except WaveformError as error:
+        raise spice.SimulationError(str(error)) from None
     missing = [name for name in names if name not in header]
     if missing:
         raise spice.SimulationError(f"{path}: no {', '.join(missing)} in the header {header}")
-    try:
-        data = np.loadtxt(rows, ndmin=2)
-    except ValueError as error:
-        raise spice.SimulationError(f"{path}: garbled data: {error}") from None
-    if data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise spice.SimulationError(f"{path}: {data.shape[1]} columns against {len(header)} names, or a value "
-                                    f"not finite")
     return {name: data[:, header.index(name)] for name in names}
 
 

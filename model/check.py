@@ -28,7 +28,7 @@ def read_preset(run_log):
     return float(found.group(1))
 
 
-def compare(model_folder, channel_folder, record, vdd):
+def compare(model_folder, channel_folder, record):
     """The model on the channel bench's own record and start against that bench's transistor run."""
     model_file = os.path.join(model_folder, "model.json")
     channel_file = os.path.join(channel_folder, "channel.txt")
@@ -38,6 +38,7 @@ def compare(model_folder, channel_folder, record, vdd):
     with open(model_file) as handle:
         parameters = json.load(handle)
     blocks = bench.blocks_from(parameters)
+    vdd = parameters["vdd"]
     preset = read_preset(os.path.join(channel_folder, "run.log"))
 
     time, vectors = read_wrdata(channel_file, ["ph1e", "mag", "vreg"])
@@ -71,21 +72,18 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/signoff/digitizer/spec", help="signoff run folder of the benches")
     parser.add_argument("--record", default="tests/cases/if_m15dbm_a.sp", help="the channel bench's IF record")
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"])
-    parser.add_argument("--vdd", nargs="+", type=float, default=[1.8, 1.62, 1.98])
     parser.add_argument("--out", default="build/loop_check", help="folder for the VREG trajectories")
     args = parser.parse_args(argv)
-    if len(args.vdd) != len(args.corners):
-        parser.error("give one supply for each corner")
 
     os.makedirs(args.out, exist_ok=True)
     misses = []
     print("| Corner | VREG preset (V) | MAG duty, model (%) | MAG duty, transistors (%) | VREG end, model (V) "
           "| VREG end, transistors (V) | Agreement |")
     print("|---|---|---|---|---|---|---|")
-    for corner, vdd in zip(args.corners, args.vdd):
+    for corner in args.corners:
         try:
             result = compare(os.path.join(args.runs, "loop_model", corner),
-                             os.path.join(args.runs, "channel", corner), args.record, vdd)
+                             os.path.join(args.runs, "channel", corner), args.record)
         except (WaveformError, ModelError) as error:
             print(f"error: {corner}: {error}", file=sys.stderr)
             return 1

@@ -19,14 +19,9 @@ COLD_LEVELS = (-20, -15, -10)
 def recovery(duty, ends, start, stop):
     """Time from a step at sample start until every window that ends before stop lies within the band, or
     None when the windows never settle there."""
-    inside = np.abs(duty - loop.TARGET) <= loop.BAND
     chosen = (ends - loop.WINDOW >= start) & (ends <= stop)
-    flags = inside[chosen]
-    if not flags.size or not flags[-1]:
-        return None
-    outside = np.nonzero(~flags)[0]
-    first = outside[-1] + 1 if outside.size else 0
-    return (ends[chosen][first] - start) * loop.PERIOD
+    first = loop.first_settled(np.abs(duty[chosen] - loop.TARGET) <= loop.BAND)
+    return None if first is None else (ends[chosen][first] - start) * loop.PERIOD
 
 
 def run_corner(parameters):

@@ -59,15 +59,22 @@ def window_duty(mag, window=WINDOW, stride=STRIDE):
     return 100.0 * (counts[ends] - counts[ends - window]) / window, ends
 
 
+def first_settled(inside):
+    """Index of the first window from which every window lies in the band, or None when the last does not."""
+    inside = np.asarray(inside, bool)
+    if not inside.size or not inside[-1]:
+        return None
+    outside = np.nonzero(~inside)[0]
+    return int(outside[-1] + 1) if outside.size else 0
+
+
 def settle_time(duty, ends, length, target=TARGET, band=BAND, period=PERIOD):
     """End of the first window from which every window lies within target +/- band, for each column; a column
     whose last window is outside the band reports the record's length."""
     inside = np.abs(np.asarray(duty) - target) <= band
     times = np.full(inside.shape[1:], length * period)
     for column in np.ndindex(inside.shape[1:]):
-        flags = inside[(slice(None),) + column]
-        if flags[-1]:
-            outside = np.nonzero(~flags)[0]
-            first = outside[-1] + 1 if outside.size else 0
+        first = first_settled(inside[(slice(None),) + column])
+        if first is not None:
             times[column] = ends[first] * period
     return times
