@@ -143,18 +143,3 @@ class Integrator:
         u, v = x - i, y - j
         t = self.table
         return ((1 - v) * ((1 - u) * t[j, i] + u * t[j, i + 1]) + v * ((1 - u) * t[j + 1, i] + u * t[j + 1, i + 1]))
-
-    def balance(self, vreg):
-        """Input differential at which the output current is zero with VREG held: the offset seen at that VREG."""
-        currents = self.current(self.vdiff, np.full(self.vdiff.size, vreg))
-        if not currents[0] < 0 < currents[-1]:
-            raise ModelError(f"the integrator's current does not cross zero at VREG {vreg:.3f} V")
-        return float(np.interp(0.0, currents, self.vdiff))
-
-    def reach(self, drive):
-        """Lowest and highest VREG that the output can hold against a drive of the given input differential."""
-        sink = self.current(np.full(self.vreg.size, -drive), self.vreg)
-        source = self.current(np.full(self.vreg.size, drive), self.vreg)
-        low = self.vreg[np.argmax(sink < 0)] if np.any(sink < 0) else self.vreg[-1]
-        high = self.vreg[::-1][np.argmax(source[::-1] > 0)] if np.any(source > 0) else self.vreg[0]
-        return float(low), float(high)
