@@ -23,7 +23,7 @@ capacitor is needed. The channel runs from 1.62 to 1.98 V and -40 to 125 C on a 
 ## Results
 
 Every figure below is from the whole `signoff run signoff/digitizer.toml` that `.ci/run` made on a fresh clone of
-revision 63391a6, at the corner of its column; the revisions since change only the docs. The comparator and the
+revision e10fa14, at the corner of its column; the revisions since change only the docs. The comparator and the
 converter are simulated extracted from the drawn layout: the converter as Magic extracts it, the comparator from
 Magic's extraction reduced by `tools/reduce_netlist.py` (parallel fingers merged, couplings under 0.25 fF between
 signal nets split to VSS), which signoff checks against the schematic and Magic's capacitance. The VGA, ladder, bias,
@@ -111,7 +111,7 @@ the pending list.
 `.ci/run` installs what the tests use (Debian's make and patch, and the packages of `requirements.txt` in a virtual
 environment under `build/`), draws the core with `make layout` and then calls `make test`. `doc/core_layout.png` is a
 picture of the drawn core, written by `doc/plot_layout.py`, and `doc/loop_check.png` the VREG of the model and of the
-transistor channel runs of the CI run of revision 63391a6, written by `doc/plot_loop.py` from `make loop-check`.
+transistor channel runs of the CI run of revision e10fa14, written by `doc/plot_loop.py` from `make loop-check`.
 
 ## Ports
 
@@ -192,32 +192,32 @@ res_high_po makes its 4kTR (`resistor_noise_ratio`) and that an nfet makes noise
 
 ### Transistor runs
 
-Times below are the wall times of each run in the clean-clone CI run of revision 63391a6, where no more runs than
-cores shared the machine, so they stand for CPU time. They depend on the machine and vary on one machine too:
-`.ci/run` took 26 minutes on this 8-core machine with runs adding up to 117 minutes, and 23 minutes and 101
-run-minutes for revision 7912cc8, which differs only in the loop model's code. The work before the loop model took
-37 minutes and 174 run-minutes on another 8-core machine of the same kind and 19 minutes and 88 run-minutes on a
-third. On a machine of the slower kind the runs below would add up to about 190 to 230 minutes, at or over the
-200 core-minute budget, which stands open in `signoff/pending`. The whole channel costs about 0.55 s of CPU per
-period on this machine.
+Times below are the wall times of each run in the clean-clone CI run of revision e10fa14, where no more runs than
+cores shared the machine, so they stand for CPU time. They depend on the machine and vary on one machine too: on this
+8-core machine `.ci/run` took 22 minutes with runs adding up to 95 minutes, and 23 and 26 minutes with 101 and 117
+run-minutes for revisions 7912cc8 and 63391a6, which differ only in the loop model's code. The work before the loop
+model took 37 minutes and 174 run-minutes on another 8-core machine of the same kind and 19 minutes and 88
+run-minutes on a third. On a machine of the slower kind the runs below would add up to about 190 to 230 minutes, at or
+over the 200 core-minute budget, which stands open in `signoff/pending`. The whole channel costs about 0.45 s of CPU
+per period on this machine.
 
 | Bench | Simulated | CPU of one run | Runs in CI | CPU in CI |
 |---|---|---|---|---|
-| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 13.0 to 14.9 min | 3 | 42.1 min |
-| `powerup` | whole channel, AC search, then 16 us | 15.0 min | 1 | 15.0 min |
-| `comparator_offset` | eight bisection steps of two periods, each probe after a full-scale decision | 27 to 46 s | 30 (mismatch samples at tt) | 16.8 min |
-| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.84 us (283 samples) | 15 to 26 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 13.1 min |
-| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 94 to 164 s | 6 (3 corners, 3 under the ladder fault) | 12.8 min |
-| `loop_model` | converter, comparator offset, VGA, integrator and noise decks at the corner, then the model | 63 to 97 s | 6 (3 corners, 3 under the R1/R2 fault) | 7.9 min |
-| `comparator_speed` | two eight-step searches after full-scale decisions, then two timed decisions | 89 to 96 s | 3 | 4.6 min |
+| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 11.0 to 11.9 min | 3 | 34.5 min |
+| `powerup` | whole channel, AC search, then 16 us | 11.9 min | 1 | 11.8 min |
+| `comparator_offset` | eight bisection steps of two periods, each probe after a full-scale decision | 20 to 37 s | 30 (mismatch samples at tt) | 12.7 min |
+| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.84 us (283 samples) | 15 to 24 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 11.6 min |
+| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 89 to 109 s | 6 (3 corners, 3 under the ladder fault) | 9.8 min |
+| `loop_model` | converter, comparator offset, VGA, integrator and noise decks at the corner, then the model | 61 to 77 s | 6 (3 corners, 3 under the R1/R2 fault) | 6.8 min |
+| `comparator_speed` | two eight-step searches after full-scale decisions, then two timed decisions | 63 to 72 s | 3 | 3.3 min |
 | `integrator` | DC and AC | 0 to 3 s | 90 (30 mismatch samples at each corner) | 2.0 min |
-| `vga` | DC and AC | 2 to 3 s | 3 | 0.1 min |
-| `core` (`signoff/core.toml`) | three comparators and the converter, extracted, eight decisions | 37 to 41 s | 3, after DRC, LVS and extraction | 1.9 min |
-| `converter` (`signoff/crossings.toml`) | as above, at the two crossings | 17 to 19 s | 2 | 0.6 min |
+| `vga` | DC and AC | 1 to 2 s | 3 | 0.1 min |
+| `core` (`signoff/core.toml`) | three comparators and the converter, extracted, eight decisions | 34 to 43 s | 3, after DRC, LVS and extraction | 1.9 min |
+| `converter` (`signoff/crossings.toml`) | as above, at the two crossings | 16 to 22 s | 2 | 0.6 min |
 
-The closed-loop runs start last. On a 2-core machine twice as slow as this one the other work would take about
-60 minutes, the four closed-loop runs two rounds of about 30 minutes each, and the fault reruns, crossings and core
-about 20 minutes more, so such a run would take longer than CI's 120 minutes.
+The closed-loop runs start last. On a 2-core machine twice as slow as the 117-minute run the other work would take
+about 60 minutes, the four closed-loop runs two rounds of about 30 minutes each, and the fault reruns, crossings and
+core about 20 minutes more, so such a run would take longer than CI's 120 minutes.
 
 The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in
 `doc/design_review.rst`.
