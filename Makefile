@@ -1,8 +1,14 @@
 CONFIG := signoff/digitizer.toml
 
-.PHONY: run test pytest signoff cases crossings plots cold-power-on bypass channel-30us loop-check loop-long layout
+.PHONY: quick run test pytest signoff cases crossings plots cold-power-on power-blocks bypass channel-30us loop-check \
+	loop-long layout flow
 
 PYTHON_EXE ?= python3
+
+# the short benches at tt on nominal devices, a first check in a few minutes
+QUICK := logic_bench logic_reset vga integrator converter comparator_offset comparator_speed quantizer loop_model
+quick: layout
+	for bench in $(QUICK); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 # whole channel, closed loop at -15 dBm, typical corner
 run: layout
@@ -31,6 +37,10 @@ layout:
 	sed -e '/^c[a-z0-9]* [a-z0-9]* VSS [0-9.]*f$$/d' cells/core.spice > build/lvs/core.spice
 	signoff extract signoff/magic.toml comparator
 	python3 tools/reduce_netlist.py build/extracted/comparator.spice build/reduced/comparator.spice
+
+# the agc monitor through the stock openroad flow into build/flow, outside signoff
+flow:
+	SIGNOFF_DIR= bash flow/run.sh
 
 # test inputs under tests/cases, written by the project's generator
 cases:
@@ -83,6 +93,20 @@ loop-check:
 loop-long:
 	python3 -m model.long --runs build/signoff/digitizer/spec
 
-# datasheet plots from the last make loop-check
+# the channel's supply power by block at tt, outside ci. make writes a copy of the channel cell with a zero-volt
+# source in each block's supply, and grep stops the run if a substitution missed
+BLOCKS := bias vga ladder clk core int
+power-blocks: layout
+	mkdir -p build/power
+	sed -e 's/^\.subckt channel /.subckt channel_blocks /' -e 's/^\.ends channel$$/.ends channel_blocks/' \
+	    $(foreach block,$(BLOCKS),-e 's/^x$(block) VDD /x$(block) vdd_$(block) /') \
+	    $(foreach block,$(BLOCKS),-e '/^\.subckt/a v$(block) VDD vdd_$(block) 0') \
+	    cells/channel.spice > build/power/channel_blocks.spice
+	for block in $(BLOCKS); do grep -q "^x$$block vdd_$$block " build/power/channel_blocks.spice || exit 1; done
+	! grep -q '^x[a-z]* VDD ' build/power/channel_blocks.spice
+	signoff sim signoff/power.toml power_blocks --corner tt
+
+# datasheet plots from the last whole sign-off run, make loop-check and make layout; RUN names the run
+RUN ?= the last whole sign-off run
 plots:
-	python3 doc/plot_loop.py build/loop_check doc/loop_check.png
+	python3 doc/plots.py --run "$(RUN)"

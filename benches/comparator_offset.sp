@@ -67,9 +67,11 @@ let half = op1.half
 alter vthp dc = $&thrp
 alter vthn dc = $&thrn
 
-* bisection over +/-25.6 mV, eight steps to 0.2 mV, one sample a run
+* each trip point is searched twice, after a low decision over +/-25.6 mV in seven steps to 0.4 mV, then after a
+* high decision over +/-3.2 mV about the first in four steps. the offset is the mean of the two and the memory
+* their difference. probes that always follow a decision of the other sign would read the trip point nearer the
+* threshold, by half the memory, and place every comparator whose offset lies within it at the threshold
 * the window sits 0.025 mV high so that no probe falls on a nominal trip point (0 mV for the sign comparator)
-* each probe follows a full-scale decision of the other sign, -200 mV before a probe above the threshold
 * an undecided probe is decided again 0.025 mV higher and that decision is kept, because the sr latch's
 * outputs stay equal only within microvolts of the trip point, where either branch is right
 * each decision is read on the comparators' sr latches, which hold it from about 1.5 ns after the strobe;
@@ -81,16 +83,30 @@ let loz = -25.575e-3
 let hiz = 25.625e-3
 let lon = -25.575e-3
 let hin = 25.625e-3
+let full = -0.2
 let bad = 0
 let wrong = 0
 let undecided = 0
-repeat 8
+let step = 0
+repeat 11
+  if step = 7
+    let lowp = (lop + hip)/2
+    let lowz = (loz + hiz)/2
+    let lown = (lon + hin)/2
+    let lop = lowp - 3.2e-3
+    let hip = lowp + 3.2e-3
+    let loz = lowz - 3.2e-3
+    let hiz = lowz + 3.2e-3
+    let lon = lown - 3.2e-3
+    let hin = lown + 3.2e-3
+    let full = 0.2
+  end
   let mp = (lop + hip)/2
   let mz = (loz + hiz)/2
   let mn = (lon + hin)/2
-  let fullp = 0.2 - 0.4*(mp gt 0)
-  let fullz = 0.2 - 0.4*(mz gt 0)
-  let fulln = 0.2 - 0.4*(mn gt 0)
+  let fullp = full
+  let fullz = full
+  let fulln = full
   alter vfullp dc = $&fullp
   alter vfullz dc = $&fullz
   alter vfulln dc = $&fulln
@@ -186,13 +202,21 @@ repeat 8
   else
     let lon = mn
   end
+  let step = step + 1
 end
+let highp = (lop + hip)/2
+let highz = (loz + hiz)/2
+let highn = (lon + hin)/2
 
-* an edge of the range means the trip point lies outside it
-let offp = 1e3*(lop + hip)/2
-let offz = 1e3*(loz + hiz)/2
-let offn = 1e3*(lon + hin)/2
-let edge = 25.4
+* an edge of either range means the trip point lies outside it
+let offp = 1e3*(lowp + highp)/2
+let offz = 1e3*(lowz + highz)/2
+let offn = 1e3*(lown + highn)/2
+let memp = 1e3*(highp - lowp)
+let memz = 1e3*(highz - lowz)
+let memn = 1e3*(highn - lown)
+let edge = 25.2
+let reach = 2.9
 echo "undecided_steps = $&undecided"
 if bad > 0
   echo "error: the sr latch outputs are not complementary, also 0.025 mV away"
@@ -200,18 +224,21 @@ else
   if wrong > 0
     echo "error: a full-scale decision went the wrong way"
   else
-    if abs(offp) < edge
+    if abs(1e3*lowp) < edge & abs(memp) < reach
       echo "offset_pos_mv = $&offp"
+      echo "memory_pos_mv = $&memp"
     else
       echo "error: the +90 mV comparator's trip point lies outside the search range"
     end
-    if abs(offz) < edge
+    if abs(1e3*lowz) < edge & abs(memz) < reach
       echo "offset_zero_mv = $&offz"
+      echo "memory_zero_mv = $&memz"
     else
       echo "error: the sign comparator's trip point lies outside the search range"
     end
-    if abs(offn) < edge
+    if abs(1e3*lown) < edge & abs(memn) < reach
       echo "offset_neg_mv = $&offn"
+      echo "memory_neg_mv = $&memn"
     else
       echo "error: the -90 mV comparator's trip point lies outside the search range"
     end

@@ -82,9 +82,9 @@ bisection steps, and its first probe (0 mV) sat on the sign comparator's nominal
 0.025 mV high, so that no probe falls on 0 mV. A probe whose q and qb are not complementary is decided again
 0.025 mV higher and that decision is kept, because q and qb stay equal only within microvolts of the trip point,
 where either branch is right. A second undecided probe, a full-scale decision that goes the wrong way, and a trip
-point in the window's outermost step each print an error line. Each probe follows -200 mV when it lies above the
-threshold and +200 mV when below, so the bench reports the trip point under the history that works against the
-probe. With the first comparator the 30-sample run at tt gave 7.50, 11.06 and 7.31 mV against 7.99, 10.84 and
+point in the window's outermost step each print an error line. Each probe then followed -200 mV when it lay above the
+threshold and +200 mV when below, which was meant to report the trip point under the history that works against the
+probe (see the next section for what it did). With the first comparator the 30-sample run at tt gave 7.50, 11.06 and 7.31 mV against 7.99, 10.84 and
 7.61 mV with the old search. With the resized comparator it gives 1.83, 2.63 and 2.07 mV (schematic, ``signoff sim``
 at tt, 30 samples, 48 s of CPU a run with eight steps to 0.2 mV).
 
@@ -93,6 +93,29 @@ sample 21 at tt, however, the +90 mV comparator's trip point from the operating 
 9.65 mV at 100, 50, 20 and 5 ps, and at 100 ps a constant input 6.4 mV above its threshold was decided high, high,
 low in a repeating pattern. Both benches keep 20 ps. Each step of the offset search now simulates two periods, and
 eight steps to 0.2 mV take the place of nine to 0.1 mV to keep the run near 1.5 times the old bench's cost.
+
+Offset search after one history
+-------------------------------
+
+The offsets of the CI run of revision e10fa14 (3.18, 2.12 and 2.64 mV at tt, 30 samples, extracted comparator) put
+11 of the 30 samples of the +90 mV comparator within the same 0.2 mV step at its threshold (-0.075 mV), and 10 of
+the sign comparator's, where a sigma of 3 mV places about two. Samples 9 and 20 were run again outside signoff with
+every probe after the same full-scale level. After a -200 mV level the +90 mV comparator of sample 20 trips at
+-1.475 mV and after +200 mV at -0.275 mV, and the old search, whose positive probes follow the low level and negative
+probes the high one, read -0.075 mV. The trip point moves against the last decision by about 1.1 mV, so probes that
+always follow the other sign are helped by the history and read the trip point nearer the threshold by half that
+amount, and every sample whose offset lies within it reads zero. The offsets were optimistic.
+
+The search now finds each trip point twice, with every probe of the first pass after a -200 mV level at all three
+comparators and every probe of the second after +200 mV, as a full-scale IF sample leaves them. The first pass takes
+seven steps to 0.4 mV over +/-25.6 mV and the second four steps over +/-3.2 mV about the first result. The offset is
+the mean of the two and the bench prints their difference as ``memory_*_mv``. With all three comparators after the
+same level, the -90 mV comparator's trip points moved by up to 2.6 mV more than the memory, because the other two
+comparators' last decisions reach it through the shared ladder taps. The old search had given each comparator its
+own history, which no IF sample produces. The 30-sample run at tt (``signoff sim``, extracted comparator) reads 3.49,
+2.55 and 3.95 mV against the 4.0 mV limit, with a memory of 0.6 to 1.4 mV in every sample and mean trip points of
+-3.41, -0.04 and +2.22 mV. The run took 22 minutes of CPU for 30 samples with eight runs sharing the machine, against
+12.7 minutes for the old search in the CI run of e10fa14.
 
 Comparator offset
 -----------------
@@ -524,8 +547,11 @@ input network and the VGA for 8 ms from 0 V with VREG tied to VDD, loaded by the
 clocks held in the track phase. It then measures the VGA's gain with a 2 us, -15 dBm, 10 MHz tone at each VCMI level,
 with the input network charged to that level as an initial condition. ``cold_ramp`` runs the whole channel for its
 first 20 us from 0 V. ``cold_power_on`` runs the whole channel for 30 us from the state in which VCMI has reached
-``vcmi_start`` (0.55 V), with the coupling capacitors charged to that level and VREG at the supply. These runs were
-made with the first comparator, before the offset resize.
+``vcmi_start`` (0.55 V), with the coupling capacitors charged to that level and VREG at the supply. The figures below
+are from ``make cold-power-on`` on revision e10fa14's cells (resized and drawn comparator, extracted, and the
+integrator with 22.5 pF), which took 0.7, 15.9 and 29.6 minutes of CPU for the three benches on an 8-core machine
+shared with other runs. The first run, with the first comparator and integrator, gave the same ``cold_inputs``
+figures, a VREG slope of 59.5 mV/us and a duty of 33.2 % after the handover.
 
 .. list-table:: Cold power-on, schematic, tt, -15 dBm
    :header-rows: 1
@@ -552,20 +578,20 @@ made with the first comparator, before the offset resize.
      - 0.66 ms, 0.70 ms
      - ``cold_inputs``
    * - VREG slope after the supply ramp, and MAG duty from 10 to 20 us
-     - 59.5 mV/us, 0 %
+     - 39.4 mV/us, 0 %
      - ``cold_ramp``
    * - MAG duty over the first 100 and the last 1,000 samples after the handover
-     - 64 %, 33.2 %
+     - 62 %, 34.9 %
      - ``cold_power_on``
    * - VREG 30 us after the handover
-     - 1.631 V
+     - 1.640 V
      - ``cold_power_on``
 
 The VGA's gain at VREG = VDD is -7.3, 0.4, 7.1, 12.6, 16.4 and 20.0 dB at a VCMI of 0.44, 0.48, 0.52, 0.56, 0.60
 and 0.70 V. From 0 V, MAG stays low from the end of the supply ramp, and VREG rises at the integrator's current limit,
 so it stands near the supply long before the VGA can pass a signal. From the handover the duty enters the band within
-2 us. Every 100-sample window from then on reads 26 to 44 %, and the three 1,000-sample spans read 39.3, 33.0 and
-33.2 %. VREG holds 1.60 to 1.65 V, at the top of the integrator's reach. The run ends with VCMI at 0.567 V, so the
+2 us. Every 100-sample window from then on reads 27 to 49 %, and the three 1,000-sample spans read 42.2, 35.1 and
+34.9 %. VREG holds 1.61 to 1.68 V, at the top of the integrator's reach. The run ends with VCMI at 0.566 V, so the
 lock point's later move towards the ``channel`` bench's VREG of 1.31 V was not simulated.
 
 At tt and -15 dBm the channel is therefore in its band about 0.7 ms after the supply. All but a few microseconds of

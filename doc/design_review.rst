@@ -2,9 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it. Each fault found is kept
-below with its failing case, its severity, the fix and the test or run that covers it. A row marked *waits* is
-covered only once the named part (the AGC monitor) exists, and that part stands in
-``signoff/pending`` until then.
+below with its failing case, its severity, the fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -51,17 +49,17 @@ covered only once the named part (the AGC monitor) exists, and that part stands 
      - serious
      - Every matched device is budgeted, latch devices are 20 um2 or more and VCMC is low so that Vov/Vds stays
        near 1.
-     - Rows offset_pos, offset_zero, offset_neg, resolve and power, run now on the schematic. Resolve and power
-       are met. The offset rows are not (sigma 7.99, 10.84 and 7.61 mV at tt in the last CI run) and stand open. The
-       VCMC of 1.0 V that the ff_hot corner needs for regeneration is the likely cause (not isolated by a run). Resolve on the extracted layout *waits* for the drawn core.
+     - Rows offset_pos, offset_zero, offset_neg, resolve and power, on the extracted comparator. The first
+       comparator missed the offset rows (7.99, 10.84 and 7.61 mV), and the clock switches and input pair were
+       moved and resized (design notes, comparator offset). Covered now.
    * - DR6
      - Both planted circuit faults sat in the drawn core, so once the core is extracted a schematic patch either
        changes nothing or breaks the extraction match.
      - serious
      - One fault is in the ladder, which stays schematic (RH and RL exchanged). The R1/R2 fault patches the
        schematic now and will patch the layout script once the core is drawn.
-     - The faults check. The R1/R2 fault is caught by row null and the ladder fault by row quantization, both on
-       the schematic. The layout half *waits* for the drawn core.
+     - The faults check. The R1/R2 fault, which patches the schematic and the layout script, is caught by row null
+       on the extracted converter and the ladder fault by row quantization. Covered now.
    * - DR7
      - A power-up from VREG at a rail needs 6,000 to 14,000 periods, beyond the 30-minute run limit, and the run
        times summed past the CI budget.
@@ -169,7 +167,8 @@ covered only once the named part (the AGC monitor) exists, and that part stands 
        speed bench finds the trip point after each history, prints the shift as ``memory_mv`` and times resolve
        from the probe's STROBE edge. The memory was 3.1 mV at ss_cold on the first comparator and is 1.9 mV on the
        resized one.
-     - Rows resolve, offset_pos, offset_zero and offset_neg. Covered now on the schematic.
+     - Rows resolve, offset_pos, offset_zero and offset_neg, on the extracted comparator. The offset search's
+       histories were later found to flatter the offsets (DR42). Covered now.
    * - DR20
      - The converter staircase sat 20 mV from fixed thresholds (lost at ss_cold_reslow and in mismatch sample 7),
        started from a different state at each corner, and read the duty as MAG's time above VDD/2. Every MAG toggle
@@ -179,7 +178,7 @@ covered only once the named part (the AGC monitor) exists, and that part stands 
        each window starting near its settled state. The null is in counted duty, the charge per toggle is measured
        from two windows of equal duty, and a settling ratio outside 0 to 0.9 voids the run.
      - Rows null and null_mismatch (all 30 samples measured); the converter tests in ``tests/test_measure.py``.
-       Covered now on the schematic; the extracted layout *waits* for the drawn core.
+       Covered now on the extracted converter.
    * - DR21
      - The ladder taps sagged within each period as the sampling capacitors' charge landed on them: rh - rl fell
        from 88.0 mV at the sample to 85.2 mV at STROBE at tt, more than half the 5 mV guard.
@@ -356,3 +355,13 @@ covered only once the named part (the AGC monitor) exists, and that part stands 
      - The response is simulated over the whole reach, and a loop with no lock point or no unity crossing leaves
        only its phase margin unprinted, which fails that row, while the settling figure stands.
      - The faults check: ``settle_us`` 400 us under the fault at every corner. Covered now.
+   * - DR42
+     - The offset search made every probe above the threshold follow -200 mV and every probe below follow +200 mV.
+       The trip point moves against the last decision by about 1.1 mV, so that history helped each probe and the
+       search read the trip point nearer the threshold by half the memory. In the CI run of e10fa14, 11 of 30
+       samples of the +90 mV comparator read -0.075 mV, and the sigmas read 3.18, 2.12 and 2.64 mV.
+     - serious
+     - Each trip point is found after a -200 mV level at all three comparators and again after +200 mV, and the
+       offset is the mean of the two; the bench prints the difference as ``memory_*_mv``. The 30-sample run at tt
+       reads 3.49, 2.55 and 3.95 mV.
+     - Rows offset_pos, offset_zero and offset_neg; the comparator offsets of the ``loop_model`` bench. Covered now.

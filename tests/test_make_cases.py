@@ -222,3 +222,101 @@ def test_probes_then_the_record():
     after = time >= place
     assert np.allclose(values[after], record_values[chosen], rtol=1e-3, atol=1e-6)
     assert np.allclose(time[after], place + np.arange(np.count_nonzero(chosen)) * 1e-9, atol=1e-15)
+
+
+# monitor streams
+
+def monitor_files():
+    comments, sign, mag = make_cases.read_stream(CASES / "monitor_windows.hex")
+    _, samples, rows = make_cases.read_expected(CASES / "monitor_windows_expected.txt")
+    return comments, sign, mag, samples, rows
+
+
+def test_monitor_cases_are_the_generator_output(tmp_path):
+    make_cases.main([str(tmp_path), "--only", "monitor_windows", "--only", "monitor_reset"])
+    for name in ("monitor_windows.hex", "monitor_windows_expected.txt", "monitor_reset.hex"):
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+
+
+def test_monitor_stream_is_stable_for_its_seed_names():
+    name, mag_seed, sign_seed, blocks, tail = make_cases.MONITOR[0]
+    sign, mag = make_cases.monitor_stream(mag_seed, sign_seed, blocks, tail)
+    again = make_cases.monitor_stream(mag_seed, sign_seed, blocks, tail)
+    assert np.array_equal(sign, again[0]) and np.array_equal(mag, again[1])
+    other = make_cases.monitor_stream("other-mag", "other-sign", blocks, tail)
+    assert not np.array_equal(mag, other[1]) and not np.array_equal(sign, other[0])
+
+
+@pytest.mark.parametrize("name, mag_seed, sign_seed, blocks, tail", make_cases.MONITOR + make_cases.MONITOR_RESET)
+def test_monitor_stream_holds_its_block_counts(name, mag_seed, sign_seed, blocks, tail):
+    comments, sign, mag = make_cases.read_stream(CASES / f"{name}.hex")
+    assert comments[0] == make_cases.written_by(name)
+    assert mag.size == len(blocks) * 1024 + tail
+    assert list(mag[:len(blocks) * 1024].reshape(-1, 1024).sum(axis=1)) == blocks
+    assert not mag[len(blocks) * 1024:].any()
+    # SIGN is drawn apart from MAG, so both levels meet both MAG levels
+    for level in (0, 1):
+        assert 0.4 < sign[mag == level].mean() < 0.6
+
+
+def test_monitor_band_is_the_rtl_band():
+    # the model's band, 36.8 +/- 2.5 % of 4,096, holds exactly the counts between the RTL's parameters
+    rtl = (ROOT / "rtl" / "agc_monitor.sv").read_text()
+    low = int(re.search(r"BAND_LO = (\d+)", rtl).group(1))
+    high = int(re.search(r"BAND_HI = (\d+)", rtl).group(1))
+    counts = np.arange(4097)
+    mag = np.zeros((4096, counts.size))
+    for column, count in enumerate(counts):
+        mag[:count, column] = 1
+    duty, _ = make_cases.loop.window_duty(mag)
+    inside = np.abs(duty[0] - make_cases.loop.TARGET) <= make_cases.loop.BAND
+    assert (low, high) == (1405, 1609)
+    assert np.array_equal(counts[inside], np.arange(low, high + 1))
+
+
+def test_monitor_expected_windows_follow_the_stream():
+    comments, sign, mag, samples, rows = monitor_files()
+    assert samples == mag.size
+    ends, counts, in_band, lock = rows.T
+    assert np.array_equal(ends, np.arange(4096, mag.size + 1, 1024))
+    assert ends[-1] < samples
+    totals = np.concatenate([[0], np.cumsum(mag)])
+    assert np.array_equal(counts, totals[ends] - totals[ends - 4096])
+    assert np.array_equal(in_band, (counts >= 1405) & (counts <= 1609))
+    assert np.array_equal(lock, in_band & np.concatenate([[0], in_band[:-1]]))
+
+
+def test_monitor_windows_hit_each_band_edge_and_the_extremes():
+    *_, rows = monitor_files()
+    counts = list(rows[:, 1])
+    for count in (1404, 1405, 1609, 1610, 0, 4096):
+        assert count in counts, count
+
+
+def test_monitor_lock_is_acquired_held_lost_and_acquired_again():
+    *_, rows = monitor_files()
+    in_band, lock = rows[:, 2], rows[:, 3]
+    before = np.concatenate([[0], lock[:-1]])
+    acquired = np.nonzero((before == 0) & (lock == 1))[0]
+    lost = np.nonzero((before == 1) & (lock == 0))[0]
+    assert np.any((before == 1) & (lock == 1))
+    assert lost.size >= 2 and acquired.size >= 2
+    assert acquired[0] < lost[0] < acquired[-1]
+    # lock is lost at each band edge: one count above the upper and one below the lower
+    assert {1610, 1404} <= set(rows[lost, 1])
+    # a window in band after one out of it does not lock
+    assert np.any((in_band == 1) & (np.concatenate([[0], in_band[:-1]]) == 0) & (lock == 0))
+
+
+def test_monitor_window_newest_samples_are_high_at_some_ends():
+    # a window that drops its newest sample then counts one less at those ends
+    _, _, mag, _, rows = monitor_files()
+    assert np.count_nonzero(mag[rows[:, 0] - 1]) >= 3
+
+
+def test_monitor_reset_stream_reaches_two_window_ends():
+    name, mag_seed, sign_seed, blocks, tail = make_cases.MONITOR_RESET[0]
+    _, _, mag = make_cases.read_stream(CASES / f"{name}.hex")
+    ends, counts, in_band, lock = make_cases.monitor_windows(mag)
+    assert np.count_nonzero(ends < mag.size) >= 2
+    assert lock.any()

@@ -8,7 +8,12 @@ import zlib
 
 import numpy as np
 
-CASES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tests", "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import loop  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
 
 STEP = 1e-9
 BAND = (2e6, 40e6)
@@ -50,6 +55,33 @@ PROBES = [
     ("quantizer_probe", 0.2e-6, "NPRPNRNPFPNF", 4.4e-9, 90e-3, "if_m20dbm_c", (0.4e-6, 1.47e-6), 0.33e-6),
 ]
 RAMP_HALF = 3e-9
+
+BLOCK = 1024
+
+# name, seed names of the MAG placement and of SIGN, MAG-high samples in each 1,024-sample block, then samples with
+# MAG low after the last block, so that the last window ends inside the stream
+# window j covers blocks j to j + 3, and the windows of monitor_windows hit these cases
+#   count 1404, one below the band          1, 10
+#   count 1405, the lower edge              2, 5, 11, 15
+#   count 1609, the upper edge              4, 7, 8, 16
+#   count 1610, one above the band          6
+#   lock acquired                           3
+#   lock held                               4, 5, 9, 30
+#   lock lost above and below the band      6, 10, 17
+#   lock acquired again                     8, 16, 29
+#   in band after a window out, no lock     2, 7, 11, 13, 15, 28
+#   full window (4096) and empty window     20, 24
+MONITOR = [
+    ("monitor_windows", "monitor-mag", "monitor-sign", [
+        400, 300, 250, 250, 604, 301, 345, 359, 400, 506, 344, 359, 298, 403, 345, 654, 98,
+        203, 450, 858, 1024, 1024, 1024, 1024, 0, 0, 0, 0, 377, 377, 376, 377, 380, 370,
+    ], 64),
+]
+
+# the reset test's own stream, in band from the first window, so lock rises at its second
+MONITOR_RESET = [
+    ("monitor_reset", "monitor-reset-mag", "monitor-reset-sign", [377, 377, 376, 377, 380, 370], 64),
+]
 
 
 def seed(name):
@@ -362,8 +394,106 @@ def read_patterns(path):
     return comments, {node: (np.array(t), np.array(v)) for node, (t, v) in sources.items()}
 
 
+def monitor_stream(mag_seed, sign_seed, blocks, tail):
+    """SIGN and MAG of each sample: each block's MAG-high samples placed by a generator seeded by the CRC-32 of
+    mag_seed, then tail samples with MAG low; SIGN from its own generator."""
+    rng = np.random.default_rng(seed(mag_seed))
+    mag = np.zeros(len(blocks) * BLOCK + tail, dtype=int)
+    for index, high in enumerate(blocks):
+        if not 0 <= high <= BLOCK:
+            raise ValueError(f"block {index} cannot hold {high} of {BLOCK} samples high")
+        mag[index * BLOCK + rng.choice(BLOCK, high, replace=False)] = 1
+    sign = np.random.default_rng(seed(sign_seed)).integers(0, 2, mag.size)
+    return sign, mag
+
+
+def monitor_windows(mag):
+    """End, MAG count, in-band flag and lock of each window, from the loop model's window counter; lock needs this
+    window and the one before it in the band."""
+    duty, ends = loop.window_duty(mag)
+    counts = np.rint(duty * loop.WINDOW / 100).astype(int)
+    in_band = np.abs(duty - loop.TARGET) <= loop.BAND
+    lock = in_band & np.concatenate([[False], in_band[:-1]])
+    return ends, counts, in_band.astype(int), lock.astype(int)
+
+
+def write_stream(path, comments, sign, mag):
+    lines = [f"// {line}" for line in comments]
+    lines += [f"{2 * s + m:x}" for s, m in zip(sign, mag)]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def stream_comments(name, mag_seed, sign_seed, blocks, tail):
+    return [
+        written_by(name),
+        "SIGN and MAG of the AGC monitor, one sample a line as the hex digit {SIGN, MAG}, sample 0 on the inputs at "
+        "the first rising clock edge with rst low",
+        f"MAG high in each {BLOCK}-sample block: {' '.join(str(high) for high in blocks)}, then {tail} samples with "
+        f"MAG low, seed names {mag_seed} (MAG placement) and {sign_seed} (SIGN)",
+    ]
+
+
+def write_monitor(folder, name, mag_seed, sign_seed, blocks, tail):
+    sign, mag = monitor_stream(mag_seed, sign_seed, blocks, tail)
+    ends, counts, in_band, lock = monitor_windows(mag)
+    if ends[-1] >= mag.size:
+        raise ValueError(f"the window ending at sample {ends[-1]} needs a sample after it in the stream")
+    stream = os.path.join(folder, name + ".hex")
+    write_stream(stream, stream_comments(name, mag_seed, sign_seed, blocks, tail), sign, mag)
+
+    lines = [
+        f"// {written_by(name)}",
+        f"// windows of {name}.hex from model.loop.window_duty, in band at {loop.TARGET:g} +/- {loop.BAND:g} % "
+        f"duty, locked when this window and the one before it are in band",
+        "// the stream's length, then end (the sample on the inputs at the edge that sets valid), count, in_band and "
+        "lock of each window",
+        f"samples {mag.size}",
+    ]
+    lines += [f"{end} {count} {inside} {locked}" for end, count, inside, locked in zip(ends, counts, in_band, lock)]
+    expected = os.path.join(folder, name + "_expected.txt")
+    with open(expected, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return [stream, expected]
+
+
+def write_monitor_reset(folder, name, mag_seed, sign_seed, blocks, tail):
+    sign, mag = monitor_stream(mag_seed, sign_seed, blocks, tail)
+    path = os.path.join(folder, name + ".hex")
+    write_stream(path, stream_comments(name, mag_seed, sign_seed, blocks, tail), sign, mag)
+    return path
+
+
+def read_stream(path):
+    """Comment lines, SIGN and MAG of a stream written by write_stream."""
+    comments, values = [], []
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("//"):
+                comments.append(line[2:].strip())
+            else:
+                values.append(int(line, 16))
+    values = np.array(values)
+    return comments, values >> 1, values & 1
+
+
+def read_expected(path):
+    """Comment lines, stream length and the (end, count, in_band, lock) rows of an expected file."""
+    comments, samples, rows = [], None, []
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("//"):
+                comments.append(line[2:].strip())
+            elif line.startswith("samples "):
+                samples = int(line.split()[1])
+            else:
+                rows.append([int(field) for field in line.split()])
+    return comments, samples, np.array(rows)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the IF records and converter patterns")
+    parser = argparse.ArgumentParser(description="write the IF records, converter patterns, quantizer probes and "
+                                                 "monitor streams")
     parser.add_argument("folder", nargs="?", default=CASES)
     parser.add_argument("--only", action="append", metavar="NAME", help="write this case alone; can repeat")
     args = parser.parse_args(argv)
@@ -371,6 +501,8 @@ def main(argv=None):
     cases = {entry[0]: (write_record, entry) for entry in RECORDS}
     cases.update({entry[0]: (write_patterns, entry) for entry in PATTERNS})
     cases.update({entry[0]: (write_probe, entry) for entry in PROBES})
+    cases.update({entry[0]: (write_monitor, entry) for entry in MONITOR})
+    cases.update({entry[0]: (write_monitor_reset, entry) for entry in MONITOR_RESET})
     unknown = set(args.only or []) - set(cases)
     if unknown:
         parser.error(f"no case named {', '.join(sorted(unknown))}; cases are {', '.join(cases)}")
@@ -378,8 +510,9 @@ def main(argv=None):
     os.makedirs(args.folder, exist_ok=True)
     for name in args.only or cases:
         write, entry = cases[name]
-        path = write(args.folder, *entry)
-        print(f"wrote {path} ({os.path.getsize(path) / 1e6:.2f} MB)")
+        paths = write(args.folder, *entry)
+        for path in paths if isinstance(paths, list) else [paths]:
+            print(f"wrote {path} ({os.path.getsize(path) / 1e6:.2f} MB)")
     return 0
 
 

@@ -1,0 +1,30 @@
+export DESIGN_NAME = agc_monitor
+export PLATFORM = sky130hd
+
+MONITOR_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
+export VERILOG_FILES = $(MONITOR_FLOW)/../rtl/agc_monitor.sv
+export SDC_FILE = $(MONITOR_FLOW)/agc_monitor.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# adders mapped to the kit's full-adder cells ripple through the window sum and miss setup at the slow corner
+export ADDER_MAP_FILE :=
+
+# both corners
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# floorplan
+export DIE_AREA = 0 0 120 120
+export CORE_AREA = 10 10 110 110
+
+# spread cells apart so that detailed routing starts with fewer met1 shorts
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# timing repair waits for the tree, from whose mean arrival the port delays count
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(MONITOR_FLOW)/post_cts.tcl
+export MONITOR_SDC = $(SDC_FILE)
