@@ -70,7 +70,8 @@ rreg vreg vreg_h 1k
 .control
 set num_threads=1
 save v(ph2) v(mag) v(vcp) v(vcn) i(vconv)
-tran 1n 2.84u
+* windows a and b, which place the null; the loop model runs this deck to 2.84 us for window c
+tran 1n 2.09u
 set wr_singlescale
 set wr_vecnames
 wrdata converter.txt v(ph2) v(mag) v(vcp) v(vcn) i(vconv)

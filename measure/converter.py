@@ -163,6 +163,18 @@ def charge_per_toggle(rate_one, diff_one, rate_two, diff_two, gain, current, per
     return (diff_one - diff_two) / (gain * (rate_one - rate_two)) * current * period
 
 
+def window_figures(labels, duty, rate, settled, ratio):
+    figures = []
+    for label in labels:
+        figures += [
+            (f"duty_{label}_pct", duty[label]),
+            (f"toggles_{label}", rate[label]),
+            (f"diff_{label}_mv", settled[label] * 1e3),
+            (f"settle_ratio_{label}", ratio[label]),
+        ]
+    return figures
+
+
 def measure(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.converter",
                                      description="converter null from flip-flop patterns of known counted duty")
@@ -173,9 +185,19 @@ def measure(argv=None):
     parser.add_argument("--plus", default="vcp")
     parser.add_argument("--minus", default="vcn")
     parser.add_argument("--supply", default="i(vconv)", help="vector of the converter's supply current")
+    parser.add_argument("--windows", nargs="+", metavar="LABEL",
+                        help="windows measured, by label (default: all); the first two place the null, and a third "
+                             "that shares one of their duties gives the charge per toggle")
     args = parser.parse_args(argv)
 
     windows, levels = read_case(args.case)
+    if args.windows:
+        unknown = sorted(set(args.windows) - {window[0] for window in windows})
+        if unknown:
+            raise WaveformError(f"no window {', '.join(unknown)} in {args.case}")
+        windows = [window for window in windows if window[0] in args.windows]
+    if len(windows) < 2:
+        raise WaveformError(f"the null needs two windows, {len(windows)} measured")
     vdd = supply()
     path = os.path.join(run_folder(), args.file)
     time, v = read_wrdata(path, [args.clock, args.mag, args.plus, args.minus, args.supply])
@@ -191,11 +213,16 @@ def measure(argv=None):
         settled[label], ratio[label] = settled_mean(means)
         last[label] = means[-1]
 
-    one, two, three = (window[0] for window in windows)
+    labels = [window[0] for window in windows]
+    one, two = labels[:2]
     estimate, bracketed = null(duty[one], settled[one], duty[two], settled[two])
     estimate_last, _ = null(duty[one], last[one], duty[two], last[two])
+    figures = [("null_pct", estimate), ("null_bracketed", int(bracketed)), ("null_last_pattern_pct", estimate_last)]
+    if len(labels) == 2:
+        return figures + window_figures(labels, duty, rate, settled, ratio)
 
     # window three shares one of the first two windows' duty
+    three = labels[2]
     pair = [label for label in (one, two) if abs(duty[label] - duty[three]) < 1e-9]
     if not pair:
         raise WaveformError(f"window {three} shares neither window's duty ({duty[three]:g} %), "
@@ -206,21 +233,8 @@ def measure(argv=None):
     gain = (settled[two] - settled[one]) / ((duty[two] - duty[one]) / 100)
     charge = charge_per_toggle(rate[same], settled[same], rate[three], settled[three], gain, current, period)
 
-    figures = [
-        ("null_pct", estimate),
-        ("null_bracketed", int(bracketed)),
-        ("null_last_pattern_pct", estimate_last),
-        ("charge_per_toggle_fc", charge * 1e15),
-        ("tail_ua", current * 1e6),
-    ]
-    for label in (one, two, three):
-        figures += [
-            (f"duty_{label}_pct", duty[label]),
-            (f"toggles_{label}", rate[label]),
-            (f"diff_{label}_mv", settled[label] * 1e3),
-            (f"settle_ratio_{label}", ratio[label]),
-        ]
-    return figures
+    figures += [("charge_per_toggle_fc", charge * 1e15), ("tail_ua", current * 1e6)]
+    return figures + window_figures(labels, duty, rate, settled, ratio)
 
 
 if __name__ == "__main__":

@@ -14,6 +14,9 @@ from .blocks import Converter, Integrator, ModelError, Quantizer, Vga
 BOLTZMANN = 1.380649e-23
 CASES = "tests/cases/conv_patterns.sp"
 
+# the converter bench stops after windows a and b; the model needs window c too, for the charge per toggle
+CONVERTER_STOP = "tran 1n 2.09u"
+
 # integrator offset bound: three times the 1.0 mV sigma that the row integrator_offset holds
 OFFSET_BOUND = 3e-3
 LEVELS_DBM = (-20, -10)
@@ -47,8 +50,12 @@ class Simulations:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temperature = float(os.environ["SIGNOFF_TEMP"])
 
-    def deck(self, name, path, params=None):
+    def deck(self, name, path, params=None, replace=None):
         text = spice.assemble(os.path.join(self.root, path), self.header, self.netlist, self.root, params)
+        for old, new in (replace or {}).items():
+            if text.count(old) != 1:
+                raise spice.SimulationError(f"{path}: '{old}' is not one line of the deck")
+            text = text.replace(old, new)
         return spice.run(name, text, self.folder)
 
     def file(self, name):
@@ -64,7 +71,7 @@ class Simulations:
         return states, frequency, impedance / impedance[0]
 
     def converter_bench(self):
-        self.deck("converter", "benches/converter.sp")
+        self.deck("converter", "benches/converter.sp", replace={CONVERTER_STOP: "tran 1n 2.84u"})
         try:
             return dict(converter_bench.measure(["--file", "converter.txt", "--case", CASES]))
         except WaveformError as error:

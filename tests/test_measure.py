@@ -271,6 +271,27 @@ def test_converter_refuses_equal_duties(tmp_path):
     assert_fails(run("converter", tmp_path, *converter_args(case))[0], "the same duty")
 
 
+def test_converter_null_from_the_first_two_windows_alone(tmp_path, monkeypatch):
+    case, levels = pattern_case(tmp_path, [("a", LOW, 3, 0), ("b", HIGH, 4, 3), ("c", GROUPED, 3, 0)])
+    converter_run(tmp_path, levels, charge=0.5e-15)
+    whole = measured(monkeypatch, "converter", tmp_path, *converter_args(case))
+
+    # a record that stops a few samples after window b
+    stop = 2 + len(LOW) * 3 + 3 + len(HIGH) * 4 + 3
+    converter_run(tmp_path, levels[:stop], charge=0.5e-15)
+    short = measured(monkeypatch, "converter", tmp_path, *converter_args(case), "--windows", "a", "b")
+    assert short["null_pct"] == pytest.approx(whole["null_pct"], abs=1e-4)
+    assert "charge_per_toggle_fc" not in short and "duty_c_pct" not in short
+    assert_fails(run("converter", tmp_path, *converter_args(case))[0], "clock edges, 206 needed")
+
+
+@pytest.mark.parametrize("windows, message", [(["a"], "needs two windows"), (["a", "d"], "no window d")])
+def test_converter_window_choice_must_place_a_null(tmp_path, windows, message):
+    case, levels = pattern_case(tmp_path, [("a", LOW, 3, 0), ("b", HIGH, 3, 3), ("c", GROUPED, 3, 0)])
+    converter_run(tmp_path, levels)
+    assert_fails(run("converter", tmp_path, *converter_args(case), "--windows", *windows)[0], message)
+
+
 @pytest.mark.parametrize("how, message", [
     ("missing", "not found"),
     ("counts", "its levels give"),
