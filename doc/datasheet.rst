@@ -282,7 +282,7 @@ in the last column (see `Runs`_).
    * - Loop phase margin
      - steepest lock point, both levels and offset bounds
      - 66.5
-     - 69.1
+     - 69.2
      - 74.1
      - deg
      - model
@@ -290,7 +290,7 @@ in the last column (see `Runs`_).
    * - Loop crossover
      - at the steepest lock point
      - 110
-     - 142
+     - 141
      - 152
      - kHz
      - model
@@ -513,12 +513,12 @@ Runs
      - What it was
    * - CI
      - the whole ``signoff run`` of ``signoff/digitizer.toml`` that ``.ci/run`` made on a fresh clone of revision
-       e10fa14
+       732d52e
    * - power-blocks
-     - ``make power-blocks`` at tt on revision e10fa14's cells: the channel with a zero-volt source in each block's
-       supply, VREG preset to the CI channel run's final 1.307 V, 3 us at -15 dBm
+     - ``make power-blocks`` at tt on the cells of revision 732d52e: the channel with a zero-volt source in each
+       block's supply, VREG preset to the CI channel run's final 1.307 V, 3 us at -15 dBm
    * - cold power-on
-     - ``make cold-power-on`` at tt on revision e10fa14's cells
+     - ``make cold-power-on`` at tt on the cells of revision 732d52e
 
 Curves
 ------

@@ -988,8 +988,8 @@ Model against the transistor loop
 
 ``make loop-check`` runs the model on the channel bench's own IF record from the channel bench's preset VREG at each
 corner, with the block parameters of the same corner, and compares the last 1,000 samples and the final VREG with
-the channel runs. On the runs of the clean-clone CI run of revision 63391a6 (comparator and converter extracted; the
-CI run of 7912cc8 and the ``signoff sim`` runs of the same design gave the same table):
+the channel runs. On the runs of the clean-clone CI run of revision 732d52e (comparator and converter extracted,
+offsets from the two-pass search):
 
 .. list-table::
    :header-rows: 1
@@ -1002,26 +1002,28 @@ CI run of 7912cc8 and the ``signoff sim`` runs of the same design gave the same 
    * - tt
      - 35.5 %
      - 34.7 %
-     - 1.3067 V
+     - 1.3033 V
      - 1.3068 V
    * - ss_cold
      - 35.6 %
      - 34.7 %
-     - 1.0497 V
+     - 1.0473 V
      - 1.0645 V
    * - ff_hot
-     - 34.7 %
+     - 34.6 %
      - 33.9 %
-     - 1.5865 V
+     - 1.5837 V
      - 1.5754 V
 
-Every corner agrees within the 1 point and 20 mV that the check holds. The model reads 0.8 to 0.9 point above the
+Every corner agrees within the 1 point and 20 mV that the check holds. The model reads 0.7 to 0.9 point above the
 transistors at every corner, and device bypass accounts for it: on the 30 us run without bypass (next section) the
-model and the transistors agree within 0.1 point and 1.8 mV. Over the first half microsecond the transistors' VREG
-falls by 11 to 16 mV before it rises, and the model's does not. The channel bench's operating point leaves the
-converter at VCP - VCN = -144 mV (tt), between its two states, and the integrator pulls VREG down until that has
-decayed 0.35 us later. The model starts the converter at its null, so the transistor trajectory lags by about 1 us
-until both meet near 4 us (``doc/loop_check.png``).
+model and the transistors agreed within 0.1 point and 1.8 mV, with the offsets of the earlier one-history search. The
+nominal trip points of the two-pass search (offset search after one history, above) lie 2.6 mV nearer zero on the
+outer comparators at tt than those of the old search, which lowered the model's final VREG by 2 to 4 mV. Over the
+first half microsecond the transistors' VREG falls by 11 to 16 mV before it rises, and the model's does not. The
+channel bench's operating point leaves the converter at VCP - VCN = -144 mV (tt), between its two states, and the
+integrator pulls VREG down until that has decayed 0.35 us later. The model starts the converter at its null, so the
+transistor trajectory lags by about 1 us until both meet near 4 us (``doc/loop_check.png``).
 
 Function rows below the null
 ----------------------------
@@ -1050,3 +1052,34 @@ With the parameters of the ``loop_model`` runs of the CI run of revision 63391a6
 (to -10 dBm) and 49 us (back to -20 dBm), counted to the end of the first window from which every window lies in the
 band, and the window duty from 200 us after each step on stays within 35.4 to 37.0 %. From VREG at 0 V the loop settles within 72 to 82 us at
 every corner and level. The windows are 41 us long, so no settling time can read below that.
+
+AGC monitor timing
+------------------
+
+With the platform's full-adder map, synthesis built the window sum of ``rtl/agc_monitor.sv`` from ripple chains of
+the kit's fa and ha cells, and the path into ``in_band`` missed setup by 1.3 ns at the slow corner (ss_100C_1v60,
+max RC, 5 % derate). Timing repair after the clock tree brought it to -0.84 ns. The flow's configuration now clears
+``ADDER_MAP_FILE``, so that ABC maps the adders itself. That costs about 24 % more cell area and leaves +0.75 ns
+before placement. Padding each cell by two sites in global placement and one in detailed placement gave fewer met1
+shorts at the start of detailed routing and about a quarter less CPU for the flow.
+
+SIGN and MAG change 1.3 to 3.1 ns after CLK rises (VDD/2 crossings of MAG against the clock source in the channel
+runs of the CI run of revision e10fa14: 1.62 to 1.97 ns at tt, 2.45 to 3.05 ns at ss_cold, 1.29 to 1.49 ns at
+ff_hot). A monitor clocked on the rise of CLK would capture them with 1.3 ns of hold margin at ff_hot before its own
+clock tree's insertion delay. The monitor is therefore clocked on the fall of CLK, and its SDC gives SIGN and MAG an
+input delay of 6.0 to 8.5 ns against that edge. With it the routed monitor has 0.30 ns of setup slack at the slow
+corner and 0.29 ns of hold slack at the fast corner (``signoff sim``, ``logic_flow``).
+
+Debian's Icarus 12 (``/usr/bin/iverilog`` on this machine) refuses ``$fgets`` into a string, which both monitor
+benches use to read their case files. The Icarus 13 in ``/usr/local/bin`` takes them, and ``.ci/run`` stops with a
+message when the ``iverilog`` on PATH is older.
+
+Converter bench length
+----------------------
+
+The converter bench's third window (40 % duty with fewer MAG toggles) serves only the loop model's charge per
+toggle, while the null rows take their figure from the first two windows. The bench now stops at 2.09 us, after the
+second window, and its measurement is told to read windows a and b alone (``--windows a b``). The ``loop_model``
+bench runs the same deck on to 2.84 us for the third window. The null is unchanged (36.773, 36.827 and 36.730 % at
+tt, ss_cold and ff_hot against the CI run of e10fa14), and each run takes about a quarter less CPU, over the 38
+converter runs of a whole sign-off run.

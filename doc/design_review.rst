@@ -365,3 +365,12 @@ below with its failing case, its severity, the fix and the test or run that cove
        offset is the mean of the two; the bench prints the difference as ``memory_*_mv``. The 30-sample run at tt
        reads 3.49, 2.55 and 3.95 mV.
      - Rows offset_pos, offset_zero and offset_neg; the comparator offsets of the ``loop_model`` bench. Covered now.
+   * - DR43
+     - SIGN and MAG change 1.3 to 3.1 ns after CLK rises. A monitor clocked on the same edge would capture them
+       with 1.3 ns of hold margin at ff_hot before its clock tree's insertion delay, and an SDC that treated them
+       as flip-flop outputs on the monitor's clock (2 ns late at most) would time a window that the channel does not
+       give.
+     - moderate
+     - The monitor is clocked on the fall of CLK, and its SDC gives SIGN and MAG an input delay of 6.0 to 8.5 ns
+       against that edge, from the MAG edges of the channel runs at every corner.
+     - Rows logic_setup and logic_hold. Covered now.

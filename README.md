@@ -4,13 +4,14 @@ A SKY130 analog macro that digitizes a differential 2 to 40 MHz GNSS IF at 100 M
 magnitude bit (MAG), and holds the MAG duty cycle at 36.8%, the Gaussian probability that |x| exceeds 0.9 sigma.
 The duty target is set by a ratio of two res_high_po resistors (R2/R1 = 7/12) in a current-steering OR of the two
 outer comparators, and a Gm-C integrator on MIM capacitance closes the gain loop. No charge pump and no off-chip
-capacitor is needed. The channel runs from 1.62 to 1.98 V and -40 to 125 C on a 10 uA bench current.
+capacitor is needed. An AGC monitor in SystemVerilog counts MAG over 4,096-sample windows and reports lock. The
+datasheet is `doc/datasheet.rst`.
 
 ```
  INP --+-[25]-+-[25]-+-- INN           +------------------------------------+
        |    VCMI     |                 |  core                              |
-       +-> vga: stage 1 -> stage 2 --->|  3 x (SC sampler, Lewis-Gray       |--> SIGN
-              ^ VREG      ^ VREG       |       comparator, SR latch)        |--> MAG
+       +-> vga: stage 1 -> stage 2 --->|  3 x (SC sampler, Lewis-Gray       |--> SIGN --+
+              ^ VREG      ^ VREG       |       comparator, SR latch)        |--> MAG ---+--> agc_monitor --> LOCK
               |                        |  retiming flip-flops on PH2 fall   |
               |                        |  converter: OR steering, R1/R2,    |
               |                        |  RC load, shared CM resistor       |
@@ -20,98 +21,17 @@ capacitor is needed. The channel runs from 1.62 to 1.98 V and -40 to 125 C on a 
  CLK -> clockgen -> PH1, PH1E, PH2, STROBE      bias <- IBIAS (10 uA from the bench)
 ```
 
-## Results
+## Key parameters
 
-Every figure below is from the whole `signoff run signoff/digitizer.toml` that `.ci/run` made on a fresh clone of
-revision e10fa14, at the corner of its column; the revisions since change only the docs. The comparator and the
-converter are simulated extracted from the drawn layout: the converter as Magic extracts it, the comparator from
-Magic's extraction reduced by `tools/reduce_netlist.py` (parallel fingers merged, couplings under 0.25 fF between
-signal nets split to VSS), which signoff checks against the schematic and Magic's capacitance. The VGA, ladder, bias,
-clock generator and integrator are simulated from their schematics with junction areas and estimated wire loads, and
-the core's own wiring of the decisions as lumped estimates taken from the drawn core's extraction. The loop rows come
-from the model, whose parameters the `loop_model` bench simulates at the same corner. The View column names what a
-row's figure rests on. That run ended SIGNOFF OPEN, with only the logic rows open and the three planted faults
-caught, and the crossings and core configurations SIGNOFF PASS. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
-res and cap high), ff_hot (1.98 V, 125 C, res and cap low). A row marked *open* stands in `signoff/pending` with its
-reason.
-
-| Row | View | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| null | extracted converter | 35.8 to 37.8 % | 36.77 | 36.83 | 36.73 | pass |
-| null_stretch (stretch) | extracted converter | 36.3 to 37.3 % | 36.77 | 36.83 | 36.73 | pass |
-| null_mismatch | extracted converter | 35.8 to 37.8 %, 30 samples at tt | 36.62 to 37.01 | | | pass |
-| null_mismatch_stretch (stretch) | extracted converter | 36.3 to 37.3 %, 30 samples at tt | 36.62 to 37.01 | | | pass |
-| resolve | extracted comparator | 3.0 ns at 1.62 V and -40 C | 1.00 to 1.01 | 1.11 to 1.12 | 0.95 | pass |
-| offset_pos | extracted comparator | sigma 4.0 mV, 30 samples at tt | 3.18 | | | pass |
-| offset_zero | extracted comparator | sigma 4.0 mV, 30 samples at tt | 2.12 | | | pass |
-| offset_neg | extracted comparator | sigma 4.0 mV, 30 samples at tt | 2.64 | | | pass |
-| quantization | schematic front end, extracted comparators | 0 errors of 100 | 0 | 0 | 0 | pass |
-| vga_range | schematic | 16 dB or more | 28.20 | 32.12 | 22.95 | pass |
-| loop_settle | model | 200 us | 81.9 | 81.9 | 81.9 | pass |
-| loop_stability | model | 60 deg or more | 69.1 | 66.5 | 74.1 | pass |
-| model_agreement | model, extracted converter | 0.3 points | 0.17 | 0.20 | 0.19 | pass |
-| power | channel, extracted comparators and converter | 2.0 mW at tt | 1.77 | | | pass |
-| function_typical | channel, extracted comparators and converter | 32.8 to 40.8 % at tt | 36.6 | | | pass |
-| function | channel, extracted comparators and converter | 32.8 to 40.8 % | 34.7 | 34.7 | 33.9 | pass |
-| logic_bench, logic_reset, logic_setup, logic_hold, logic_route | RTL, routed logic | | not built | | | *open* |
-| integrator_offset (project row) | schematic | sigma 1.0 mV, 30 samples at every corner | 0.70 | 0.76 | 0.70 | pass |
-| channel_start (project row) | channel, extracted comparators and converter | 24.8 % or less | 11 | 8 | 13 | pass |
-| powerup_start (project row) | channel, extracted comparators and converter | 48.8 % or more at tt | 71 | | | pass |
-| null_crossings (project row, `signoff/crossings.toml`) | extracted converter | 35.8 to 37.8 % at the two crossings | 36.83 (ss_cold_reslow) | | 36.80 (ff_hot_lowvdd) | pass |
-| decisions (project row, `signoff/core.toml`) | extracted core | 0 wrong outputs of 16 | 0 | 0 | 0 | pass |
-
-The drawn core (`make layout`, picture in `doc/core_layout.png`) passes DRC in KLayout and Magic and LVS in
-`signoff/core.toml`, in 41,191 um2. Each comparator is drawn in five rows about one axis, 80 by 88 um: the sampling
-switches and capacitors, the Lewis-Gray core, the output buffers and SR latch, and the two halves of the retiming
-flip-flop. The three comparators abut on their rails, under the converter's common-centroid R1/R2 array.
-
-Under the planted faults, the ladder's taps exchanged gave 54, 59 and 53 quantization errors at tt, ss_cold and
-ff_hot, the R1/R2 exchange in the schematic and the layout script gave a null of 62.48 to 62.58 % and held the
-model's loop near 63 % (`settle_us` 400 us, the record's length, at every corner), and one R1 unit wired to R2's net
-in the layout script failed LVS. In the same run the quantizer bench measured the sampler's
-aperture at -0.51, -0.94 and -0.23 ns from PH1E's fall through VDD/2, the droop of rh - rl during the decision at
-1.85, 1.42 and 1.88 mV, and the largest error of a sampled value against the ideal at 0.74, 1.69 and 0.47 mV at tt,
-ss_cold and ff_hot, judging 90, 91 and 91 of its 100 samples. The comparator offsets come from a bisection in which
-every probe follows a full-scale decision of the other sign; resolve is taken on the decision after a full-scale
-opposite one, timed from STROBE, and the trip point after a low decision lies -0.8, 1.4 and -1.7 mV from the one
-after a high decision (`memory_mv`).
-
-In the same run the `loop_model` bench found the steepest lock point at -10 dBm at every corner (VGA slope 70, 75
-and 59 dB/V at tt, ss_cold and ff_hot), where the loop crosses over at 142, 152 and 110 kHz, a time constant of 1.1,
-1.0 and 1.5 us. The static error at the lock points, from the OTA's finite gain and the offset at its bounds, lies
-within -0.96 to +0.44 points at tt and ss_cold and -1.30 to +0.20 at ff_hot, and every window of the 32 records per
-corner ends within 34.8 to 37.1 %. The comparator noise, an estimate from `.noise` referred to the VGA output, is 1.38,
-4.38 and 0.97 mV rms at tt, ss_cold and ff_hot (of which the sampled kT/C is 0.25, 0.22 and 0.31 mV), against a signal
-of about 100 mV rms at lock. The integrating capacitance reads 22.6, 25.2 and 20.0 pF and the converter's pole 252,
-318 and 200 ns. On the model the loop agrees with the transistor channel runs within 0.8 to 0.9 point of duty and
-15 mV of VREG (`make loop-check`, `doc/loop_check.png`, design notes), the difference being device bypass in the
-transistor runs.
-
-## Commands
-
-The project needs `signoff`, the sign-off command installed on the design machine, ngspice and the sky130A kit under
-`PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on
-the pending list.
-
-| Command | What it does |
+| Parameter | Value |
 |---|---|
-| `make run` | after `make layout`, the main job: the whole channel at tt, closed loop at -15 dBm from below the band; prints MAG duty (`duty_pct`), VREG (`vreg_end`) and power (`power_mw`) |
-| `make test` | the tests: pytest on the measurement, layout and netlist-reduction code, then `make layout` and `signoff run` of `signoff/digitizer.toml`, `signoff/crossings.toml` and `signoff/core.toml`, after printing `signoff/pending` |
-| `make cases` | rewrites the IF records, the converter patterns and the quantizer's probe record under `tests/cases/` |
-| `make crossings` | the shortest benches at the crossings of the supply, temperature and passive ranges, outside CI |
-| `make cold-power-on` | the cold power-on at tt outside CI: input network, bias and VGA over 8 ms from 0 V, the whole channel over its first 20 us, then the whole channel from VCMI = 0.55 V; prints the time constant, the lock level and its time, and the MAG duty |
-| `make bypass` | the channel bench at tt as it stands (device bypass on), then a copy with bypass off, outside CI |
-| `make channel-30us` | the channel bench at tt for 30 us without device bypass, with the integrator's inputs written out, outside CI |
-| `make loop-check` | after a whole sign-off run, the loop model on the channel bench's record and start at each corner against the channel runs (last 1,000 samples' duty within 1 point, final VREG within 20 mV); writes the trajectories to `build/loop_check/` |
-| `make loop-long` | after a whole sign-off run, the loop model on 2 ms records at each corner: input steps from -20 to -10 dBm and back, and starts from VREG at 0 V |
-| `make plots` | `doc/loop_check.png` from the trajectories of `make loop-check` (matplotlib) |
-| `make layout` | draws the core with `layout/core.py` into `build/gds/` (core, comparator and converter), writes the netlist that LVS compares with the core under `build/lvs/`, and reduces Magic's extraction of the comparator into `build/reduced/` (`signoff/magic.toml`, `tools/reduce_netlist.py`); needs `PYTHON_EXE`, a Python with the klayout module |
-| `signoff run signoff/core.toml` | DRC, LVS and extraction of the drawn core, a short run of its decisions and the planted layout fault |
-
-`.ci/run` installs what the tests use (Debian's make and patch, and the packages of `requirements.txt` in a virtual
-environment under `build/`), draws the core with `make layout` and then calls `make test`. `doc/core_layout.png` is a
-picture of the drawn core, written by `doc/plot_layout.py`, and `doc/loop_check.png` the VREG of the model and of the
-transistor channel runs of the CI run of revision e10fa14, written by `doc/plot_loop.py` from `make loop-check`.
+| Supply | 1.62 to 1.98 V, 1.8 V typical |
+| Temperature | -40 to 125 C |
+| Input | differential IF, flat 2 to 40 MHz, -20 to -10 dBm into the on-chip 50 ohm termination, AC coupled |
+| Sample rate | 100 MS/s from CLK |
+| MAG duty | 36.8 % target (7/19 = 36.84 % by the resistor ratio), 33.9 to 34.7 % closed loop at -15 dBm on transistors |
+| Power | 1.77 mW at tt (limit 2.0 mW), 1.40 mW at ss_cold and 2.33 mW at ff_hot |
+| Bias | 10 uA into IBIAS |
 
 ## Ports
 
@@ -120,19 +40,153 @@ transistor channel runs of the CI run of revision e10fa14, written by `doc/plot_
 | INP, INN | in | IF, AC coupled off chip, -20 to -10 dBm into the on-chip 50 ohm termination |
 | CLK | in | 100 MHz, CMOS levels |
 | IBIAS | in | 10 uA sunk by the channel |
-| SIGN, MAG | out | CMOS levels, change once a period shortly after PH2 falls and hold for a period |
+| SIGN, MAG | out | CMOS levels, change once a period 1.3 to 3.1 ns after CLK rises and hold for a period |
 | VREG | out | gain control voltage, high impedance, for observation |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
+The AGC monitor (`rtl/agc_monitor.sv`) has the ports clk (CLK inverted), rst (synchronous), sign, mag, sign_q, mag_q,
+count (13 bits), valid, in_band and lock. Its ports, parameters, registers and timing are tabled in the datasheet.
+
+## Results
+
+Every figure below is from the whole `signoff run` of each configuration that `.ci/run` made on a fresh clone of
+revision REV, at the corner of its column. The View column names what a row's figure rests on. *Extracted* means
+that the comparator and the converter are simulated as drawn in the core and extracted by Magic (the comparator's
+extraction reduced by `tools/reduce_netlist.py`, which signoff checks against the schematic and Magic's capacitance),
+with the VGA, ladder, bias, clock generator and integrator simulated from their schematics with junction areas and
+estimated wire loads. *Model* means the loop model, whose parameters the `loop_model` bench simulates at the same
+corner. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 125 C, res and cap
+low); the row resolve is taken at 1.62 V and -40 C at each process corner. Status is pass, fail or open, and an open
+row stands in `signoff/pending` with its reason.
+
+| Row | View | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| null | extracted | 35.8 to 37.8 % | 36.77 | 36.83 | 36.73 | pass |
+| null_stretch (stretch) | extracted | 36.3 to 37.3 % | 36.77 | 36.83 | 36.73 | pass |
+| null_mismatch | extracted | 35.8 to 37.8 %, 30 samples at tt | 36.62 to 37.02 | | | pass |
+| null_mismatch_stretch (stretch) | extracted | 36.3 to 37.3 %, 30 samples at tt | 36.62 to 37.02 | | | pass |
+| resolve | extracted | 3.0 ns or less, at 1.62 V and -40 C | 1.00 to 1.01 | 1.11 to 1.12 | 0.95 | pass |
+| offset_pos | extracted | sigma 4.0 mV or less, 30 samples at tt | 3.49 | | | pass |
+| offset_zero | extracted | sigma 4.0 mV or less, 30 samples at tt | 2.55 | | | pass |
+| offset_neg | extracted | sigma 4.0 mV or less, 30 samples at tt | 3.95 | | | pass |
+| quantization | extracted | 0 errors of 100 samples | 0 | 0 | 0 | pass |
+| vga_range | schematic | 16 dB or more | 28.20 | 32.12 | 22.95 | pass |
+| loop_settle | model | 200 us or less | 81.9 | 81.9 | 81.9 | pass |
+| loop_stability | model | 60 deg or more | 69.2 | 66.5 | 74.1 | pass |
+| model_agreement | model, extracted | 0.3 points or less | 0.17 | 0.20 | 0.19 | pass |
+| power | extracted | 2.0 mW or less at tt | 1.77 | | | pass |
+| function_typical | extracted | 32.8 to 40.8 % at tt | 36.6 | | | pass |
+| function | extracted | 32.8 to 40.8 % | 34.7 | 34.7 | 33.9 | pass |
+| logic_bench | RTL | 0 failures | 0 | | | pass |
+| logic_reset | RTL | 0 unknown outputs | 0 | | | pass |
+| logic_setup | routed monitor, slow and fast corners | 0 ns or more | 0.297 (slow) | | | pass |
+| logic_hold | routed monitor, slow and fast corners | 0 ns or more | 0.288 (fast) | | | pass |
+| logic_route | routed monitor | 0 violations | 0 | | | pass |
+| integrator_offset (project row) | schematic | sigma 1.0 mV or less, 30 samples at every corner | 0.70 | 0.76 | 0.70 | pass |
+| channel_start (project row) | extracted | 24.8 % or less | 11 | 8 | 13 | pass |
+| powerup_start (project row) | extracted | 48.8 % or more at tt | 71 | | | pass |
+| null_crossings (project row, `signoff/crossings.toml`) | extracted | 35.8 to 37.8 % at the two crossings | 36.83 (ss_cold_reslow) | | 36.80 (ff_hot_lowvdd) | pass |
+| decisions (project row, `signoff/core.toml`) | extracted core | 0 wrong outputs of 16 | 0 | 0 | 0 | pass |
+| cpu-budget (project row) | whole sign-off run | 200 core-minutes on the slower machine | CPUFIGURE | | | open |
+
+The logic rows stand at one corner: the monitor's RTL has no process corner, and its flow script times the slow
+(ss_100C_1v60, max RC) and fast (ff_n40C_1v95, min RC) corners itself. Setup slack at the fast corner is 1.155 ns and
+hold slack at the slow corner 0.786 ns; the routed monitor holds 591 cells in 5,727 um2 of a 9,774 um2 core (58.6 %).
+
+Under the planted faults, the R1/R2 exchange in the schematic and the layout script gave a null of 62.48 to 62.58 %
+and held the model's loop near 63 % (`settle_us` 400 us, the record's length, at every corner), the ladder's taps
+exchanged gave 2 wrong MAG outputs of 16 in the drawn core's decisions at every corner, one R1 unit wired to R2's
+net in the layout script failed LVS, and the monitor with a 4,095-sample window gave 10 failures in its bench.
+In the same run the quantizer bench measured the sampler's aperture at -0.51, -0.94 and -0.23 ns from PH1E's fall
+through VDD/2, the droop of rh - rl during the decision at 1.85, 1.42 and 1.88 mV, and the largest error of a
+sampled value against the ideal at 0.74, 1.69 and 0.47 mV at tt, ss_cold and ff_hot, judging 90, 91 and 91 of its
+100 samples. Each comparator trip point is the mean of the trip points after a -200 mV and a +200 mV decision, which
+differ by 0.6 to 1.4 mV over the 30 samples (`memory_*_mv`), and the mean trip points of the +90 mV and -90 mV
+comparators lie 3.4 and 2.2 mV inside their thresholds, nearer zero. Resolve is taken on the decision after a full-scale
+opposite one, timed from STROBE.
+
+In the same run the `loop_model` bench found the steepest lock point at -10 dBm at every corner (VGA slope 70, 75
+and 59 dB/V at tt, ss_cold and ff_hot), where the loop crosses over at 141, 152 and 110 kHz. The static error at the
+lock points, from the OTA's finite gain and the offset at its bounds, lies within -0.96 to +0.44 points at tt and
+ss_cold and -1.29 to +0.20 at ff_hot, and every window of the 32 records per corner ends within 34.9 to 37.1 %. The
+comparator noise, an estimate from `.noise` referred to the VGA output, is 1.38, 4.38 and 0.97 mV rms at tt,
+ss_cold and ff_hot (of which the sampled kT/C is 0.25, 0.22 and 0.31 mV), against a signal of about 100 mV rms at
+lock. The integrating capacitance reads 22.6, 25.2 and 20.0 pF and the converter's pole 252, 318 and 200 ns. On the
+model the loop agrees with the transistor channel runs within 0.7 to 0.9 point of duty and 17 mV of VREG
+(`make loop-check`, `doc/loop_check.png`), the difference being device bypass in the transistor runs (design notes).
+
+## Benches
+
+| Bench | Stimulus | Figures printed | Rows judged |
+|---|---|---|---|
+| `channel` | whole channel, VREG set by a gain search for 2 dB (about 10 % duty), then the closed loop for 15 us on the -15 dBm record a | `duty_pct` (last 1,000 samples), `start_duty_pct` (first 100), `power_mw` (5 to 15 us), `vreg_end` | function, power, channel_start |
+| `powerup` | whole channel with VREG above the band, a 0.5 us supply dip to 1.0 V and a 1 us ramp, then 16 us on the -15 dBm record b | `duty_pct`, `start_duty_pct`, `vreg_end` | function_typical, powerup_start |
+| `quantizer` | VGA, ladder, clock generator and core with VREG held for about 100 mV rms, aperture probes and 100 samples of the -20 dBm record | `errors`, `judged`, `aperture_ns`, `droop_mv`, `sample_error_mv` | quantization |
+| `converter` | extracted converter behind its retiming flip-flops, driven by digital patterns of 32 % and 40 % MAG duty at the IF's toggle rates, 2.09 us | `null_pct`, `null_bracketed`, each window's settled output | null, null_stretch, null_mismatch, null_mismatch_stretch |
+| `comparator_offset` | three comparators on the ladder, a full-scale level and then a probe in each 17 ns run; seven steps after a -200 mV level and four after +200 mV | `offset_*_mv` (the mean of the two trip points), `memory_*_mv` | offset_pos, offset_zero, offset_neg |
+| `comparator_speed` | the same comparators at 1.62 V and -40 C, trip points after each history, then a probe 1 mV beyond, timed from STROBE | `resolve_ns`, `memory_mv` | resolve |
+| `vga` | VGA with its loads, the integrator's reach from a DC sweep, AC gain over it | `gain_range_db`, `vreg_min`, `vreg_max` | vga_range |
+| `integrator` | OTA loaded as in the channel, DC sweeps and AC | `offset_mv`, `gm_us`, `gain_db`, `iout_max_ua` | integrator_offset |
+| `loop_model` | block decks at the corner (VGA gain, converter states and impedance, integrator DC and AC, comparator noise, the converter and offset decks), then the model on 32 records of 400 us | `settle_us`, `phase_margin_deg`, `null_agreement_pts`, lock points, comparator noise | loop_settle, loop_stability, model_agreement |
+| `logic_bench` | the monitor in Icarus on `monitor_windows.hex`, 34,880 samples, 31 windows | `failures`, `windows` | logic_bench |
+| `logic_reset` | the monitor from power-up, unknown inputs during reset, 6,208 samples of `monitor_reset.hex` | `unknowns` | logic_reset |
+| `logic_flow` | the stock OpenROAD flow on sky130hd, then one timing session per corner (ss_100C_1v60 with max RC, ff_n40C_1v95 with min RC) | `setup_slack_ns`, `hold_slack_ns`, `route_violations`, cells, area | logic_setup, logic_hold, logic_route |
+| `converter` (`signoff/crossings.toml`) | the converter bench at the two crossings | `null_pct` | null_crossings |
+| `core` (`signoff/core.toml`) | the extracted core, eight samples through the three comparators to SIGN and MAG | `errors` | decisions |
+
+## Commands
+
+The project needs `signoff`, the sign-off command installed on the design machine, with ngspice, Magic, netgen,
+KLayout, Icarus Verilog 13, Yosys, OpenROAD and the stock OpenROAD flow (`FLOW_HOME`), and the sky130A kit under
+`PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on
+the pending list.
+
+| Command | What it does |
+|---|---|
+| `make quick` | after `make layout`, the short benches at tt on nominal devices: the monitor's bench and reset test, `vga`, `integrator`, `converter`, `comparator_offset`, `comparator_speed`, `quantizer` and `loop_model` (about 6 minutes) |
+| `make run` | after `make layout`, the main job: the whole channel at tt, closed loop at -15 dBm from below the band; prints MAG duty (`duty_pct`), VREG (`vreg_end`) and power (`power_mw`) |
+| `make test` | the tests: pytest, then `make layout` and `signoff run` of `signoff/digitizer.toml`, `signoff/crossings.toml` and `signoff/core.toml`, after printing `signoff/pending` |
+| `make layout` | draws the core with `layout/core.py` into `build/gds/` (core, comparator and converter), writes the netlist that LVS compares with the core under `build/lvs/`, and reduces Magic's extraction of the comparator into `build/reduced/`; needs `PYTHON_EXE`, a Python with the klayout module |
+| `make flow` | the AGC monitor through the stock OpenROAD flow into `build/flow/`, as the `logic_flow` bench runs it |
+| `make cases` | rewrites every test input under `tests/cases/` |
+| `make crossings` | the shortest benches at the crossings of the supply, temperature and passive ranges, outside CI |
+| `make cold-power-on` | the cold power-on at tt, outside CI (below) |
+| `make power-blocks` | the channel's supply power by block at tt, outside CI |
+| `make bypass` | the channel bench at tt as it stands (device bypass on), then a copy with bypass off, outside CI |
+| `make channel-30us` | the channel bench at tt for 30 us without device bypass, with the integrator's inputs written out, outside CI |
+| `make loop-check` | after a whole sign-off run, the loop model on the channel bench's record and start at each corner against the channel runs (last 1,000 samples' duty within 1 point, final VREG within 20 mV) |
+| `make loop-long` | after a whole sign-off run, the loop model on 2 ms records at each corner: input steps from -20 to -10 dBm and back, and starts from VREG at 0 V |
+| `make plots RUN="..."` | the datasheet's plots in `doc/` from the last whole sign-off run, `make loop-check` and `make layout` (`doc/plots.py`, matplotlib), naming the run under each title |
+| `signoff sim signoff/digitizer.toml BENCH --corner tt` | one bench at one corner while designing |
+
+The decks in `benches/` do not run under a bare ngspice. For each run, signoff writes a deck that starts with the
+corner's model libraries, its temperature and the parameter `{vdd}` (with `.option seed=N` and the mismatch switches
+for a mismatch sample, and the project's `[spec]` options, here `rshunt=1e12`), then includes the netlist of the
+leaf cells that the deck instantiates (schematic or extracted, as `signoff/cells.toml` lists them), and then the
+bench deck itself. It runs ngspice in the run's own folder under `build/signoff/`, with a start-up file that sets
+`ngbehavior=hsa` and one thread, and the measurement scripts named as `post` read the waveforms that the deck wrote
+there (`$SIGNOFF_DIR`). The command benches (`loop_model`, the monitor's benches and its flow) get the same header
+and netlist as files named by `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+
+`.ci/run` checks that the machine's tools are there (Icarus 13 first on PATH), installs Debian's make and patch and
+the packages of `requirements.txt` in a virtual environment under `build/`, draws the core with `make layout` and
+then calls `make test`.
+
+## Run times
+
+RUNTIMES
+
 ## Power-on
 
-From a power-on at 0 V the channel reaches its duty band about 0.7 ms after the supply at tt and -15 dBm (schematic,
-`make cold-power-on` run with the first comparator, before its offset resize and its redraw; not run since). The time is set by the two off-chip 10 nF coupling capacitors, which VCMI charges through about
-60 kohm with a time constant of 1.2 ms. Until VCMI reaches about 0.52 V the VGA's first stage has no headroom, MAG
-stays low and the integrator holds VREG at the supply. The loop locks within a few microseconds after that. Smaller
-coupling capacitors shorten the time in proportion but raise the input's high-pass corner (318 kHz with 10 nF). A
-transformer-coupled input, or a driver whose common mode sits near VCMI (1.19 V), removes the delay. The cold benches
-take about 78 minutes of CPU.
+From a power-on at 0 V the channel reaches its duty band about 0.7 ms after the supply at tt and -15 dBm
+(schematic bias, input network and VGA, `make cold-power-on` on the cells of revision 732d52e). The time is set by the
+two off-chip 10 nF coupling capacitors, which VCMI charges through about 60 kohm with a time constant of 1.17 ms.
+Until VCMI reaches 0.525 V, 0.66 ms after the supply, the VGA's first stage has no headroom, MAG stays low and the
+integrator drives VREG to the supply at 39 mV/us. Handed over from that state, the whole channel enters the band
+within 2 us and reads 34.9 % over the last 1,000 of 3,000 samples. Smaller coupling capacitors shorten the time in
+proportion but raise the input's high-pass corner (318 kHz with 10 nF). A transformer-coupled input, or a driver
+whose common mode sits near VCMI (1.19 V), removes the delay. The three cold benches took 0.7, 15.9 and 29.6 minutes
+of CPU on the 8-core machine, shared with other runs.
 
 ## Blocks
 
@@ -152,21 +206,28 @@ the channel's configurations include, and `core` and `channel` are included by t
 | `integrator` | NMOS-input balanced OTA with low-threshold PMOS mirrors and a 22.5 pF MIM integrating capacitor |
 | `channel` | the top level |
 
+The drawn core (`make layout`, `doc/core_layout.png`) passes DRC in KLayout and Magic and LVS in `signoff/core.toml`,
+in 41,191 um2. Each comparator is drawn in five rows about one axis, 80 by 88 um, and the three comparators abut on
+their rails under the converter's common-centroid R1/R2 array. The AGC monitor (`rtl/agc_monitor.sv`) is routed by
+`flow/run.sh` through the stock flow on sky130hd in a 100 by 100 um core.
+
 ## Verification
 
 The benches are plain ngspice decks in `benches/`. Those that read waveforms write them with `wrdata`, and the
 measurement code in `measure/` turns them into figures (MAG duty, the sampler's aperture and ideal quantization,
 converter null). The code has its own pytest tests in `tests/`, and the test inputs that the project writes (IF
-records, the converter patterns and the quantizer's probe record) are in `tests/cases/` with the generator
-`tools/make_cases.py`. The planted faults are patches in `tests/faults/`. Every simulation runs with a 1 Tohm shunt
-on each node (`rshunt`), without which the channel's operating point at ss_cold is a false one.
+records, converter patterns, the quantizer's probe record and the monitor's streams) are in `tests/cases/` with
+their generator `tools/make_cases.py`. The planted faults are patches in `tests/faults/`, each applied by signoff to
+a copy of the project. Every simulation runs with a 1 Tohm shunt on each node (`rshunt`), without which the
+channel's operating point at ss_cold is a false one. `tests/test_docs.py` builds each document in `doc/` with
+docutils and fails on any warning.
 
 ### Loop model
 
 The loop model (`model/`, numpy and scipy) steps the AGC once a sample on flat 2 to 40 MHz Gaussian records. Each
 block is an equation whose parameters the command bench `loop_model` simulates at the corner, through signoff's
 header and netlist, with the comparator and the converter extracted. The decks are in `benches/loop_model/`, and the
-bench also runs the project's own `converter` and `comparator_offset` decks.
+bench also runs the project's own `converter` (on to its third window) and `comparator_offset` decks.
 
 | Block | Equation | Parameters |
 |---|---|---|
@@ -182,7 +243,7 @@ VREG starting at 0 V and VDD, -20 and -10 dBm, both offset bounds and four recor
 the worst of the linearised loop at the lock points of both levels and both bounds, with the converter's Z(f), the
 integrator's own response and a delay of 1.5 periods. `null_agreement_pts` compares the model's null, from the DC
 states and the toggle charge for the converter bench's own patterns, with the null that the converter deck measures
-in the same run. The bench also prints each lock point's VREG, VGA slope, crossover and static error.
+in the same run.
 
 Comparator noise is an estimate from `.noise` (ngspice has no periodic noise analysis and its devices are silent in
 transient). The sign comparator rests at its balance point with STROBE high, its output noise over the latch's own
@@ -190,34 +251,17 @@ band is referred to the gates through the gain at 1 MHz, then to the VGA output 
 measured in the same deck, and the sampled kT/C of both sampling capacitors is added. The same deck checks that a
 res_high_po makes its 4kTR (`resistor_noise_ratio`) and that an nfet makes noise.
 
-### Transistor runs
+### AGC monitor
 
-Times below are the wall times of each run in the clean-clone CI run of revision e10fa14, where no more runs than
-cores shared the machine, so they stand for CPU time. They depend on the machine and vary on one machine too: on this
-8-core machine `.ci/run` took 22 minutes with runs adding up to 95 minutes, and 23 and 26 minutes with 101 and 117
-run-minutes for revisions 7912cc8 and 63391a6, which differ only in the loop model's code. The work before the loop
-model took 37 minutes and 174 run-minutes on another 8-core machine of the same kind and 19 minutes and 88
-run-minutes on a third. On a machine of the slower kind the runs below would add up to about 190 to 230 minutes, at or
-over the 200 core-minute budget, which stands open in `signoff/pending`. The whole channel costs about 0.45 s of CPU
-per period on this machine.
+The monitor's testbench (`benches/logic/agc_monitor_tb.sv`, Icarus) drives the MAG and SIGN streams of
+`tests/cases/monitor_windows.hex` and checks every output at every clock against the window counts and lock states
+that the generator takes from the loop model's own window counter. Its windows lie one count inside and outside each
+edge of the band (1404, 1405, 1609 and 1610), and lock is acquired, held, lost above and below the band and acquired
+again. The reset test (`benches/logic/agc_monitor_reset_tb.sv`) starts from power-up with unknown inputs during reset
+and counts unknown output bits at every clock over three window ends of its own stream. `flow/run.sh` synthesises,
+places and routes the monitor with the stock flow at the slow and fast corners, times the routed design in one
+OpenROAD session per corner with the kit's extraction rules and the 5 % derate, and reads the route's DRC report and
+antenna count; it fails when a report it reads is missing or cannot be parsed.
 
-| Bench | Simulated | CPU of one run | Runs in CI | CPU in CI |
-|---|---|---|---|---|
-| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 11.0 to 11.9 min | 3 | 34.5 min |
-| `powerup` | whole channel, AC search, then 16 us | 11.9 min | 1 | 11.8 min |
-| `comparator_offset` | eight bisection steps of two periods, each probe after a full-scale decision | 20 to 37 s | 30 (mismatch samples at tt) | 12.7 min |
-| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.84 us (283 samples) | 15 to 24 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 11.6 min |
-| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 89 to 109 s | 6 (3 corners, 3 under the ladder fault) | 9.8 min |
-| `loop_model` | converter, comparator offset, VGA, integrator and noise decks at the corner, then the model | 61 to 77 s | 6 (3 corners, 3 under the R1/R2 fault) | 6.8 min |
-| `comparator_speed` | two eight-step searches after full-scale decisions, then two timed decisions | 63 to 72 s | 3 | 3.3 min |
-| `integrator` | DC and AC | 0 to 3 s | 90 (30 mismatch samples at each corner) | 2.0 min |
-| `vga` | DC and AC | 1 to 2 s | 3 | 0.1 min |
-| `core` (`signoff/core.toml`) | three comparators and the converter, extracted, eight decisions | 34 to 43 s | 3, after DRC, LVS and extraction | 1.9 min |
-| `converter` (`signoff/crossings.toml`) | as above, at the two crossings | 16 to 22 s | 2 | 0.6 min |
-
-The closed-loop runs start last. On a 2-core machine twice as slow as the 117-minute run the other work would take
-about 60 minutes, the four closed-loop runs two rounds of about 30 minutes each, and the fault reruns, crossings and
-core about 20 minutes more, so such a run would take longer than CI's 120 minutes.
-
-The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan in
-`doc/design_review.rst`.
+The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan and of later changes
+in `doc/design_review.rst`.
