@@ -184,7 +184,7 @@ in the last column (see `Runs`_).
      - extracted
      - CI
    * - Comparator resolve time, 1 mV beyond the trip point
-     - after a full-scale opposite decision, from STROBE
+     - 1.62 V and -40 C at each process corner, after a full-scale opposite decision, from STROBE
      - 0.95
      - 1.00
      - 1.12
@@ -365,9 +365,9 @@ Power
      - 1.764
      - 2.0 (limit)
 
-The clock generator exceeds its share by 0.28 mW, because its drivers charge the sampling switches and the
-estimated wire loads of the core's clock lines at every edge. The core's converter current (6.4 uA) is part of the
-core's figure. At the three corners the channel runs read 1.77 mW (tt), 1.40 mW (ss_cold) and 2.33 mW (ff_hot).
+The clock generator draws 0.28 mW more than the 0.30 mW of its budget, and the total stays within the limit. The
+converter's 6.4 uA tail current is part of the core's figure. At the three corners the channel runs read 1.77 mW (tt),
+1.40 mW (ss_cold) and 2.33 mW (ff_hot).
 
 Power-on
 --------
@@ -513,12 +513,12 @@ Runs
      - What it was
    * - CI
      - the whole ``signoff run`` of ``signoff/digitizer.toml`` that ``.ci/run`` made on a fresh clone of revision
-       732d52e
+       431ef8a (the CI run of 732d52e gave the same figures)
    * - power-blocks
-     - ``make power-blocks`` at tt on the cells of revision 732d52e: the channel with a zero-volt source in each
+     - ``make power-blocks`` at tt on the cells of revision 431ef8a: the channel with a zero-volt source in each
        block's supply, VREG preset to the CI channel run's final 1.307 V, 3 us at -15 dBm
    * - cold power-on
-     - ``make cold-power-on`` at tt on the cells of revision 732d52e
+     - ``make cold-power-on`` at tt on the cells of revision 431ef8a
 
 Curves
 ------

@@ -78,15 +78,15 @@ Offset bench search
 -------------------
 
 The ``comparator_offset`` bench voided a sample when q and qb were not complementary in any of its first four
-bisection steps, and its first probe (0 mV) sat on the sign comparator's nominal trip point. The window now lies
-0.025 mV high, so that no probe falls on 0 mV. A probe whose q and qb are not complementary is decided again
-0.025 mV higher and that decision is kept, because q and qb stay equal only within microvolts of the trip point,
-where either branch is right. A second undecided probe, a full-scale decision that goes the wrong way, and a trip
-point in the window's outermost step each print an error line. Each probe then followed -200 mV when it lay above the
-threshold and +200 mV when below, which was meant to report the trip point under the history that works against the
-probe (see the next section for what it did). With the first comparator the 30-sample run at tt gave 7.50, 11.06 and 7.31 mV against 7.99, 10.84 and
-7.61 mV with the old search. With the resized comparator it gives 1.83, 2.63 and 2.07 mV (schematic, ``signoff sim``
-at tt, 30 samples, 48 s of CPU a run with eight steps to 0.2 mV).
+bisection steps, and its first probe (0 mV) sat on the sign comparator's nominal trip point. The window now lies 0.025
+mV high, so that no probe falls on 0 mV. A probe whose q and qb are not complementary is decided again 0.025 mV higher
+and that decision is kept, because q and qb stay equal only within microvolts of the trip point, where either branch
+is right. A second undecided probe, a full-scale decision that goes the wrong way, and a trip point in the window's
+outermost step each print an error line. Each probe then followed -200 mV when it lay above the threshold and +200 mV
+when below, which was meant to report the trip point under the history that works against the probe (see the next
+section for what it did). With the first comparator the 30-sample run at tt gave 7.50, 11.06 and 7.31 mV against 7.99,
+10.84 and 7.61 mV with the old search. With the resized comparator it gives 1.83, 2.63 and 2.07 mV (schematic,
+``signoff sim`` at tt, 30 samples, 48 s of CPU a run with eight steps to 0.2 mV).
 
 A 100 ps step limit matched 20 ps within one bisection step at nominal, at less than half the cost. In mismatch
 sample 21 at tt, however, the +90 mV comparator's trip point from the operating point read 5.45, 8.75, 9.55 and
@@ -111,11 +111,11 @@ comparators and every probe of the second after +200 mV, as a full-scale IF samp
 seven steps to 0.4 mV over +/-25.6 mV and the second four steps over +/-3.2 mV about the first result. The offset is
 the mean of the two and the bench prints their difference as ``memory_*_mv``. With all three comparators after the
 same level, the -90 mV comparator's trip points moved by up to 2.6 mV more than the memory, because the other two
-comparators' last decisions reach it through the shared ladder taps. The old search had given each comparator its
-own history, which no IF sample produces. The 30-sample run at tt (``signoff sim``, extracted comparator) reads 3.49,
-2.55 and 3.95 mV against the 4.0 mV limit, with a memory of 0.6 to 1.4 mV in every sample and mean trip points of
--3.41, -0.04 and +2.22 mV. The run took 22 minutes of CPU for 30 samples with eight runs sharing the machine, against
-12.7 minutes for the old search in the CI run of e10fa14.
+comparators' last decisions reach it through the shared ladder taps. The old search had given each comparator its own
+history, which no IF sample produces. The 30-sample run at tt (``signoff sim``, extracted comparator) reads 3.49, 2.55
+and 3.95 mV against the 4.0 mV limit, with a memory of 0.6 to 1.4 mV in every sample and mean trip points of -3.41,
+-0.04 and +2.22 mV, and the CI run of revision 732d52e read the same sigmas. In that run the 30 runs added up to 18.6
+minutes, against 12.7 minutes for the old search in the CI run of e10fa14 (wall times of single-threaded runs).
 
 Comparator offset
 -----------------
@@ -172,9 +172,10 @@ switch (40/0.5) gave 2.75 mV but adds about 0.2 mW on STROBE, so it was not kept
 clock switch's sensitivity to 0.86 to 1.28 and the total to 3.6 to 4.3 mV, so the latch keeps its sizes.
 
 The resized comparator gives 2.28, 3.08 and 2.48 mV sigma (``comparator_offset`` at tt, 30 samples, schematic, run
-with ``signoff sim``, each probe decided from the operating point; 1.83, 2.63 and 2.07 mV with the search below), and resolve of 1.43 ns at the ss_cold corner and 1.26 ns at ff_hot, both at 1.62 V and -40 C
-(``comparator_speed``, schematic). The outer comparators' nominal trip points moved from plus and minus 1.05 mV to
-plus and minus 2.8 mV beyond their thresholds, because the larger input gate lowers the sampler's gain.
+with ``signoff sim``, each probe decided from the operating point; 1.83, 2.63 and 2.07 mV with the search below), and
+resolve of 1.43 ns at the ss_cold corner and 1.26 ns at ff_hot, both at 1.62 V and -40 C (``comparator_speed``,
+schematic). The outer comparators' nominal trip points moved from plus and minus 1.05 mV to plus and minus 2.8 mV
+beyond their thresholds, because the larger input gate lowers the sampler's gain.
 
 Aperture of the sampler
 -----------------------
@@ -549,9 +550,9 @@ with the input network charged to that level as an initial condition. ``cold_ram
 first 20 us from 0 V. ``cold_power_on`` runs the whole channel for 30 us from the state in which VCMI has reached
 ``vcmi_start`` (0.55 V), with the coupling capacitors charged to that level and VREG at the supply. The figures below
 are from ``make cold-power-on`` on revision e10fa14's cells (resized and drawn comparator, extracted, and the
-integrator with 22.5 pF), which took 0.7, 15.9 and 29.6 minutes of CPU for the three benches on an 8-core machine
-shared with other runs. The first run, with the first comparator and integrator, gave the same ``cold_inputs``
-figures, a VREG slope of 59.5 mV/us and a duty of 33.2 % after the handover.
+integrator with 22.5 pF). The three benches took 0.7, 15.9 and 29.6 minutes, the wall times of single-threaded runs on
+an 8-core machine while other runs shared it. The first run, with the first comparator and integrator, gave the same
+``cold_inputs`` figures, a VREG slope of 59.5 mV/us and a duty of 33.2 % after the handover.
 
 .. list-table:: Cold power-on, schematic, tt, -15 dBm
    :header-rows: 1
@@ -907,12 +908,12 @@ row loop_stability. The worst lock point lies at -10 dBm, where the VGA's contro
 through the RC described below.
 
 The integrator is now 22.5 pF (MIM 106 by 106 um) and its PMOS mirrors are shorter and wider (next section). The
-crossover falls to 142 kHz at tt and 152 kHz at ss_cold, and the margin is 69.1, 66.5 and 74.1 degrees at tt,
-ss_cold and ff_hot (``loop_model`` bench, ``signoff sim``, every lock point at -20 and -10 dBm with the offset at both
+crossover falls to 142 kHz at tt and 152 kHz at ss_cold, and the margin is 69.1, 66.5 and 74.1 degrees at tt, ss_cold
+and ff_hot (``loop_model`` bench, ``signoff sim``, every lock point at -20 and -10 dBm with the offset at both
 bounds). The loop time constant at the steepest lock point is 1.0 to 1.5 us. Halving the converter's load capacitor
-would add about 7 degrees more on the model, but the converter is drawn, so it was left alone. In the model the larger capacitor moves the MAG duty of the channel bench's
-last 1,000 samples by 0.1 to 0.4 point, and the transistor runs read 34.7, 34.7 and 33.9 % against 34.5, 34.8 and
-33.9 % before (``channel`` bench, ``signoff sim`` at each corner).
+would add about 7 degrees more on the model, but the converter is drawn, so it was left alone. In the model the larger
+capacitor moves the MAG duty of the channel bench's last 1,000 samples by 0.1 to 0.4 point, and the transistor runs
+read 34.7, 34.7 and 33.9 % against 34.5, 34.8 and 33.9 % before (``channel`` bench, ``signoff sim`` at each corner).
 
 The first figure of the OTA's phase lag (22 degrees at 200 kHz) came from a deck that drove the OTA through the
 40 kohm and 2 pF with which the ``integrator`` bench stands in for the converter. In the loop that RC is already
@@ -988,8 +989,8 @@ Model against the transistor loop
 
 ``make loop-check`` runs the model on the channel bench's own IF record from the channel bench's preset VREG at each
 corner, with the block parameters of the same corner, and compares the last 1,000 samples and the final VREG with
-the channel runs. On the runs of the clean-clone CI run of revision 732d52e (comparator and converter extracted,
-offsets from the two-pass search):
+the channel runs. On the runs of the clean-clone CI runs of revisions 732d52e and 431ef8a, which gave the same
+figures (comparator and converter extracted, offsets from the two-pass search):
 
 .. list-table::
    :header-rows: 1
@@ -1046,12 +1047,12 @@ from 1.288 V at 5 us to 1.309 V at 15 us and 1.321 V at 30 us. Following that dr
 Long records on the model
 -------------------------
 
-``make loop-long`` runs the model outside CI on one record of 2 ms at each corner: -20 dBm from its lock point, a
-step to -10 dBm at 0.6 ms and back to -20 dBm at 1.2 ms, and three starts from VREG at 0 V at -20, -15 and -10 dBm.
-With the parameters of the ``loop_model`` runs of the CI run of revision 63391a6, every step settles within 45 us
-(to -10 dBm) and 49 us (back to -20 dBm), counted to the end of the first window from which every window lies in the
-band, and the window duty from 200 us after each step on stays within 35.4 to 37.0 %. From VREG at 0 V the loop settles within 72 to 82 us at
-every corner and level. The windows are 41 us long, so no settling time can read below that.
+``make loop-long`` runs the model outside CI on one record of 2 ms at each corner: -20 dBm from its lock point, a step
+to -10 dBm at 0.6 ms and back to -20 dBm at 1.2 ms, and three starts from VREG at 0 V at -20, -15 and -10 dBm. With
+the parameters of the ``loop_model`` runs of the CI run of revision 63391a6, every step settles within 45 us (to -10
+dBm) and 49 us (back to -20 dBm), counted to the end of the first window from which every window lies in the band, and
+the window duty from 200 us after each step on stays within 35.4 to 37.0 %. From VREG at 0 V the loop settles within
+72 to 82 us at every corner and level. The windows are 41 us long, so no settling time can read below that.
 
 AGC monitor timing
 ------------------
@@ -1081,5 +1082,51 @@ The converter bench's third window (40 % duty with fewer MAG toggles) serves onl
 toggle, while the null rows take their figure from the first two windows. The bench now stops at 2.09 us, after the
 second window, and its measurement is told to read windows a and b alone (``--windows a b``). The ``loop_model``
 bench runs the same deck on to 2.84 us for the third window. The null is unchanged (36.773, 36.827 and 36.730 % at
-tt, ss_cold and ff_hot against the CI run of e10fa14), and each run takes about a quarter less CPU, over the 38
-converter runs of a whole sign-off run.
+tt, ss_cold and ff_hot, the same as in the CI run of e10fa14), and each of the 38 converter runs of a whole
+sign-off run takes about a quarter less CPU.
+
+CPU budget
+----------
+
+The budget is 200 core-minutes for the whole sign-off run, counted on the slower of the machines of the kind that
+CI runs on, which takes about twice as long as the faster (88 and 174 run-minutes for the same work on two 8-core
+machines). Run-minutes are the wall times of the single-threaded runs under ``build/signoff/``, from each run's deck
+to its log, summed over a clean-clone CI run in which no more runs than cores shared the machine.
+
+.. list-table:: Clean-clone CI runs on this 8-core machine
+   :header-rows: 1
+
+   * - Revision
+     - Run-minutes
+     - Change to the work
+   * - e10fa14
+     - 95.2
+     - the loop model, no monitor
+   * - 732d52e
+     - 112.6
+     - the monitor's benches and flow (2.6), the two-pass offset search (12.7 to 18.6), the shorter converter bench
+   * - 431ef8a
+     - 94.5
+     - the ladder fault on the drawn core's decisions bench instead of the quantizer
+
+The same work took 109 run-minutes in the run of 732d52e (without its 5.7 minutes of ladder-fault quantizer runs and
+with the 1.7 minutes of core runs that replace them) and 94.5 in the run of 431ef8a, an hour apart on one machine;
+the channel runs alone took 693 to 789 s and 597 to 659 s. Counted on the slower machine the whole run needs about
+190 to 220 core-minutes, so the budget stays open.
+
+Three savings were made and measured:
+
+- The comparator's Magic extraction is reduced before the channel's runs (drawn core, above): a channel run at tt
+  took 21 minutes against 30 with the full extraction.
+- The converter bench stops after the two windows that place the null (converter bench length, above): each of its
+  36 runs takes about a quarter less, 9.7 against 11.6 run-minutes in the runs of 431ef8a and e10fa14.
+- The ladder fault is judged by the drawn core's decisions bench, 2 wrong outputs of 16 at each corner, where it ran
+  the quantizer three times: 1.7 instead of 5.7 run-minutes.
+
+What remains is mostly fixed by rows. In the run of 431ef8a the four closed-loop runs took 43.2 run-minutes, and each
+judges 1,000 samples after a 5 us lead, about three and a half loop time constants at ff_hot. The mismatch runs whose
+sample counts the locked rows set took 27.5 more (comparator offsets 17.0, converter 8.3, integrator 2.2). The offset
+search needs its eleven 17 ns steps at a 20 ps step limit, because one pass reads the trip point nearer the threshold
+by half the memory (offset search after one history, above) and a 50 ps limit moved a trip point by 0.8 mV (offset
+bench search, above). A shorter channel lead, fewer offset steps, a coarser step limit and fewer mismatch samples were
+each weighed and left out, because each would loosen what a row judges.

@@ -66,7 +66,8 @@ below with its failing case, its severity, the fix and the test or run that cove
      - serious
      - No transistor run starts from a rail. Both converter duties go in one run. Run lengths are sized from the
        measured samples per minute, long runs carry ``minutes`` and start first.
-     - CI wall time printed by ``.ci/run``; run times listed in the README. Covered now.
+     - CI wall time printed by ``.ci/run``; run times listed in the README. The 200 core-minutes, counted on the
+       slower machine, are not met and stand open in ``signoff/pending`` (design notes, CPU budget).
    * - DR8
      - A settling figure defined on the mean of 16 records still jitters by 0.5 point and its worst excursion
        reaches 1.9 points against 1.0 left in the budget.

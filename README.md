@@ -50,14 +50,16 @@ count (13 bits), valid, in_band and lock. Its ports, parameters, registers and t
 ## Results
 
 Every figure below is from the whole `signoff run` of each configuration that `.ci/run` made on a fresh clone of
-revision REV, at the corner of its column. The View column names what a row's figure rests on. *Extracted* means
+revision 431ef8a, at the corner of its column. The View column names what a row's figure rests on. *Extracted* means
 that the comparator and the converter are simulated as drawn in the core and extracted by Magic (the comparator's
 extraction reduced by `tools/reduce_netlist.py`, which signoff checks against the schematic and Magic's capacitance),
 with the VGA, ladder, bias, clock generator and integrator simulated from their schematics with junction areas and
 estimated wire loads. *Model* means the loop model, whose parameters the `loop_model` bench simulates at the same
 corner. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 125 C, res and cap
 low); the row resolve is taken at 1.62 V and -40 C at each process corner. Status is pass, fail or open, and an open
-row stands in `signoff/pending` with its reason.
+row stands in `signoff/pending` with its reason. That run ended SIGNOFF PASS for `signoff/digitizer.toml`,
+`signoff/crossings.toml` and `signoff/core.toml`, with every planted fault caught, and the project's own row
+cpu-budget stands open.
 
 | Row | View | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -87,7 +89,7 @@ row stands in `signoff/pending` with its reason.
 | powerup_start (project row) | extracted | 48.8 % or more at tt | 71 | | | pass |
 | null_crossings (project row, `signoff/crossings.toml`) | extracted | 35.8 to 37.8 % at the two crossings | 36.83 (ss_cold_reslow) | | 36.80 (ff_hot_lowvdd) | pass |
 | decisions (project row, `signoff/core.toml`) | extracted core | 0 wrong outputs of 16 | 0 | 0 | 0 | pass |
-| cpu-budget (project row) | whole sign-off run | 200 core-minutes on the slower machine | CPUFIGURE | | | open |
+| cpu-budget (project row) | whole sign-off run | 200 core-minutes on the slower machine | 95 run-minutes here, about 190 to 220 on the slower | | | open |
 
 The logic rows stand at one corner: the monitor's RTL has no process corner, and its flow script times the slow
 (ss_100C_1v60, max RC) and fast (ff_n40C_1v95, min RC) corners itself. Setup slack at the fast corner is 1.155 ns and
@@ -95,15 +97,15 @@ hold slack at the slow corner 0.786 ns; the routed monitor holds 591 cells in 5,
 
 Under the planted faults, the R1/R2 exchange in the schematic and the layout script gave a null of 62.48 to 62.58 %
 and held the model's loop near 63 % (`settle_us` 400 us, the record's length, at every corner), the ladder's taps
-exchanged gave 2 wrong MAG outputs of 16 in the drawn core's decisions at every corner, one R1 unit wired to R2's
-net in the layout script failed LVS, and the monitor with a 4,095-sample window gave 10 failures in its bench.
-In the same run the quantizer bench measured the sampler's aperture at -0.51, -0.94 and -0.23 ns from PH1E's fall
-through VDD/2, the droop of rh - rl during the decision at 1.85, 1.42 and 1.88 mV, and the largest error of a
-sampled value against the ideal at 0.74, 1.69 and 0.47 mV at tt, ss_cold and ff_hot, judging 90, 91 and 91 of its
-100 samples. Each comparator trip point is the mean of the trip points after a -200 mV and a +200 mV decision, which
-differ by 0.6 to 1.4 mV over the 30 samples (`memory_*_mv`), and the mean trip points of the +90 mV and -90 mV
-comparators lie 3.4 and 2.2 mV inside their thresholds, nearer zero. Resolve is taken on the decision after a full-scale
-opposite one, timed from STROBE.
+exchanged gave 2 wrong MAG outputs of 16 in the drawn core's decisions at every corner, one R1 unit wired to R2's net
+in the layout script failed LVS, and the monitor with a 4,095-sample window gave 10 failures in its bench. In the same
+run the quantizer bench measured the sampler's aperture at -0.51, -0.94 and -0.23 ns from PH1E's fall through VDD/2,
+the droop of rh - rl during the decision at 1.85, 1.42 and 1.88 mV, and the largest error of a sampled value against
+the ideal at 0.74, 1.69 and 0.47 mV at tt, ss_cold and ff_hot, judging 90, 91 and 91 of its 100 samples. Each
+comparator trip point is the mean of the trip points after a -200 mV and a +200 mV decision, which differ by 0.6 to
+1.4 mV over the 30 samples (`memory_*_mv`), and the mean trip points of the +90 mV and -90 mV comparators lie 3.4 and
+2.2 mV inside their thresholds, nearer zero. Resolve is taken on the decision after a full-scale opposite one, timed
+from STROBE.
 
 In the same run the `loop_model` bench found the steepest lock point at -10 dBm at every corner (VGA slope 70, 75
 and 59 dB/V at tt, ss_cold and ff_hot), where the loop crosses over at 141, 152 and 110 kHz. The static error at the
@@ -174,19 +176,46 @@ then calls `make test`.
 
 ## Run times
 
-RUNTIMES
+The times below are the wall times of each run in the clean-clone CI run of revision 431ef8a on an 8-core machine,
+where no more runs than cores shared the machine, so they stand for CPU time. That `.ci/run` took 20 minutes, and
+its runs add up to 94.5 minutes, plus about 0.7 minute for the flow's second thread. These figures depend on the
+machine and vary on one machine too. The CI run of revision 732d52e on the same machine an hour earlier added up to
+112.6 run-minutes, 109 for the same work, and earlier revisions took 95 to 117 there. On two other 8-core machines
+of the same kind the work before the loop model took 88 and 174 run-minutes, so a machine of the slower kind would
+need about 190 to 220 core-minutes for the whole run, around the budget of 200, which stands open in
+`signoff/pending` (design notes, CPU budget). The whole channel costs about 0.42 s of CPU per period here.
+
+| Bench | Simulated | One run | Runs in CI | Run-minutes |
+|---|---|---|---|---|
+| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 597 to 659 s | 3 | 31.8 |
+| `comparator_offset` | eleven steps of 17 ns, each a full-scale decision and a probe | 28 to 40 s | 30 (mismatch samples at tt) | 17.0 |
+| `powerup` | whole channel, AC search, supply dip and ramp, then 16 us | 683 s | 1 | 11.4 |
+| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.09 us (208 samples) | 11 to 19 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 9.7 |
+| `loop_model` | converter (to 2.84 us), comparator offset, VGA, integrator and noise decks at the corner, then the model | 50 to 101 s | 6 (3 corners, 3 under the R1/R2 fault) | 7.3 |
+| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 103 to 119 s | 3 | 5.4 |
+| `comparator_speed` | two eight-step searches after full-scale decisions, then two timed decisions | 61 to 80 s | 3 | 3.5 |
+| `core` (`signoff/core.toml`) | three comparators and the converter, extracted, eight decisions | 28 to 36 s | 6 (3 corners, 3 under the ladder fault), after DRC, LVS and extraction | 3.2 |
+| `logic_flow` | the stock flow on two threads, then two timing sessions | 161 s | 1 | 2.7 |
+| `integrator` | DC and AC | 1 to 3 s | 90 (30 mismatch samples at each corner) | 2.2 |
+| `converter` (`signoff/crossings.toml`) | as above, at the two crossings | 9 to 10 s | 2 | 0.3 |
+| `vga` | DC and AC | 2 s | 3 | 0.1 |
+| `logic_bench`, `logic_reset` | Icarus | about 1 s | 3 (1 under the monitor fault) | 0.0 |
+
+The closed-loop runs start last. On a 2-core machine of the slower kind the other work would take about 45 minutes,
+the four closed-loop runs two rounds of about 22 minutes each, and the fault reruns, crossings and core about 7
+minutes more, so such a run would take about 100 of CI's 120 minutes.
 
 ## Power-on
 
 From a power-on at 0 V the channel reaches its duty band about 0.7 ms after the supply at tt and -15 dBm
-(schematic bias, input network and VGA, `make cold-power-on` on the cells of revision 732d52e). The time is set by the
+(schematic bias, input network and VGA, `make cold-power-on` on the cells of revision 431ef8a). The time is set by the
 two off-chip 10 nF coupling capacitors, which VCMI charges through about 60 kohm with a time constant of 1.17 ms.
 Until VCMI reaches 0.525 V, 0.66 ms after the supply, the VGA's first stage has no headroom, MAG stays low and the
 integrator drives VREG to the supply at 39 mV/us. Handed over from that state, the whole channel enters the band
 within 2 us and reads 34.9 % over the last 1,000 of 3,000 samples. Smaller coupling capacitors shorten the time in
 proportion but raise the input's high-pass corner (318 kHz with 10 nF). A transformer-coupled input, or a driver
-whose common mode sits near VCMI (1.19 V), removes the delay. The three cold benches took 0.7, 15.9 and 29.6 minutes
-of CPU on the 8-core machine, shared with other runs.
+whose common mode sits near VCMI (1.19 V), removes the delay. The three cold benches took 0.7, 15.9 and 29.6 minutes,
+the wall times of single-threaded runs on the 8-core machine while other runs shared it.
 
 ## Blocks
 
