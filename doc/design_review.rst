@@ -59,7 +59,9 @@ below with its failing case, its severity, the fix and the test or run that cove
      - One fault is in the ladder, which stays schematic (RH and RL exchanged). The R1/R2 fault patches the
        schematic now and will patch the layout script once the core is drawn.
      - The faults check. The R1/R2 fault, which patches the schematic and the layout script, is caught by row null
-       on the extracted converter and the ladder fault by row quantization. Covered now.
+       on the extracted converter. The ladder fault was caught by row quantization (53 to 59 errors in the CI run
+       of 732d52e) and is now judged by the drawn core's decisions row, 2 wrong outputs of 16 at every corner, to
+       save CPU. Covered now.
    * - DR7
      - A power-up from VREG at a rail needs 6,000 to 14,000 periods, beyond the 30-minute run limit, and the run
        times summed past the CI budget.
@@ -148,8 +150,8 @@ below with its failing case, its severity, the fix and the test or run that cove
        in both directions at the IF's steepest slope, each after full-scale levels of both signs, read from the
        comparator's held sample, and judges every IF sample there. It prints the largest sampled-value error and
        fails when fewer than 80 samples, or fewer than 10 near either outer threshold, are judged.
-     - Row quantization at every corner and the ladder fault (``tests/test_quantizer.py`` for the measurement).
-       Covered now on the schematic.
+     - Row quantization at every corner (``tests/test_quantizer.py`` for the measurement), which the ladder fault
+       failed with 53 to 59 errors in the CI run of 732d52e. Covered now on the extracted comparators.
    * - DR18
      - Nothing judged the closed-loop runs' starting duty and the gain searches never checked their result, so a
        run that started inside the band would pass with a dead loop. The check, once added, found the ss_cold
