@@ -30,6 +30,8 @@ module agc_monitor_reset_tb;
 
     initial begin
         logic [17:0] outputs;
+        logic [5:0] unknown_ports;
+        integer unknown_bits;
         integer unknowns;
         integer windows;
 
@@ -43,18 +45,21 @@ module agc_monitor_reset_tb;
         rst = 1'b0;
         {sign, mag} = stream[0];
 
-        // every output bit after each clock
-        unknowns = 0;
+        // every output bit after each clock; an output counts once, however many of its bits and clocks are unknown
+        unknown_ports = '0;
+        unknown_bits = 0;
         windows = 0;
         for (int sample = 0; sample < samples; sample++) begin
             @(negedge clk);
             outputs = {sign_q, mag_q, count, valid, in_band, lock};
-            if ($isunknown(outputs) && unknowns < SHOWN)
+            if ($isunknown(outputs) && unknown_bits < SHOWN)
                 $display("unknown at %0d ns, sample %0d: sign_q %b mag_q %b count %b valid %b in_band %b lock %b",
                          $time, sample, sign_q, mag_q, count, valid, in_band, lock);
             for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
                 if ($isunknown(outputs[bit_index]))
-                    unknowns++;
+                    unknown_bits++;
+            unknown_ports |= {$isunknown(sign_q), $isunknown(mag_q), $isunknown(count), $isunknown(valid),
+                              $isunknown(in_band), $isunknown(lock)};
             if (valid === 1'b1)
                 windows++;
 
@@ -67,6 +72,10 @@ module agc_monitor_reset_tb;
             $fatal(1, "%0d window ends in %0d samples, %0d needed", windows, samples, LEAST_WINDOWS);
         $display("samples = %0d", samples);
         $display("windows = %0d", windows);
+        unknowns = 0;
+        for (int port = 0; port < $bits(unknown_ports); port++)
+            unknowns += unknown_ports[port];
+        $display("unknown_bits = %0d", unknown_bits);
         $display("unknowns = %0d", unknowns);
         $finish;
     end

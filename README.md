@@ -131,7 +131,7 @@ model the loop agrees with the transistor channel runs within 0.7 to 0.9 point o
 | `integrator` | OTA loaded as in the channel, DC sweeps and AC | `offset_mv`, `gm_us`, `gain_db`, `iout_max_ua` | integrator_offset |
 | `loop_model` | block decks at the corner (VGA gain, converter states and impedance, integrator DC and AC, comparator noise, the converter and offset decks), then the model on 32 records of 400 us | `settle_us`, `phase_margin_deg`, `null_agreement_pts`, lock points, comparator noise | loop_settle, loop_stability, model_agreement |
 | `logic_bench` | the monitor in Icarus on `monitor_windows.hex`, 34,880 samples, 31 windows | `failures`, `windows` | logic_bench |
-| `logic_reset` | the monitor from power-up, unknown inputs during reset, 6,208 samples of `monitor_reset.hex` | `unknowns` | logic_reset |
+| `logic_reset` | the monitor from power-up, unknown inputs during reset, 6,208 samples of `monitor_reset.hex` | `unknowns` (outputs unknown at any clock), `unknown_bits` | logic_reset |
 | `logic_flow` | the stock OpenROAD flow on sky130hd, then one timing session per corner (ss_100C_1v60 with max RC, ff_n40C_1v95 with min RC) | `setup_slack_ns`, `hold_slack_ns`, `route_violations`, cells, area | logic_setup, logic_hold, logic_route |
 | `converter` (`signoff/crossings.toml`) | the converter bench at the two crossings | `null_pct` | null_crossings |
 | `core` (`signoff/core.toml`) | the extracted core, eight samples through the three comparators to SIGN and MAG | `errors` | decisions |
@@ -287,10 +287,11 @@ The monitor's testbench (`benches/logic/agc_monitor_tb.sv`, Icarus) drives the M
 that the generator takes from the loop model's own window counter. Its windows lie one count inside and outside each
 edge of the band (1404, 1405, 1609 and 1610), and lock is acquired, held, lost above and below the band and acquired
 again. The reset test (`benches/logic/agc_monitor_reset_tb.sv`) starts from power-up with unknown inputs during reset
-and counts unknown output bits at every clock over three window ends of its own stream. `flow/run.sh` synthesises,
-places and routes the monitor with the stock flow at the slow and fast corners, times the routed design in one
-OpenROAD session per corner with the kit's extraction rules and the 5 % derate, and reads the route's DRC report and
-antenna count; it fails when a report it reads is missing or cannot be parsed.
+and counts the outputs that are unknown at any clock over three window ends of its own stream (`unknowns`; the unknown
+bit-clocks are printed as `unknown_bits`). `flow/run.sh` synthesises, places and routes the monitor with the stock
+flow at the slow and fast corners, times the routed design in one OpenROAD session per corner with the kit's
+extraction rules and the 5 % derate, and reads the route's DRC report and antenna count; it fails when a report it
+reads is missing or cannot be parsed.
 
 The design's failures and their fixes are in `doc/design_notes.rst`, and the review of the plan and of later changes
 in `doc/design_review.rst`.
