@@ -1108,11 +1108,15 @@ to its log, summed over a clean-clone CI run in which no more runs than cores sh
    * - 431ef8a
      - 94.5
      - the ladder fault on the drawn core's decisions bench instead of the quantizer
+   * - 25c7bd7
+     - 70.7
+     - none (the reset test's figure counts outputs)
 
 The same work took 109 run-minutes in the run of 732d52e (without its 5.7 minutes of ladder-fault quantizer runs and
-with the 1.7 minutes of core runs that replace them) and 94.5 in the run of 431ef8a, an hour apart on one machine;
-the channel runs alone took 693 to 789 s and 597 to 659 s. Counted on the slower machine the whole run needs about
-190 to 220 core-minutes, so the budget stays open.
+with the 1.7 minutes of core runs that replace them), 94.5 in the run of 431ef8a and 70.7 in the run of 25c7bd7,
+within an hour and a half on one machine; the channel runs alone took 693 to 789 s, 597 to 659 s and 471 to 511 s.
+Counted twice over for the slower machine, the whole run needs about 140 to 220 core-minutes, so the budget stays
+open.
 
 Three savings were made and measured:
 

@@ -89,7 +89,7 @@ cpu-budget stands open.
 | powerup_start (project row) | extracted | 48.8 % or more at tt | 71 | | | pass |
 | null_crossings (project row, `signoff/crossings.toml`) | extracted | 35.8 to 37.8 % at the two crossings | 36.83 (ss_cold_reslow) | | 36.80 (ff_hot_lowvdd) | pass |
 | decisions (project row, `signoff/core.toml`) | extracted core | 0 wrong outputs of 16 | 0 | 0 | 0 | pass |
-| cpu-budget (project row) | whole sign-off run | 200 core-minutes on the slower machine | 95 run-minutes here, about 190 to 220 on the slower | | | open |
+| cpu-budget (project row) | whole sign-off run | 200 core-minutes on the slower machine | 95 run-minutes here (71 to 109 in other runs), about 140 to 220 on the slower | | | open |
 
 The logic rows stand at one corner: the monitor's RTL has no process corner, and its flow script times the slow
 (ss_100C_1v60, max RC) and fast (ff_n40C_1v95, min RC) corners itself. Setup slack at the fast corner is 1.155 ns and
@@ -179,11 +179,12 @@ then calls `make test`.
 The times below are the wall times of each run in the clean-clone CI run of revision 431ef8a on an 8-core machine,
 where no more runs than cores shared the machine, so they stand for CPU time. That `.ci/run` took 20 minutes, and
 its runs add up to 94.5 minutes, plus about 0.7 minute for the flow's second thread. These figures depend on the
-machine and vary on one machine too. The CI run of revision 732d52e on the same machine an hour earlier added up to
-112.6 run-minutes, 109 for the same work, and earlier revisions took 95 to 117 there. On two other 8-core machines
-of the same kind the work before the loop model took 88 and 174 run-minutes, so a machine of the slower kind would
-need about 190 to 220 core-minutes for the whole run, around the budget of 200, which stands open in
-`signoff/pending` (design notes, CPU budget). The whole channel costs about 0.42 s of CPU per period here.
+machine and vary on one machine too. On the same machine the CI run of revision 732d52e, an hour earlier, added up
+to 112.6 run-minutes, 109 for the same work, and the CI run of revision 25c7bd7, half an hour later, to 70.7 for the
+same work (16 minutes of wall time). On two other 8-core machines of the same kind the work before the loop model
+took 88 and 174 run-minutes, so a machine of the slower kind would need about 140 to 220 core-minutes for the whole
+run, around the budget of 200, which stands open in `signoff/pending` (design notes, CPU budget). The whole channel
+costs about 0.42 s of CPU per period in the run of 431ef8a.
 
 | Bench | Simulated | One run | Runs in CI | Run-minutes |
 |---|---|---|---|---|
