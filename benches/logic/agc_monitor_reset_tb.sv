@@ -7,26 +7,9 @@ module agc_monitor_reset_tb;
     localparam int LEAST_WINDOWS = 2;
     localparam int SHOWN = 20;
 
-    logic clk = 1'b0;
-    logic rst = 1'b1;
-    logic sign = 1'bx;
-    logic mag = 1'bx;
-    logic sign_q;
-    logic mag_q;
-    logic [12:0] count;
-    logic valid;
-    logic in_band;
-    logic lock;
+    `include "monitor_harness.svh"
 
-    agc_monitor dut (.*);
-
-    always #5 clk = ~clk;
-
-    logic [1:0] stream [0:LIMIT-1];
     integer samples;
-    string stream_path;
-
-    `include "monitor_stream.svh"
 
     initial begin
         logic [17:0] outputs;

@@ -7,22 +7,8 @@ module agc_monitor_tb;
     localparam int RESET_CLOCKS = 4;
     localparam int SHOWN = 20;
 
-    logic clk = 1'b0;
-    logic rst = 1'b1;
-    logic sign = 1'b0;
-    logic mag = 1'b0;
-    logic sign_q;
-    logic mag_q;
-    logic [12:0] count;
-    logic valid;
-    logic in_band;
-    logic lock;
+    `include "monitor_harness.svh"
 
-    agc_monitor dut (.*);
-
-    always #5 clk = ~clk;
-
-    logic [1:0] stream [0:LIMIT-1];
     integer window_end [0:MOST_WINDOWS-1];
     integer window_count [0:MOST_WINDOWS-1];
     integer window_in_band [0:MOST_WINDOWS-1];
@@ -31,7 +17,6 @@ module agc_monitor_tb;
     integer windows;
     integer failures;
 
-    string stream_path;
     string expected_path;
 
     task automatic fail(input string message);
@@ -87,12 +72,13 @@ module agc_monitor_tb;
                    window_end[windows-1], samples);
     endtask
 
-    `include "monitor_stream.svh"
-
     initial begin
         integer lines;
         integer next;
         logic held_lock;
+
+        sign = 1'b0;
+        mag = 1'b0;
 
         if (!$value$plusargs("stream=%s", stream_path))
             stream_path = "tests/cases/monitor_windows.hex";

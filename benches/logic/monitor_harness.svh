@@ -1,3 +1,21 @@
+logic clk = 1'b0;
+logic rst = 1'b1;
+logic sign;
+logic mag;
+logic sign_q;
+logic mag_q;
+logic [12:0] count;
+logic valid;
+logic in_band;
+logic lock;
+
+agc_monitor dut (.*);
+
+always #5 clk = ~clk;
+
+logic [1:0] stream [0:LIMIT-1];
+string stream_path;
+
 // lines are counted first, as $readmemh only warns about a short file
 task automatic read_stream(output integer lines);
     integer file;
