@@ -4,7 +4,6 @@ import argparse
 import glob
 import json
 import os
-import re
 import sys
 
 import matplotlib
@@ -16,7 +15,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model import bench, loop  # noqa: E402
+from model import bench, loop, spice  # noqa: E402
 from tools.make_cases import emf_rms  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -32,16 +31,14 @@ class PlotError(Exception):
     pass
 
 
-def read_figures(path):
+def read_figures(path, wanted):
     if not os.path.isfile(path):
         raise PlotError(f"{path} is missing")
-    figures = {}
     with open(path) as handle:
-        for line in handle:
-            match = re.match(r"^([a-z_0-9]+) = (\S+)$", line.strip())
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
+        try:
+            return spice.figures(handle.read(), path, wanted)
+        except spice.SimulationError as error:
+            raise PlotError(str(error)) from None
 
 
 def parameters(runs, corner):
@@ -120,7 +117,8 @@ def converter_null(runs, path, run):
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     duty = np.linspace(30, 44, 2)
     for corner in CORNERS:
-        figures = read_figures(os.path.join(runs, "converter", corner, "post.log"))
+        figures = read_figures(os.path.join(runs, "converter", corner, "post.log"),
+                               ["null_pct", "duty_a_pct", "diff_a_mv", "duty_b_pct", "diff_b_mv"])
         states = parameters(runs, corner)["converter"]
         points = [(figures[f"duty_{name}_pct"], figures[f"diff_{name}_mv"]) for name in ("a", "b")]
         slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
@@ -146,10 +144,8 @@ def comparator_offsets(runs, path, run):
     names = (("offset_pos_mv", "+90 mV"), ("offset_zero_mv", "sign"), ("offset_neg_mv", "-90 mV"))
     values = {name: [] for name, _ in names}
     for folder in folders:
-        figures = read_figures(os.path.join(folder, "run.log"))
+        figures = read_figures(os.path.join(folder, "run.log"), [name for name, _ in names])
         for name, _ in names:
-            if name not in figures:
-                raise PlotError(f"{folder}: no {name}")
             values[name].append(figures[name])
 
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)

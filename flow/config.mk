@@ -9,11 +9,10 @@ export SYNTH_HDL_FRONTEND = slang
 # adders mapped to the kit's full-adder cells ripple through the window sum and miss setup at the slow corner
 export ADDER_MAP_FILE :=
 
-# both corners
-LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+# both corners; flow/run.sh names their Liberty files, which its timing sessions read too
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+$(if $(SLOW_LIB_FILES),,$(error SLOW_LIB_FILES is not set: run the flow through flow/run.sh))
+$(if $(FAST_LIB_FILES),,$(error FAST_LIB_FILES is not set: run the flow through flow/run.sh))
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan

@@ -19,16 +19,21 @@ fail() {
 rm -rf "$work"
 mkdir -p "$work/timing"
 
+# corners
+liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
+slow=${liberty}__ss_100C_1v60.lib
+fast=${liberty}__ff_n40C_1v95.lib
+
 # synthesis to detailed route
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 route \
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
+    SLOW_LIB_FILES="$slow" FAST_LIB_FILES="$fast" route \
     > "$work/flow.log" 2>&1 || fail "$work/flow.log" "the flow stopped"
 
 # one session per corner on the routed database
-liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
 rules=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
-for corner in slow:ss_100C_1v60:max fast:ff_n40C_1v95:min; do
-    IFS=: read -r name conditions extremes <<< "$corner"
-    MONITOR_LIB=${liberty}__$conditions.lib \
+for corner in "slow:$slow:max" "fast:$fast:min"; do
+    IFS=: read -r name lib extremes <<< "$corner"
+    MONITOR_LIB=$lib \
     MONITOR_ODB=$work/results/sky130hd/agc_monitor/base/5_route.odb \
     MONITOR_RULES=$rules.$extremes.calibre \
     MONITOR_SDC=$root/flow/agc_monitor.sdc \
