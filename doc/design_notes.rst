@@ -1075,6 +1075,12 @@ Debian's Icarus 12 (``/usr/bin/iverilog`` on this machine) refuses ``$fgets`` in
 benches use to read their case files. The Icarus 13 in ``/usr/local/bin`` takes them, and ``.ci/run`` stops with a
 message when the ``iverilog`` on PATH is older.
 
+The reset test first printed ``unknowns`` as the count of unknown output bits summed over every clock after reset,
+while the row logic_reset counts outputs. Both read 0 on the design, but a fault would have been reported in
+bit-clocks (53,248 for a ``count`` left out of the reset). The test now counts each output that is unknown at any
+clock after reset once, and prints the bit-clocks beside it as ``unknown_bits``. Without the reset of ``count`` it
+reads 1 output, and with ``lock`` also left out it reads 2.
+
 Converter bench length
 ----------------------
 

@@ -33,6 +33,9 @@ datasheet is `doc/datasheet.rst`.
 | Power | 1.77 mW at tt (limit 2.0 mW), 1.40 mW at ss_cold and 2.33 mW at ff_hot |
 | Bias | 10 uA into IBIAS |
 
+The MAG duty and power above are figures of the whole channel on transistors, comparator and converter extracted,
+from the CI run of revision 431ef8a (Results).
+
 ## Ports
 
 | Port | Direction | Description |
@@ -40,7 +43,7 @@ datasheet is `doc/datasheet.rst`.
 | INP, INN | in | IF, AC coupled off chip, -20 to -10 dBm into the on-chip 50 ohm termination |
 | CLK | in | 100 MHz, CMOS levels |
 | IBIAS | in | 10 uA sunk by the channel |
-| SIGN, MAG | out | CMOS levels, change once a period 1.3 to 3.1 ns after CLK rises and hold for a period |
+| SIGN, MAG | out | CMOS levels, change once a period 1.3 to 3.1 ns after CLK rises (channel runs, extracted, CI run of e10fa14) and hold for a period |
 | VREG | out | gain control voltage, high impedance, for observation |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -237,9 +240,9 @@ the channel's configurations include, and `core` and `channel` are included by t
 | `channel` | the top level |
 
 The drawn core (`make layout`, `doc/core_layout.png`) passes DRC in KLayout and Magic and LVS in `signoff/core.toml`,
-in 41,191 um2. Each comparator is drawn in five rows about one axis, 80 by 88 um, and the three comparators abut on
-their rails under the converter's common-centroid R1/R2 array. The AGC monitor (`rtl/agc_monitor.sv`) is routed by
-`flow/run.sh` through the stock flow on sky130hd in a 100 by 100 um core.
+in 41,191 um2 (CI run of 431ef8a). Each comparator is drawn in five rows about one axis, 80 by 88 um, and the three
+comparators abut on their rails under the converter's common-centroid R1/R2 array. The AGC monitor
+(`rtl/agc_monitor.sv`) is routed by `flow/run.sh` through the stock flow on sky130hd in a 100 by 100 um core.
 
 ## Verification
 
