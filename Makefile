@@ -1,7 +1,7 @@
 CONFIG := signoff/digitizer.toml
 
 .PHONY: quick run test pytest signoff cases crossings plots cold-power-on power-blocks bypass channel-30us loop-check \
-	loop-long layout flow
+	loop-long layout flow array-loop array-correlation
 
 PYTHON_EXE ?= python3
 
@@ -26,6 +26,7 @@ signoff: layout
 	signoff run $(CONFIG)
 	signoff run signoff/crossings.toml
 	signoff run signoff/core.toml
+	signoff run signoff/array.toml
 
 # drawn core under build/gds, read by the layout keys of signoff/core.toml and signoff/cells.toml; the core's
 # netlist for lvs is written without the estimates of its own wiring, which the layout holds. The comparator's
@@ -77,12 +78,23 @@ channel-30us: layout
 	mkdir -p build/bypass
 	sed -e 's/^\.options bypass=1$$/.options bypass=0/' -e 's/^tran 1n 15u$$/tran 1n 30u/' \
 	    -e 's/from=5u to=15u/from=15u to=30u/' -e 's/at=15u$$/at=30u/' \
-	    -e 's/^save v(mag) v(xdut.ph1e) v(vreg)/save v(xdut.vcp) v(xdut.vcn) v(mag) v(xdut.ph1e) v(vreg)/' \
-	    -e 's/^wrdata channel.txt v(xdut.ph1e) v(mag) v(vreg)$$/wrdata channel.txt v(xdut.ph1e) v(mag) v(vreg) v(xdut.vcp) v(xdut.vcn)/' \
+	    -e 's/^save v(mag) v(xdut.xslice.ph1e) v(vreg)/save v(xdut.xslice.vcp) v(xdut.xslice.vcn) v(mag) v(xdut.xslice.ph1e) v(vreg)/' \
+	    -e 's/^wrdata channel.txt v(xdut.xslice.ph1e) v(mag) v(vreg)$$/wrdata channel.txt v(xdut.xslice.ph1e) v(mag) v(vreg) v(xdut.xslice.vcp) v(xdut.xslice.vcn)/' \
 	    benches/channel.sp > build/bypass/channel_30us.sp
 	for line in '^\.options bypass=0$$' '^tran 1n 30u$$' 'avg i(vdd) from=15u to=30u$$' 'at=30u$$' \
-	    '^save v(xdut.vcp)' 'v(xdut.vcn)$$'; do grep -q -e "$$line" build/bypass/channel_30us.sp || exit 1; done
+	    '^save v(xdut.xslice.vcp)' 'v(xdut.xslice.vcn)$$'; do grep -q -e "$$line" build/bypass/channel_30us.sp || exit 1; done
 	signoff sim signoff/bypass.toml channel_30us --corner tt
+
+# the array's closed loop for 15 us, outside ci: at tt, or ARRAY_CORNERS=ss_cold,ff_hot for the others in parallel
+ARRAY_CORNERS ?= tt
+array-loop: layout
+	signoff sim signoff/array_loop.toml array_ladder_bias --corner tt,ss_cold,ff_hot
+	signoff sim signoff/array_loop.toml array_loop --corner $(ARRAY_CORNERS) -j 3
+
+# spurious MAG correlation between two array channels, on the model, from the span crosstalk of the last whole
+# sign-off run of the array, outside ci
+array-correlation:
+	python3 -m model.crosstalk --runs build/signoff/array/spec
 
 # the loop model against the closed-loop transistor runs of the last whole sign-off run, outside ci
 loop-check:
@@ -93,17 +105,21 @@ loop-check:
 loop-long:
 	python3 -m model.long --runs build/signoff/digitizer/spec
 
-# the channel's supply power by block at tt, outside ci. make writes a copy of the channel cell with a zero-volt
-# source in each block's supply, and grep stops the run if a substitution missed
-BLOCKS := bias vga ladder clk core int
+# the channel's supply power by block at tt, outside ci. make writes copies of the slice and channel cells with a
+# zero-volt source in each block's supply, and grep stops the run if a substitution missed
+BLOCKS := bias vga clk core int
 power-blocks: layout
 	mkdir -p build/power
-	sed -e 's/^\.subckt channel /.subckt channel_blocks /' -e 's/^\.ends channel$$/.ends channel_blocks/' \
+	sed -e 's/^\.subckt slice /.subckt slice_blocks /' -e 's/^\.ends slice$$/.ends slice_blocks/' \
 	    $(foreach block,$(BLOCKS),-e 's/^x$(block) VDD /x$(block) vdd_$(block) /') \
 	    $(foreach block,$(BLOCKS),-e '/^\.subckt/a v$(block) VDD vdd_$(block) 0') \
-	    cells/channel.spice > build/power/channel_blocks.spice
-	for block in $(BLOCKS); do grep -q "^x$$block vdd_$$block " build/power/channel_blocks.spice || exit 1; done
-	! grep -q '^x[a-z]* VDD ' build/power/channel_blocks.spice
+	    cells/slice.spice > build/power/channel_blocks.spice
+	sed -e 's/^\.subckt channel /.subckt channel_blocks /' -e 's/^\.ends channel$$/.ends channel_blocks/' \
+	    -e 's/ slice$$/ slice_blocks/' -e 's/^xladder VDD /xladder vdd_ladder /' \
+	    -e '/^\.subckt/a vladder VDD vdd_ladder 0' cells/channel.spice >> build/power/channel_blocks.spice
+	for block in $(BLOCKS) ladder; do grep -q "^x$$block vdd_$$block " build/power/channel_blocks.spice || exit 1; done
+	grep -q ' slice_blocks$$' build/power/channel_blocks.spice
+	! grep -v '^xslice ' build/power/channel_blocks.spice | grep -q '^x[a-z]* VDD '
 	signoff sim signoff/power.toml power_blocks --corner tt
 
 # datasheet plots from the last whole sign-off run, make loop-check and make layout; RUN names the run

@@ -1,5 +1,6 @@
 channel closed loop at -15 dBm, starting below the band
 .include cells/core.spice
+.include cells/slice.spice
 .include cells/channel.spice
 .include tests/cases/if_m15dbm_a.sp
 
@@ -48,7 +49,7 @@ repeat 14
   set x = $&mid
   alter vforce dc = $x
   ac lin 1 10meg 10meg
-  let g = db((v(xdut.outp)-v(xdut.outn))/(v(inp)-v(inn)))
+  let g = db((v(xdut.xslice.outp)-v(xdut.xslice.outn))/(v(inp)-v(inn)))
   if g > 2
     set hi = $x
   else
@@ -60,7 +61,7 @@ end
 * a search that missed its gain would start the loop from an unknown duty, so the run stops
 alter vforce dc = $x
 ac lin 1 10meg 10meg
-let gain_error = abs(db((v(xdut.outp)-v(xdut.outn))/(v(inp)-v(inn))) - 2)
+let gain_error = abs(db((v(xdut.xslice.outp)-v(xdut.xslice.outn))/(v(inp)-v(inn))) - 2)
 set gain_ok = 1
 if gain_error > 0.5
   echo "error: the gain search ended $&gain_error dB from 2 dB"
@@ -73,11 +74,11 @@ alterparam vpre = $x
 reset
 alter rforce 1e15
 
-save v(mag) v(xdut.ph1e) v(vreg) v(vdd) i(vdd)
+save v(mag) v(xdut.xslice.ph1e) v(vreg) v(vdd) i(vdd)
 tran 1n 15u
 set wr_singlescale
 set wr_vecnames
-wrdata channel.txt v(xdut.ph1e) v(mag) v(vreg)
+wrdata channel.txt v(xdut.xslice.ph1e) v(mag) v(vreg)
 
 * power over the samples that the duty counts
 let iavg = 1

@@ -1,5 +1,6 @@
 channel from a cold power-on, once the input network has charged to vcmi_start
 .include cells/core.spice
+.include cells/slice.spice
 .include cells/channel.spice
 .include tests/cases/if_m15dbm_a.sp
 
@@ -32,16 +33,16 @@ xdut vdd 0 inp inn clk ibias sign mag vreg channel
 * state of a cold start when vcmi reaches vcmi_start, 0.7 ms after the supply at tt: the coupling
 * capacitors charged to that level through the bias alone, and vreg at the supply, where the integrator
 * drives it while the vga is too weak for any magnitude decision
-.ic v(xdut.vcmi)={vcmi_start} v(inp)={vcmi_start} v(inn)={vcmi_start} v(vreg)={vdd}
+.ic v(xdut.xslice.vcmi)={vcmi_start} v(inp)={vcmi_start} v(inn)={vcmi_start} v(vreg)={vdd}
 
 .control
 set num_threads=1
 
-save v(mag) v(xdut.ph1e) v(vreg) v(xdut.vcmi) v(vdd) i(vdd)
+save v(mag) v(xdut.xslice.ph1e) v(vreg) v(xdut.xslice.vcmi) v(vdd) i(vdd)
 tran 1n 30u
 set wr_singlescale
 set wr_vecnames
-wrdata cold_power_on.txt v(xdut.ph1e) v(mag) v(vreg)
+wrdata cold_power_on.txt v(xdut.xslice.ph1e) v(mag) v(vreg)
 
 * vreg along the run, and vcmi at its ends
 let vcmi_begin = -1
@@ -51,8 +52,8 @@ let vreg_10us = -1
 let vreg_15us = -1
 let vreg_20us = -1
 let vreg_30us = -1
-meas tran vcmi_begin find v(xdut.vcmi) at=0.1u
-meas tran vcmi_end find v(xdut.vcmi) at=30u
+meas tran vcmi_begin find v(xdut.xslice.vcmi) at=0.1u
+meas tran vcmi_end find v(xdut.xslice.vcmi) at=30u
 meas tran vreg_5us find v(vreg) at=5u
 meas tran vreg_10us find v(vreg) at=10u
 meas tran vreg_15us find v(vreg) at=15u

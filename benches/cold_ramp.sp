@@ -1,5 +1,6 @@
 channel from a supply ramp from 0 V, coupling capacitors and integrating capacitor discharged
 .include cells/core.spice
+.include cells/slice.spice
 .include cells/channel.spice
 .include tests/cases/if_m15dbm_a.sp
 
@@ -33,11 +34,11 @@ xdut vdd 0 inp inn clk ibias sign mag vreg channel
 .control
 set num_threads=1
 
-save v(mag) v(xdut.ph1e) v(vreg) v(xdut.vcmi) v(vdd) i(vdd)
+save v(mag) v(xdut.xslice.ph1e) v(vreg) v(xdut.xslice.vcmi) v(vdd) i(vdd)
 tran 1n 20u
 set wr_singlescale
 set wr_vecnames
-wrdata cold_ramp.txt v(xdut.ph1e) v(mag) v(vreg)
+wrdata cold_ramp.txt v(xdut.xslice.ph1e) v(mag) v(vreg)
 
 * vreg and vcmi along the run
 let vreg_10us = -1
@@ -47,7 +48,7 @@ let vcmi_20us = -1
 meas tran vreg_10us find v(vreg) at=10u
 meas tran vreg_15us find v(vreg) at=15u
 meas tran vreg_20us find v(vreg) at=20u
-meas tran vcmi_20us find v(xdut.vcmi) at=20u
+meas tran vcmi_20us find v(xdut.xslice.vcmi) at=20u
 if vreg_10us >= 0 & vreg_15us >= 0 & vreg_20us >= 0 & vcmi_20us >= 0
   let slew = (vreg_20us - vreg_15us)/5
   echo "vreg_10us = $&vreg_10us"

@@ -31,8 +31,8 @@ xdut vdd 0 inp inn clk ibias sign mag vreg channel_blocks
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) i(vibias) i(v.xdut.vbias) i(v.xdut.vvga) i(v.xdut.vladder) i(v.xdut.vclk) i(v.xdut.vcore)
-+ i(v.xdut.vint) v(vreg)
+save v(vdd) i(vdd) i(vibias) i(v.xdut.xslice.vbias) i(v.xdut.xslice.vvga) i(v.xdut.vladder) i(v.xdut.xslice.vclk) i(v.xdut.xslice.vcore)
++ i(v.xdut.xslice.vint) v(vreg)
 tran 1n 3u
 
 * averages over 200 samples once the supply's first edges have passed
@@ -48,12 +48,12 @@ let core = -1
 let integrator = -1
 meas tran total avg i(vdd) from=1u to=3u
 meas tran bench avg i(vibias) from=1u to=3u
-meas tran bias avg i(v.xdut.vbias) from=1u to=3u
-meas tran vga avg i(v.xdut.vvga) from=1u to=3u
+meas tran bias avg i(v.xdut.xslice.vbias) from=1u to=3u
+meas tran vga avg i(v.xdut.xslice.vvga) from=1u to=3u
 meas tran ladder avg i(v.xdut.vladder) from=1u to=3u
-meas tran clockgen avg i(v.xdut.vclk) from=1u to=3u
-meas tran core avg i(v.xdut.vcore) from=1u to=3u
-meas tran integrator avg i(v.xdut.vint) from=1u to=3u
+meas tran clockgen avg i(v.xdut.xslice.vclk) from=1u to=3u
+meas tran core avg i(v.xdut.xslice.vcore) from=1u to=3u
+meas tran integrator avg i(v.xdut.xslice.vint) from=1u to=3u
 let vreg_end = -1
 meas tran vreg_end find v(vreg) at=3u
 
