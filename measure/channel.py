@@ -39,6 +39,7 @@ def measure(argv=None):
     parser.add_argument("--after", type=float, default=0.0, help="first sampling instant of the starting duty")
     parser.add_argument("--clock", default="ph1e", help="node whose fall is the sampling instant")
     parser.add_argument("--mag", default="mag", help="MAG output node")
+    parser.add_argument("--suffix", default="", help="added to every figure's name, one for each channel of a run")
     args = parser.parse_args(argv)
 
     vdd = supply()
@@ -50,7 +51,7 @@ def measure(argv=None):
     if args.first is not None:
         start = start_duty(time, vectors[args.clock], vectors[args.mag], vdd, args.after, args.first)
         figures.append(("start_duty_pct", start))
-    return figures
+    return [(name + args.suffix, value) for name, value in figures]
 
 
 if __name__ == "__main__":

@@ -26,6 +26,10 @@ RECORDS = [
     ("if_m15dbm_b", -15, "record-b", 40e-6),
     ("if_m20dbm_c", -20, "record-c", 2e-6),
     ("if_m10dbm_d", -10, "record-d", 2e-6),
+    ("if_m20dbm_e", -20, "record-e", 16e-6),
+    ("if_m17dbm_f", -17, "record-f", 16e-6),
+    ("if_m13dbm_g", -13, "record-g", 16e-6),
+    ("if_m10dbm_h", -10, "record-h", 16e-6),
 ]
 
 # flip-flop inputs change during PH2, where the comparators' latches settle
@@ -55,6 +59,20 @@ PROBES = [
     ("quantizer_probe", 0.2e-6, "NPRPNRNPFPNF", 4.4e-9, 90e-3, "if_m20dbm_c", (0.4e-6, 1.47e-6), 0.33e-6),
 ]
 RAMP_HALF = 3e-9
+
+# name, lead-in samples, victim levels (each held for a block), block length, aggressor cycle, inside and full-scale
+# aggressor levels, victim distance from each threshold
+# victim levels are multiples of the ladder span that the bench measures after the lead-in, plus or minus the
+# distance: P+ lies beyond the upper threshold and P- short of it, Z+ and Z- either side of zero, N+ short of the
+# lower threshold and N- beyond it. The aggressors step together through the cycle, so every block's judged
+# samples meet each aggressor level once, reached from inside and from full scale of both signs
+ARRAY = [
+    ("array_samples", 14, ["P+", "P-", "Z+", "Z-", "N+", "N-"], 5, ["I+", "F+", "I-", "F-"], 45e-3, 0.2, 6e-3),
+]
+
+# array inputs change this far into the period, while the clock is low and after the sample
+ARRAY_CHANGE = 7e-9
+ARRAY_EDGE = 0.2e-9
 
 BLOCK = 1024
 
@@ -332,6 +350,67 @@ def write_patterns(folder, name, lead, windows):
     return path
 
 
+def array_schedule(lead, victim, block, cycle):
+    """Victim and aggressor tokens, one a sample: the lead-in holds the victim at Z+, then each victim level is held
+    for a block whose first sample is a lead-in of its own."""
+    levels = ["Z+"] * lead + [level for level in victim for _ in range(block)]
+    aggressors = [cycle[k % len(cycle)] for k in range(len(levels))]
+    return levels, aggressors
+
+
+def victim_value(token, span, distance):
+    """Victim differential input for a span: the threshold's multiple of it, moved by the distance."""
+    factor = {"P": 1, "Z": 0, "N": -1}[token[0]]
+    return factor * span + (distance if token[1] == "+" else -distance)
+
+
+def aggressor_value(token, inside, full):
+    return (inside if token[0] == "I" else full) * (1 if token[1] == "+" else -1)
+
+
+def level_pwl(values):
+    """Corner times and values of a level held for each sample, sample k from ARRAY_CHANGE in period k - 1."""
+    time, points = [0.0], [values[0]]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            change = (k - 1) * PERIOD + ARRAY_CHANGE
+            time += [change, change + ARRAY_EDGE]
+            points += [values[k - 1], values[k]]
+    time.append(len(values) * PERIOD)
+    points.append(values[-1])
+    return time, points
+
+
+def write_array(folder, name, lead, victim, block, cycle, inside, full, distance):
+    levels, aggressors = array_schedule(lead, victim, block, cycle)
+    comments = [
+        written_by(name),
+        f"victim input factor x span + offset, aggressor input in volts, one sample a {PERIOD * 1e9:g} ns period, "
+        f"sample k held from {ARRAY_CHANGE * 1e9:g} ns into period k - 1 with {ARRAY_EDGE * 1e12:g} ps edges",
+        f"lead {lead}, block {block}, inside {inside * 1e3:g} mV, full scale {full * 1e3:g} mV, "
+        f"distance {distance * 1e3:g} mV",
+        "victim " + " ".join(levels),
+        "aggressors " + " ".join(aggressors),
+    ]
+    sources = {
+        "factor": [victim_value(token, 1.0, 0.0) for token in levels],
+        "offset": [victim_value(token, 0.0, distance) for token in levels],
+        "aggressor": [aggressor_value(token, inside, full) for token in aggressors],
+    }
+    lines = [f"* {line}" for line in comments]
+    lines.append(f".subckt {name} {' '.join(sources)}")
+    for node, values in sources.items():
+        time, points = level_pwl(values)
+        lines.append(f"v{node} {node} 0 pwl(")
+        lines += [f"+ {nanoseconds(t)} {number(v)}" for t, v in zip(time, points)]
+        lines.append("+ )")
+    lines.append(f".ends {name}")
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
 def probe_points(lead, pattern, crossing, full_scale, slope):
     """Full-scale levels and ramps through zero, one a period, after a quiet lead-in."""
     time, values = [0.0, lead], [0.0, 0.0]
@@ -501,6 +580,7 @@ def main(argv=None):
     cases = {entry[0]: (write_record, entry) for entry in RECORDS}
     cases.update({entry[0]: (write_patterns, entry) for entry in PATTERNS})
     cases.update({entry[0]: (write_probe, entry) for entry in PROBES})
+    cases.update({entry[0]: (write_array, entry) for entry in ARRAY})
     cases.update({entry[0]: (write_monitor, entry) for entry in MONITOR})
     cases.update({entry[0]: (write_monitor_reset, entry) for entry in MONITOR_RESET})
     unknown = set(args.only or []) - set(cases)

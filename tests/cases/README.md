@@ -8,6 +8,11 @@ Every file here is written by the project's own generator, `tools/make_cases.py`
 | `if_m15dbm_b.sp` | `if_m15dbm_b` | IF record, -15 dBm, 40 us | `python3 tools/make_cases.py tests/cases --only if_m15dbm_b` |
 | `if_m20dbm_c.sp` | `if_m20dbm_c` | IF record, -20 dBm, 2 us | `python3 tools/make_cases.py tests/cases --only if_m20dbm_c` |
 | `if_m10dbm_d.sp` | `if_m10dbm_d` | IF record, -10 dBm, 2 us | `python3 tools/make_cases.py tests/cases --only if_m10dbm_d` |
+| `if_m20dbm_e.sp` | `if_m20dbm_e` | IF record, -20 dBm, 16 us, one slice of the array's closed loop | `python3 tools/make_cases.py tests/cases --only if_m20dbm_e` |
+| `if_m17dbm_f.sp` | `if_m17dbm_f` | IF record, -17 dBm, 16 us, one slice of the array's closed loop | `python3 tools/make_cases.py tests/cases --only if_m17dbm_f` |
+| `if_m13dbm_g.sp` | `if_m13dbm_g` | IF record, -13 dBm, 16 us, one slice of the array's closed loop | `python3 tools/make_cases.py tests/cases --only if_m13dbm_g` |
+| `if_m10dbm_h.sp` | `if_m10dbm_h` | IF record, -10 dBm, 16 us, one slice of the array's closed loop | `python3 tools/make_cases.py tests/cases --only if_m10dbm_h` |
+| `array_samples.sp` | `array_samples` | the array bench's victim and aggressor levels | `python3 tools/make_cases.py tests/cases --only array_samples` |
 | `conv_patterns.sp` | `conv_patterns` | converter flip-flop inputs, 32 % then 40 % MAG duty, then 40 % with fewer toggles | `python3 tools/make_cases.py tests/cases --only conv_patterns` |
 | `quantizer_probe.sp` | `quantizer_probe` | aperture probes, then part of the -20 dBm record | `python3 tools/make_cases.py tests/cases --only quantizer_probe` |
 
@@ -41,6 +46,21 @@ into the period, about 2.4 ns ahead of the sampling instant at tt, because a ram
 instant moves by 0.4 ns across corners (6.64 ns into the period at ff_hot, 7.06 ns at ss_cold), well within the ramp.
 From 0.33 us the case holds `if_m20dbm_c` from 0.4 to 1.47 us on the same 1 ns grid, so the IF samples keep their
 phase to the clock.
+
+## Array samples
+
+The subcircuit `array_samples` has the ports `factor`, `offset` and `aggressor`, one PWL source to ground on each. The
+array bench drives its victim channel's cores with the differential input factor x span + offset, where span is the
+victim's own rh - rl measured during the lead-in of the same run, and the three aggressor channels together with the
+aggressor input in volts. Sample k is held from 7 ns into period k - 1, while the clock is low, with 200 ps edges.
+
+The case starts with a lead-in of 14 samples with the victim at Z+, during which the taps settle from the operating
+point and the span is measured. Each victim level is then held for a block of 5 samples. P+ lies 6 mV beyond the
+upper threshold and P- 6 mV short of it, Z+ and Z- lie 6 mV either side of zero, and N+ and N- lie 6 mV short of and
+beyond the lower threshold. The aggressors step through I+, F+, I- and F- (+45 mV, +200 mV, -45 mV and -200 mV), one
+level a sample, so each block's last four samples meet every aggressor level once and each step between inside and
+full scale occurs in both directions. The comment lines `victim` and `aggressors` give every sample's level, and the
+measurement reads them with the `lead` line.
 
 ## Monitor streams
 
