@@ -1,7 +1,7 @@
 CONFIG := signoff/digitizer.toml
 
 .PHONY: quick run test pytest signoff cases crossings plots cold-power-on power-blocks bypass channel-30us loop-check \
-	loop-long layout flow
+	loop-long narrowband layout flow
 
 PYTHON_EXE ?= python3
 
@@ -92,6 +92,13 @@ loop-check:
 # input steps from -20 to -10 dBm and back, and a cold start from the low rail
 loop-long:
 	python3 -m model.long --runs build/signoff/digitizer/spec
+
+# window scatter and lock on narrowband IFs, the loop model at tt outside ci, from the block simulations of
+# `signoff sim signoff/digitizer.toml loop_model --corner tt` (or LOOP_MODEL=build/signoff/digitizer/spec after a
+# whole sign-off run)
+LOOP_MODEL ?= build/signoff/digitizer.sim.loop_model/spec
+narrowband:
+	python3 -m model.narrowband --runs $(LOOP_MODEL)
 
 # the channel's supply power by block at tt, outside ci. make writes a copy of the channel cell with a zero-volt
 # source in each block's supply, and grep stops the run if a substitution missed

@@ -216,12 +216,13 @@ def blocks_from(parameters):
                        (np.array(i["frequency"]), responses)))
 
 
-def records(count=RECORDS, samples=RECORD_SAMPLES):
-    """Flat 2 to 40 MHz Gaussian records of unit rms at the sample rate, one named seed each."""
+def records(count=RECORDS, samples=RECORD_SAMPLES, band=BAND, name="loop-record"):
+    """Gaussian records of unit rms at the sample rate, white within band and zero outside it (flat 2 to 40 MHz
+    unless told), one seed each, named name-1, name-2 and so on."""
     columns = []
     for index in range(count):
-        rng = np.random.default_rng(seed(f"loop-record-{index + 1}"))
-        values = band_limited(samples, loop.PERIOD, BAND, rng)
+        rng = np.random.default_rng(seed(f"{name}-{index + 1}"))
+        values = band_limited(samples, loop.PERIOD, band, rng)
         columns.append(values / np.sqrt(np.mean(values ** 2)))
     return np.array(columns).T
 

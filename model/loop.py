@@ -9,6 +9,8 @@ WINDOW = 4096
 STRIDE = 1024
 TARGET = 36.8
 BAND = 2.5
+HOLD = 5.0
+RELEASE = 4
 
 
 def noise_streams(name, samples, columns, sigma):
@@ -57,6 +59,32 @@ def window_duty(mag, window=WINDOW, stride=STRIDE):
     counts = np.concatenate([np.zeros((1,) + mag.shape[1:]), np.cumsum(mag, axis=0)])
     ends = np.arange(window, mag.shape[0] + 1, stride)
     return 100.0 * (counts[ends] - counts[ends - window]) / window, ends
+
+
+def lock_states(duty, target=TARGET, band=BAND, hold=HOLD, release=RELEASE):
+    """LOCK after each window, as the monitor sets it.
+
+    LOCK is acquired at a window that lies within target +/- band when the window before it did too. It is then held
+    while each window lies within target +/- hold and fewer than `release` windows in a row lie outside
+    target +/- band. With release = 1 each window outside the band clears LOCK, whatever the hold band.
+    """
+    duty = np.asarray(duty, float)
+    if duty.ndim != 1 or not np.all(np.isfinite(duty)):
+        raise ModelError("lock states need one column of finite window duties")
+    if not 0 < band <= hold or release < 1:
+        raise ModelError(f"a hold band of {hold:g} points and release after {release} windows do not hold a band "
+                         f"of {band:g} points")
+    inside = np.abs(duty - target) <= band
+    held = np.abs(duty - target) <= hold
+    lock = np.zeros(duty.size, bool)
+    outside = 0
+    for k in range(duty.size):
+        outside = 0 if inside[k] else outside + 1
+        if k and lock[k - 1]:
+            lock[k] = held[k] and outside < release
+        else:
+            lock[k] = inside[k] and k > 0 and inside[k - 1]
+    return lock
 
 
 def first_settled(inside):

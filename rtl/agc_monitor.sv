@@ -4,7 +4,11 @@ module agc_monitor #(
     parameter int BLOCKS = 4,
     // 36.8 +/- 2.5 points of a 4,096-sample window
     parameter int BAND_LO = 1405,
-    parameter int BAND_HI = 1609
+    parameter int BAND_HI = 1609,
+    // lock held within 36.8 +/- 5 points, and released after RELEASE windows in a row outside the band
+    parameter int HOLD_LO = 1303,
+    parameter int HOLD_HI = 1712,
+    parameter int RELEASE = 4
 ) (
     input  logic clk,
     input  logic rst,
@@ -26,17 +30,24 @@ module agc_monitor #(
     localparam logic [FILL_BITS-1:0] FULL = BLOCKS - 1;
     localparam logic [COUNT_BITS-1:0] LOW = BAND_LO;
     localparam logic [COUNT_BITS-1:0] HIGH = BAND_HI;
+    localparam logic [COUNT_BITS-1:0] HOLD_LOW = HOLD_LO;
+    localparam logic [COUNT_BITS-1:0] HOLD_HIGH = HOLD_HI;
+    localparam int MISS_BITS = $clog2(RELEASE + 1);
+    localparam logic [MISS_BITS-1:0] MISSES = RELEASE;
 
     logic primed;
     logic [SAMPLE_BITS-1:0] sample;
     logic [BLOCK_BITS-1:0] block;
     logic [BLOCK_BITS-1:0] history [0:BLOCKS-2];
     logic [FILL_BITS-1:0] filled;
+    logic [MISS_BITS-1:0] outside;
 
     // window ending with this sample
     logic [BLOCK_BITS-1:0] block_next;
     logic [COUNT_BITS-1:0] window;
     logic in_window;
+    logic in_hold;
+    logic [MISS_BITS-1:0] outside_next;
 
     always_comb begin
         block_next = block + {{(BLOCK_BITS-1){1'b0}}, mag_q};
@@ -44,6 +55,13 @@ module agc_monitor #(
         for (int i = 0; i < BLOCKS - 1; i++)
             window = window + {{(COUNT_BITS-BLOCK_BITS){1'b0}}, history[i]};
         in_window = window >= LOW && window <= HIGH;
+        in_hold = window >= HOLD_LOW && window <= HOLD_HIGH;
+        if (in_window)
+            outside_next = '0;
+        else if (outside == MISSES)
+            outside_next = outside;
+        else
+            outside_next = outside + 1'b1;
     end
 
     always_ff @(posedge clk) begin
@@ -56,6 +74,7 @@ module agc_monitor #(
             for (int i = 0; i < BLOCKS - 1; i++)
                 history[i] <= '0;
             filled <= '0;
+            outside <= '0;
             count <= '0;
             valid <= 1'b0;
             in_band <= 1'b0;
@@ -79,7 +98,11 @@ module agc_monitor #(
                         count <= window;
                         valid <= 1'b1;
                         in_band <= in_window;
-                        lock <= in_window && in_band;
+                        outside <= outside_next;
+                        if (lock)
+                            lock <= in_hold && outside_next != MISSES;
+                        else
+                            lock <= in_window && in_band;
                     end else begin
                         filled <= filled + 1'b1;
                     end

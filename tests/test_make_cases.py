@@ -259,19 +259,48 @@ def test_monitor_stream_holds_its_block_counts(name, mag_seed, sign_seed, blocks
         assert 0.4 < sign[mag == level].mean() < 0.6
 
 
-def test_monitor_band_is_the_rtl_band():
-    # the model's band, 36.8 +/- 2.5 % of 4,096, holds exactly the counts between the RTL's parameters
+def rtl_parameter(name):
     rtl = (ROOT / "rtl" / "agc_monitor.sv").read_text()
-    low = int(re.search(r"BAND_LO = (\d+)", rtl).group(1))
-    high = int(re.search(r"BAND_HI = (\d+)", rtl).group(1))
+    return int(re.search(rf"parameter int {name} = (\d+)", rtl).group(1))
+
+
+def counted_band(half_width):
+    """Counts of a 4,096-sample window that the model's window counter puts within 36.8 +/- half_width %."""
     counts = np.arange(4097)
     mag = np.zeros((4096, counts.size))
     for column, count in enumerate(counts):
         mag[:count, column] = 1
     duty, _ = make_cases.loop.window_duty(mag)
-    inside = np.abs(duty[0] - make_cases.loop.TARGET) <= make_cases.loop.BAND
+    return counts[np.abs(duty[0] - make_cases.loop.TARGET) <= half_width]
+
+
+def test_monitor_band_is_the_rtl_band():
+    # the model's band, 36.8 +/- 2.5 % of 4,096, holds exactly the counts between the RTL's parameters
+    low, high = rtl_parameter("BAND_LO"), rtl_parameter("BAND_HI")
     assert (low, high) == (1405, 1609)
-    assert np.array_equal(counts[inside], np.arange(low, high + 1))
+    assert np.array_equal(counted_band(make_cases.loop.BAND), np.arange(low, high + 1))
+
+
+def test_monitor_hold_band_and_release_are_the_rtl_parameters():
+    low, high = rtl_parameter("HOLD_LO"), rtl_parameter("HOLD_HI")
+    assert (low, high) == (1303, 1712)
+    assert np.array_equal(counted_band(make_cases.loop.HOLD), np.arange(low, high + 1))
+    assert rtl_parameter("RELEASE") == make_cases.loop.RELEASE == 4
+
+
+def rule_from_counts(counts, band=(1405, 1609), hold=(1303, 1712), release=4):
+    """The lock rule on integer counts, written apart from the model's own."""
+    lock, previous_in, locked, outside = [], False, False, 0
+    for count in counts:
+        inside = band[0] <= count <= band[1]
+        outside = 0 if inside else outside + 1
+        if locked:
+            locked = hold[0] <= count <= hold[1] and outside < release
+        else:
+            locked = inside and previous_in
+        previous_in = inside
+        lock.append(int(locked))
+    return np.array(lock)
 
 
 def test_monitor_expected_windows_follow_the_stream():
@@ -283,28 +312,52 @@ def test_monitor_expected_windows_follow_the_stream():
     totals = np.concatenate([[0], np.cumsum(mag)])
     assert np.array_equal(counts, totals[ends] - totals[ends - 4096])
     assert np.array_equal(in_band, (counts >= 1405) & (counts <= 1609))
-    assert np.array_equal(lock, in_band & np.concatenate([[0], in_band[:-1]]))
+    assert np.array_equal(lock, rule_from_counts(counts))
 
 
 def test_monitor_windows_hit_each_band_edge_and_the_extremes():
     *_, rows = monitor_files()
     counts = list(rows[:, 1])
-    for count in (1404, 1405, 1609, 1610, 0, 4096):
+    for count in (1404, 1405, 1609, 1610, 1302, 1303, 1712, 1713, 0, 4096):
         assert count in counts, count
 
 
-def test_monitor_lock_is_acquired_held_lost_and_acquired_again():
+def outside_runs(in_band):
+    """Windows in a row outside the band, counted at each window."""
+    runs, run = [], 0
+    for inside in in_band:
+        run = 0 if inside else run + 1
+        runs.append(run)
+    return np.array(runs)
+
+
+def test_monitor_lock_is_acquired_held_released_and_acquired_again():
     *_, rows = monitor_files()
-    in_band, lock = rows[:, 2], rows[:, 3]
+    counts, in_band, lock = rows[:, 1], rows[:, 2], rows[:, 3]
     before = np.concatenate([[0], lock[:-1]])
     acquired = np.nonzero((before == 0) & (lock == 1))[0]
     lost = np.nonzero((before == 1) & (lock == 0))[0]
-    assert np.any((before == 1) & (lock == 1))
-    assert lost.size >= 2 and acquired.size >= 2
+    held = (before == 1) & (lock == 1)
+    runs = outside_runs(in_band)
+    assert lost.size >= 4 and acquired.size >= 4
     assert acquired[0] < lost[0] < acquired[-1]
-    # lock is lost at each band edge: one count above the upper and one below the lower
-    assert {1610, 1404} <= set(rows[lost, 1])
-    # a window in band after one out of it does not lock
+
+    # held one count inside each edge of the hold band and either side of the band's edges
+    for count in (1303, 1404, 1610, 1712):
+        assert np.any(held & (counts == count)), count
+    # lost one count outside the hold band, at the first window out of the band
+    for count in (1302, 1713):
+        assert np.any((before == 1) & (lock == 0) & (counts == count) & (runs == 1)), count
+    # held at the third window in a row outside the band, lost at the fourth, inside the hold band, on both sides
+    for side in (counts < 1405, counts > 1609):
+        assert np.any(held & side & (runs == 3))
+        assert np.any((before == 1) & (lock == 0) & side & (runs == 4) & (counts >= 1303) & (counts <= 1712))
+    # a window in the band ends an outside run: three out, one in, three out, and the lock holds throughout
+    assert any(runs[k] == 3 and in_band[k - 3] and runs[k - 4] == 3 and lock[k - 7:k + 1].all()
+               for k in range(7, lock.size))
+    # no lock within the hold band without the band, nor in band after a window out of it
+    assert np.any((before == 0) & (lock == 0) & (in_band == 0) & (counts >= 1303) & (counts <= 1712)
+                  & (np.concatenate([[0], in_band[:-1]]) == 0))
     assert np.any((in_band == 1) & (np.concatenate([[0], in_band[:-1]]) == 0) & (lock == 0))
 
 
@@ -320,3 +373,64 @@ def test_monitor_reset_stream_reaches_two_window_ends():
     ends, counts, in_band, lock = make_cases.monitor_windows(mag)
     assert np.count_nonzero(ends < mag.size) >= 2
     assert lock.any()
+
+
+def windows_stream(counts):
+    """MAG whose windows count exactly counts: four equal blocks for the first, then each block set by the
+    difference between neighbouring windows, with its high samples at its start and 64 low samples after."""
+    blocks = [counts[0] // 4] * 4
+    for index in range(len(counts) - 1):
+        blocks.append(blocks[index] + counts[index + 1] - counts[index])
+    assert counts[0] % 4 == 0 and all(0 <= high <= 1024 for high in blocks)
+    mag = np.zeros(len(blocks) * 1024 + 64, dtype=int)
+    for index, high in enumerate(blocks):
+        mag[index * 1024:index * 1024 + high] = 1
+    return mag
+
+
+@pytest.mark.parametrize("counts, lock", [
+    # acquired, held outside the band on the low side, released below the hold band
+    ([1500, 1500, 1404, 1303, 1302, 1500], [0, 1, 1, 1, 0, 0]),
+    # the same on the high side
+    ([1500, 1500, 1610, 1712, 1713, 1500], [0, 1, 1, 1, 0, 0]),
+    # released at the fourth window in a row outside the band, from either side
+    ([1500, 1500, 1404, 1610, 1400, 1700, 1500, 1500], [0, 1, 1, 1, 1, 0, 0, 1]),
+    # the reverse order, and three out then back in holds
+    ([1500, 1500, 1700, 1400, 1610, 1404, 1500, 1500], [0, 1, 1, 1, 1, 0, 0, 1]),
+    ([1500, 1500, 1700, 1400, 1610, 1500, 1404, 1500], [0, 1, 1, 1, 1, 1, 1, 1]),
+    # no acquisition within the hold band, nor from a window out of the band
+    ([1304, 1404, 1610, 1500, 1712, 1500, 1500], [0, 0, 0, 0, 0, 0, 1]),
+])
+def test_lock_rule_known_answers(counts, lock):
+    _, written, _, states = make_cases.monitor_windows(windows_stream(counts))
+    assert list(written) == counts
+    assert list(states) == lock
+    assert list(rule_from_counts(counts)) == lock
+
+
+def test_lock_rule_with_one_window_release_is_the_narrow_rule():
+    counts = np.array([1500, 1500, 1404, 1500, 1500, 1612, 1712, 1500, 1500])
+    duty = 100 * counts / 4096
+    lock = make_cases.loop.lock_states(duty, hold=make_cases.loop.BAND, release=1)
+    in_band = (counts >= 1405) & (counts <= 1609)
+    assert np.array_equal(lock, in_band & np.concatenate([[False], in_band[:-1]]))
+    assert np.array_equal(lock, make_cases.loop.lock_states(duty, release=1))
+
+
+@pytest.mark.parametrize("duty, rule", [
+    (np.full((4, 2), 36.8), {}),
+    (np.array([36.8, np.nan, 36.8]), {}),
+    (np.full(4, 36.8), {"hold": 2.0}),
+    (np.full(4, 36.8), {"release": 0}),
+    (np.full(4, 36.8), {"band": 0.0}),
+])
+def test_lock_rule_refuses_garbled_input(duty, rule):
+    with pytest.raises(make_cases.loop.ModelError):
+        make_cases.loop.lock_states(duty, **rule)
+
+
+def test_garbled_expected_file_fails(tmp_path):
+    path = tmp_path / "garbled_expected.txt"
+    path.write_text("// comment\nsamples 9000\n4096 1500 1 x\n")
+    with pytest.raises(ValueError):
+        make_cases.read_expected(path)

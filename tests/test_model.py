@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from model import bench, loop, spice, stability
+from model import bench, loop, narrowband, spice, stability
 from model.blocks import Converter, Integrator, ModelError, Quantizer, Vga
 from tools.make_cases import emf_rms
 
@@ -167,3 +167,69 @@ def test_time_constant_of_a_single_pole():
     frequency = np.logspace(3, 8, 101)
     tau = 250e-9
     assert bench.time_constant(frequency, 1 / (1 + 2j * np.pi * frequency * tau)) == pytest.approx(tau, rel=0.01)
+
+
+# narrowband IF
+
+def test_flat_records_keep_their_seeds():
+    assert np.array_equal(bench.records(2, 5000), bench.records(2, 5000, (2e6, 40e6), "loop-record"))
+
+
+@pytest.mark.parametrize("width", narrowband.WIDTHS)
+def test_narrow_records_lie_in_their_band(width):
+    low, high = narrowband.narrow_band(width)
+    assert (low + high) / 2 == narrowband.CENTRE and high - low == pytest.approx(width)
+    unit = bench.records(1, 20000, (low, high), "test-narrow")
+    assert np.sqrt(np.mean(unit ** 2)) == pytest.approx(1.0)
+    power = np.abs(np.fft.rfft(unit[:, 0])) ** 2
+    frequency = np.fft.rfftfreq(unit.shape[0], loop.PERIOD)
+    assert power[(frequency >= low) & (frequency <= high)].sum() > (1 - 1e-9) * power.sum()
+    assert np.array_equal(unit, bench.records(1, 20000, (low, high), "test-narrow"))
+    assert not np.array_equal(unit, bench.records(1, 20000, (low, high), "test-other"))
+
+
+def test_every_case_fits_the_input_band():
+    labels = [label for label, _, _ in narrowband.cases()]
+    assert len(set(labels)) == len(labels) == len(narrowband.WIDTHS) + 1
+    for _, (low, high), _ in narrowband.cases():
+        assert 2e6 <= low < high <= 40e6
+
+
+def test_scatter_known_answer():
+    duty = np.array([36.8, 39.8, 33.8, 36.8])
+    mean, rms, outside = narrowband.scatter(duty)
+    assert mean == pytest.approx(36.8)
+    assert rms == pytest.approx(np.sqrt(4.5))
+    assert outside == 0.5
+
+
+def test_a_narrow_band_scatters_more_than_the_flat_band_at_a_fixed_gain():
+    samples = 100 * 1024 + 3072
+    flat = bench.records(1, samples, (2e6, 40e6), "test-flat")
+    narrow = bench.records(1, samples, narrowband.narrow_band(2e6), "test-narrow")
+    flat_duty, _ = loop.window_duty(narrowband.fixed_gain(flat))
+    narrow_duty, _ = loop.window_duty(narrowband.fixed_gain(narrow))
+    # about 0.8 and 3 points rms
+    assert flat_duty.std() < 1.2 < 2.0 < narrow_duty.std()
+    assert abs(flat_duty.mean() - 36.81) < 0.5
+
+
+def test_lock_figures_count_the_falls():
+    duty = 100 * np.array([1500, 1500, 1404, 1500, 1500, 1302, 1500]) / 4096
+    assert narrowband.lock_figures(duty, hold=loop.BAND, release=1) == (pytest.approx(2 / 7), 2)
+    assert narrowband.lock_figures(duty) == (pytest.approx(4 / 7), 1)
+
+
+def test_offset_for_moves_the_ideal_loop_to_the_duty_asked_for():
+    blocks = ideal_blocks()
+    for duty in (0.32, 0.48):
+        offset = narrowband.offset_for(blocks, emf_rms(-15), 0.46, duty)
+        assert (offset > 0) == (duty > 0.40)
+        assert stability.lock_point(*blocks, emf_rms(-15), offset, 0.46)[1] == pytest.approx(duty, abs=1e-4)
+    with pytest.raises(ModelError, match="no offset"):
+        narrowband.offset_for(blocks, emf_rms(-15), 0.46, 0.48, bound=1e-3)
+
+
+def test_narrowband_without_a_loop_model_run_fails(tmp_path, capsys):
+    assert narrowband.main(["--runs", str(tmp_path)]) == 1
+    assert "is missing" in capsys.readouterr().err

@@ -61,20 +61,28 @@ BLOCK = 1024
 # name, seed names of the MAG placement and of SIGN, MAG-high samples in each 1,024-sample block, then samples with
 # MAG low after the last block, so that the last window ends inside the stream
 # window j covers blocks j to j + 3, and the windows of monitor_windows hit these cases
-#   count 1404, one below the band          1, 10
-#   count 1405, the lower edge              2, 5, 11, 15
-#   count 1609, the upper edge              4, 7, 8, 16
-#   count 1610, one above the band          6
-#   lock acquired                           3
-#   lock held                               4, 5, 9, 30
-#   lock lost above and below the band      6, 10, 17
-#   lock acquired again                     8, 16, 29
-#   in band after a window out, no lock     2, 7, 11, 13, 15, 28
-#   full window (4096) and empty window     20, 24
+#   count 1404, one below the band                      1, 5, 10, 20
+#   count 1405, the lower edge                          2, 11, 15, 19
+#   count 1609, the upper edge                          7, 16, 18, 29
+#   count 1610, one above the band                      4, 9, 30
+#   count 1302, one below the hold band                 12
+#   count 1303, the hold band's lower edge              8, 13, 22
+#   count 1712, the hold band's upper edge              6, 14, 32
+#   count 1713, one above the hold band                 17
+#   lock acquired                                       3, 16, 19, 25, 45
+#   lock held in the band                               7, 11, 29, 46, 47
+#   lock held outside the band, within the hold band    4, 5, 6, 8, 9, 10, 20, 21, 22, 26, 27, 28, 30, 31, 32
+#   lock held at the third window in a row outside      6, 10, 22, 28, 32
+#   lock lost below and above the hold band             12, 17
+#   lock lost at the fourth window in a row outside     23 (below the band), 33 (above it)
+#   in band after a window out, no lock                 2, 15, 18, 24, 44
+#   within the hold band without lock, no lock          13, 14
+#   full window (4096) and empty window                 37, 41
 MONITOR = [
     ("monitor_windows", "monitor-mag", "monitor-sign", [
-        400, 300, 250, 250, 604, 301, 345, 359, 400, 506, 344, 359, 298, 403, 345, 654, 98,
-        203, 450, 858, 1024, 1024, 1024, 1024, 0, 0, 0, 0, 377, 377, 376, 377, 380, 370,
+        98, 95, 613, 394, 302, 96, 708, 504, 96, 404, 605, 198, 403, 198, 606, 95, 404, 607, 299, 299, 508, 503,
+        95, 298, 454, 456, 172, 418, 504, 606, 122, 388, 493, 607, 172, 440, 431, 1024, 1024, 1024, 1024, 0, 0, 0,
+        0, 95, 929, 388, 95, 98, 922,
     ], 64),
 ]
 
@@ -408,12 +416,11 @@ def monitor_stream(mag_seed, sign_seed, blocks, tail):
 
 
 def monitor_windows(mag):
-    """End, MAG count, in-band flag and lock of each window, from the loop model's window counter; lock needs this
-    window and the one before it in the band."""
+    """End, MAG count, in-band flag and lock of each window, from the loop model's window counter and lock rule."""
     duty, ends = loop.window_duty(mag)
     counts = np.rint(duty * loop.WINDOW / 100).astype(int)
     in_band = np.abs(duty - loop.TARGET) <= loop.BAND
-    lock = in_band & np.concatenate([[False], in_band[:-1]])
+    lock = loop.lock_states(duty)
     return ends, counts, in_band.astype(int), lock.astype(int)
 
 
@@ -444,8 +451,10 @@ def write_monitor(folder, name, mag_seed, sign_seed, blocks, tail):
 
     lines = [
         f"// {written_by(name)}",
-        f"// windows of {name}.hex from model.loop.window_duty, in band at {loop.TARGET:g} +/- {loop.BAND:g} % "
-        f"duty, locked when this window and the one before it are in band",
+        f"// windows of {name}.hex from model.loop.window_duty and model.loop.lock_states, in band at "
+        f"{loop.TARGET:g} +/- {loop.BAND:g} % duty, locked when this window and the one before it are in band, "
+        f"then held within {loop.TARGET:g} +/- {loop.HOLD:g} % until {loop.RELEASE} windows in a row lie outside "
+        f"the band",
         "// the stream's length, then end (the sample on the inputs at the edge that sets valid), count, in_band and "
         "lock of each window",
         f"samples {mag.size}",
