@@ -19,6 +19,9 @@ WINDOWS = 1000
 LEAD = 20000
 OFF_BAND = 8.0
 SAMPLES = LEAD + (WINDOWS - 1) * loop.STRIDE + loop.WINDOW
+# the offsets are applied at the start of this window's first block, after LEAD
+STEP_WINDOW = WINDOWS // 2
+STEP = LEAD + STEP_WINDOW * loop.STRIDE
 
 
 def narrow_band(width, centre=CENTRE):
@@ -55,6 +58,13 @@ def lock_figures(duty, **rule):
     return float(lock.mean()), int(np.count_nonzero(lock[:-1] & ~lock[1:]))
 
 
+def first_fall(duty, after, **rule):
+    """Index of the first window from `after` on at which LOCK falls, or None."""
+    lock = loop.lock_states(duty, **rule)
+    falls = np.nonzero(lock[after - 1:-1] & ~lock[after:])[0]
+    return int(falls[0]) + after if falls.size else None
+
+
 def offset_for(blocks, sigma_emf, rate, duty, bound=0.1):
     """Integrator offset that moves the loop's lock point to the given duty, by bisection on the lock point.
 
@@ -70,20 +80,23 @@ def offset_for(blocks, sigma_emf, rate, duty, bound=0.1):
     return (low + high) / 2
 
 
-def closed_loop(blocks, unit, offset, name, vdd):
-    """Window duties of the loop at LEVEL_DBM after LEAD samples, started at its lock point."""
-    sigma = emf_rms(LEVEL_DBM)
-    start = blocks[0].vreg_for(20 * np.log10(blocks[1].upper / THRESHOLD / sigma))
+def lock_vreg(blocks):
+    return blocks[0].vreg_for(20 * np.log10(blocks[1].upper / THRESHOLD / emf_rms(LEVEL_DBM)))
+
+
+def closed_loop(blocks, unit, offset, start, name, vdd):
+    """MAG of the loop at LEVEL_DBM on unit-rms records, and VREG at the end."""
     noise = loop.noise_streams(name, unit.shape[0], unit.shape[1], blocks[1].noise)
-    mag, _ = loop.run(unit * sigma, *blocks, np.asarray(offset, float), start, noise, vdd)
-    return loop.window_duty(mag[LEAD:])[0]
+    mag, trace = loop.run(unit * emf_rms(LEVEL_DBM), *blocks, np.asarray(offset, float), start, noise, vdd)
+    return mag, trace[-1]
 
 
 def run_loop(parameters, unit):
-    """The loop on each record, then on the 2 MHz record with offsets that hold it OFF_BAND points below and above
-    the target. The flat record sees the VGA's band gain and the narrow ones its gain at 10 MHz.
+    """The loop on each record from its lock point, then twice more on the 2 MHz record with an offset applied at
+    STEP that moves the lock point OFF_BAND points below and above the target. The flat record sees the VGA's band
+    gain and the narrow ones its gain at 10 MHz.
 
-    Returns the window duties, one column a run, and the two offsets."""
+    Returns the window duties after LEAD, one column a run, and the two offsets."""
     blocks = bench.blocks_from(parameters)
     vdd = parameters["vdd"]
     vga = parameters["vga"]
@@ -93,11 +106,16 @@ def run_loop(parameters, unit):
     offsets = [offset_for(narrow, emf_rms(LEVEL_DBM), rate, (loop.TARGET + sign * OFF_BAND) / 100)
                for sign in (-1, 1)]
 
-    flat = closed_loop(blocks, unit[:, :1], 0.0, "narrowband-noise-flat", vdd)
-    columns = list(range(1, unit.shape[1])) + [1, 1]
-    offset = [0.0] * (unit.shape[1] - 1) + offsets
-    narrowed = closed_loop(narrow, unit[:, columns], offset, "narrowband-noise-narrow", vdd)
-    return np.concatenate([flat, narrowed], axis=1), offsets
+    flat, _ = closed_loop(blocks, unit[:, :1], 0.0, lock_vreg(blocks), "narrowband-noise-flat", vdd)
+    narrowed, _ = closed_loop(narrow, unit[:, 1:], 0.0, lock_vreg(narrow), "narrowband-noise-narrow", vdd)
+
+    # the second part starts from the first part's VREG, with the converter's load discharged
+    stepped = unit[:, [1, 1]]
+    before, vreg = closed_loop(narrow, stepped[:STEP], 0.0, lock_vreg(narrow), "narrowband-noise-before", vdd)
+    after, _ = closed_loop(narrow, stepped[STEP:], offsets, vreg, "narrowband-noise-after", vdd)
+
+    mag = np.concatenate([flat, narrowed, np.concatenate([before, after])], axis=1)
+    return loop.window_duty(mag[LEAD:])[0], offsets
 
 
 def main(argv=None):
@@ -118,7 +136,7 @@ def main(argv=None):
         parameters = json.load(handle)
 
     unit = unit_records()
-    fixed, _ = loop.window_duty(fixed_gain(unit[LEAD:]))
+    fixed, ends = loop.window_duty(fixed_gain(unit[LEAD:]))
     try:
         closed, offsets = run_loop(parameters, unit)
     except ModelError as error:
@@ -140,14 +158,26 @@ def main(argv=None):
     print("| Case | Mean (%) | Narrow rule: LOCK high | falls | Hold rule: LOCK high | falls |")
     print("|---|---|---|---|---|---|")
     runs = [(f"loop, {label}", closed[:, column]) for column, label in enumerate(labels)]
-    runs += [(f"loop, {labels[1]}, offset {offset * 1e3:+.1f} mV", closed[:, len(labels) + k])
-             for k, offset in enumerate(offsets)]
     runs += [(f"fixed gain, {label}", fixed[:, column]) for column, label in enumerate(labels)]
     for label, duty in runs:
         narrow_high, narrow_falls = lock_figures(duty, hold=loop.BAND, release=1)
         hold_high, hold_falls = lock_figures(duty)
         print(f"| {label} | {duty.mean():.2f} | {100 * narrow_high:.1f} % | {narrow_falls} "
               f"| {100 * hold_high:.1f} % | {hold_falls} |")
+
+    print()
+    print(f"| Offset step on the loop, {labels[1]} | Mean before (%) | Mean after (%) | Narrow rule: LOCK falls "
+          f"after | Hold rule: LOCK falls after |")
+    print("|---|---|---|---|---|")
+    for k, offset in enumerate(offsets):
+        duty = closed[:, len(labels) + k]
+        times = []
+        for rule in ({"hold": loop.BAND, "release": 1}, {}):
+            window = first_fall(duty, STEP_WINDOW - 3, **rule)
+            times.append("never" if window is None else
+                         f"{(LEAD + ends[window] - STEP) * loop.PERIOD * 1e6:.1f} us")
+        print(f"| {offset * 1e3:+.1f} mV at window {STEP_WINDOW} | {duty[:STEP_WINDOW - 3].mean():.2f} "
+              f"| {duty[STEP_WINDOW:].mean():.2f} | {times[0]} | {times[1]} |")
     return 0
 
 

@@ -220,6 +220,14 @@ def test_lock_figures_count_the_falls():
     assert narrowband.lock_figures(duty) == (pytest.approx(4 / 7), 1)
 
 
+def test_first_fall_from_a_window_on():
+    duty = 100 * np.array([1500, 1500, 1302, 1500, 1500, 1500, 1404, 1404, 1404, 1404, 1500]) / 4096
+    assert narrowband.first_fall(duty, 1) == 2
+    assert narrowband.first_fall(duty, 3) == 9
+    assert narrowband.first_fall(duty, 3, hold=loop.BAND, release=1) == 6
+    assert narrowband.first_fall(duty, 10) is None
+
+
 def test_offset_for_moves_the_ideal_loop_to_the_duty_asked_for():
     blocks = ideal_blocks()
     for duty in (0.32, 0.48):
