@@ -13,7 +13,8 @@ of two matched resistors. A Gm-C integrator on 22.5 pF of MIM capacitance turns 
 VGA's control voltage VREG. No charge pump and no off-chip capacitor is needed.
 
 An AGC monitor in synthesisable SystemVerilog counts MAG over 4,096-sample windows and asserts LOCK once two
-consecutive windows lie in the duty band. It observes the loop and does not act on it.
+consecutive windows lie in the duty band, then holds it while the windows stay within a wider band. It observes the
+loop and does not act on it.
 
 Block diagram
 -------------
@@ -401,8 +402,12 @@ AGC monitor
 The last three block counts and the running one make a 4,096-sample window, so a new window ends every 1,024
 samples, as the loop model counts it. At the end of each window the monitor presents the window's count, pulses
 ``valid`` for one clock, sets ``in_band`` when the count lies within the band, and asserts ``lock`` when this window
-and the one before it are both in the band. A window outside the band clears ``lock``. The first window ends 4,096
-samples after the first sample counted after reset.
+and the one before it are both in the band. Once asserted, ``lock`` is held while each window lies within the wider
+hold band and fewer than RELEASE windows in a row lie outside the band. A window outside the hold band, or the
+RELEASE-th window in a row outside the band, clears ``lock``. With RELEASE = 1 every window outside the band clears
+``lock``, whatever the hold band. The default hold band (36.8 +/- 5 points) and release count (four windows) are
+chosen from the window scatter of a locked loop on a 2 MHz IF (Lock on a narrowband IF, below). The first window ends
+4,096 samples after the first sample counted after reset.
 
 .. list-table:: Monitor ports
    :header-rows: 1
@@ -443,7 +448,7 @@ samples after the first sample counted after reset.
    * - lock
      - output
      - 1
-     - the last two windows lay within the band
+     - asserted when the last two windows lay within the band, then held as above
 
 .. list-table:: Monitor parameters
    :header-rows: 1
@@ -464,6 +469,15 @@ samples after the first sample counted after reset.
    * - BAND_HI
      - 1,609
      - highest count in the band, 39.28 % of 4,096 (36.8 + 2.5 %)
+   * - HOLD_LO
+     - 1,303
+     - lowest count of the hold band, 31.81 % of 4,096 (36.8 - 5 %), at most BAND_LO
+   * - HOLD_HI
+     - 1,712
+     - highest count of the hold band, 41.80 % of 4,096 (36.8 + 5 %), at least BAND_HI
+   * - RELEASE
+     - 4
+     - windows in a row outside the band that clear ``lock``, 1 or more
 
 .. list-table:: Monitor registers
    :header-rows: 1
@@ -490,6 +504,9 @@ samples after the first sample counted after reset.
    * - filled
      - 2
      - blocks completed since reset, up to three
+   * - outside
+     - 3
+     - windows in a row outside the band, up to RELEASE
    * - count, valid, in_band, lock
      - 13, 1, 1, 1
      - the outputs
@@ -501,6 +518,159 @@ SIGN and MAG change 1.3 to 3.1 ns after CLK rises (channel runs, tt, ss_cold and
 rise of CLK would meet them with 1.3 ns of hold margin at ff_hot before its own clock tree's delay, so the monitor
 is clocked on the fall of CLK, which leaves about 2 ns of setup and 6 ns of hold. The constraints in ``flow/`` hold
 that window.
+
+Lock on a narrowband IF
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A narrow IF holds fewer independent samples in a window than the flat 2 to 40 MHz IF, so its window counts scatter
+more. The tables below come from the loop model (``make narrowband``, run narrowband) at -15 dBm. Each IF is one
+record of Gaussian noise, white within its band and zero outside it, with a fixed seed, and the narrow bands are
+centred at 10 MHz. Each record gives 1,000 windows after its first 20,000 samples. At a fixed gain MAG is taken at
+exactly 0.9 sigma of the record. In the loop the model starts at the lock point and runs with the nominal
+integrator offset. The model's VGA has one gain for the whole band, the ``loop_model`` bench's band gain for the
+flat IF and its gain at 10 MHz for the narrow ones.
+
+.. list-table:: Window duty scatter against IF bandwidth, loop model, tt, -15 dBm (run narrowband)
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - IF
+     - Fixed gain: mean (%)
+     - rms (points)
+     - outside 36.8 +/- 2.5
+     - Loop: mean (%)
+     - rms (points)
+     - outside 36.8 +/- 2.5
+   * - flat, 2 to 40 MHz
+     - 36.81
+     - 0.78
+     - 0.1 %
+     - 36.27
+     - 0.16
+     - 0.0 %
+   * - 2 MHz
+     - 36.72
+     - 3.20
+     - 44.7 %
+     - 36.09
+     - 0.74
+     - 1.2 %
+   * - 4 MHz
+     - 36.75
+     - 2.21
+     - 25.5 %
+     - 36.06
+     - 0.53
+     - 0.0 %
+   * - 8 MHz
+     - 36.75
+     - 1.61
+     - 12.6 %
+     - 36.18
+     - 0.35
+     - 0.0 %
+   * - 16 MHz
+     - 36.87
+     - 1.15
+     - 3.3 %
+     - 36.31
+     - 0.23
+     - 0.0 %
+
+The loop follows the slow part of the IF's power, so a locked loop scatters a fifth to a quarter as much as a fixed
+gain. Its mean sits 0.5 to 0.7 point below 36.8 %, where the model's loop settles at this level with the nominal
+offset. On a 2 MHz IF 1.2 %
+of the loop's windows still fall outside the band, and under the band's rule alone (RELEASE = 1) each of them cleared
+LOCK for at least two windows. The hold band and the release count keep LOCK through them.
+
+.. list-table:: LOCK under the band's rule alone and under the default hold rule, 1,000 windows, loop model, tt,
+                -15 dBm (run narrowband)
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Case
+     - Mean (%)
+     - Band alone: LOCK high
+     - falls
+     - Hold rule: LOCK high
+     - falls
+   * - loop, flat IF
+     - 36.27
+     - 99.9 %
+     - 0
+     - 99.9 %
+     - 0
+   * - loop, 2 MHz
+     - 36.09
+     - 97.5 %
+     - 12
+     - 99.9 %
+     - 0
+   * - loop, 4, 8 and 16 MHz
+     - 36.06 to 36.31
+     - 99.9 %
+     - 0
+     - 99.9 %
+     - 0
+   * - fixed gain, flat IF
+     - 36.81
+     - 99.7 %
+     - 1
+     - 99.9 %
+     - 0
+   * - fixed gain, 2 MHz
+     - 36.72
+     - 39.6 %
+     - 96
+     - 66.0 %
+     - 54
+   * - fixed gain, 4 MHz
+     - 36.75
+     - 62.4 %
+     - 105
+     - 90.1 %
+     - 23
+   * - fixed gain, 8 MHz
+     - 36.75
+     - 80.9 %
+     - 58
+     - 97.3 %
+     - 8
+   * - fixed gain, 16 MHz
+     - 36.87
+     - 94.8 %
+     - 17
+     - 99.7 %
+     - 1
+
+LOCK is low at the first window of every record, which has no window before it. A loop that really leaves the band
+still loses LOCK. On the 2 MHz record an integrator offset applied at window 500 moves the lock point 8 points away
+(the offset from the model's lock-point search), and the loop's windows then lie 7.2 points below or 6.5 points above
+36.8 %.
+
+.. list-table:: Offset step on the locked loop, 2 MHz IF, loop model, tt, -15 dBm (run narrowband)
+   :header-rows: 1
+   :widths: 16 17 17 25 25
+
+   * - Offset
+     - Mean before (%)
+     - Mean after (%)
+     - Band alone: LOCK falls after
+     - Hold rule: LOCK falls after
+   * - -37.6 mV
+     - 36.11
+     - 29.63
+     - 30.7 us
+     - 41.0 us
+   * - +41.6 mV
+     - 36.11
+     - 43.33
+     - 20.5 us
+     - 51.2 us
+
+A fixed gain, as from a loop much slower than the window, still drops LOCK on a narrow IF under either rule. At a
+fixed gain a longer window (BLOCK) lowers the scatter as the square root of its length, with the four band parameters
+scaled to it.
 
 Runs
 ----
@@ -519,6 +689,10 @@ Runs
        block's supply, VREG preset to the CI channel run's final 1.307 V, 3 us at -15 dBm
    * - cold power-on
      - ``make cold-power-on`` at tt on the cells of revision 431ef8a
+   * - narrowband
+     - ``make narrowband`` on revision 7d377ac, with the block parameters of ``signoff sim signoff/digitizer.toml
+       loop_model --corner tt -j 1`` on the same revision (comparator and converter extracted, the other blocks
+       schematic)
 
 Curves
 ------

@@ -133,7 +133,7 @@ model the loop agrees with the transistor channel runs within 0.7 to 0.9 point o
 | `vga` | VGA with its loads, the integrator's reach from a DC sweep, AC gain over it | `gain_range_db`, `vreg_min`, `vreg_max` | vga_range |
 | `integrator` | OTA loaded as in the channel, DC sweeps and AC | `offset_mv`, `gm_us`, `gain_db`, `iout_max_ua` | integrator_offset |
 | `loop_model` | block decks at the corner (VGA gain, converter states and impedance, integrator DC and AC, comparator noise, the converter and offset decks), then the model on 32 records of 400 us | `settle_us`, `phase_margin_deg`, `null_agreement_pts`, lock points, comparator noise | loop_settle, loop_stability, model_agreement |
-| `logic_bench` | the monitor in Icarus on `monitor_windows.hex`, 34,880 samples, 31 windows | `failures`, `windows` | logic_bench |
+| `logic_bench` | the monitor in Icarus on `monitor_windows.hex`, 52,288 samples, 48 windows | `failures`, `windows` | logic_bench |
 | `logic_reset` | the monitor from power-up, unknown inputs during reset, 6,208 samples of `monitor_reset.hex` | `unknowns` (outputs unknown at any clock), `unknown_bits` | logic_reset |
 | `logic_flow` | the stock OpenROAD flow on sky130hd, then one timing session per corner (ss_100C_1v60 with max RC, ff_n40C_1v95 with min RC) | `setup_slack_ns`, `hold_slack_ns`, `route_violations`, cells, area | logic_setup, logic_hold, logic_route |
 | `converter` (`signoff/crossings.toml`) | the converter bench at the two crossings | `null_pct` | null_crossings |
@@ -161,6 +161,7 @@ the pending list.
 | `make channel-30us` | the channel bench at tt for 30 us without device bypass, with the integrator's inputs written out, outside CI |
 | `make loop-check` | after a whole sign-off run, the loop model on the channel bench's record and start at each corner against the channel runs (last 1,000 samples' duty within 1 point, final VREG within 20 mV) |
 | `make loop-long` | after a whole sign-off run, the loop model on 2 ms records at each corner: input steps from -20 to -10 dBm and back, and starts from VREG at 0 V |
+| `make narrowband` | after `signoff sim signoff/digitizer.toml loop_model --corner tt`, the loop model's window scatter and the monitor's LOCK on IFs 2 to 16 MHz wide and on the flat IF, at a fixed gain and in the loop (about 2 minutes) |
 | `make plots RUN="..."` | the datasheet's plots in `doc/` from the last whole sign-off run, `make loop-check` and `make layout` (`doc/plots.py`, matplotlib), naming the run under each title |
 | `signoff sim signoff/digitizer.toml BENCH --corner tt` | one bench at one corner while designing |
 
@@ -288,9 +289,10 @@ res_high_po makes its 4kTR (`resistor_noise_ratio`) and that an nfet makes noise
 
 The monitor's testbench (`benches/logic/agc_monitor_tb.sv`, Icarus) drives the MAG and SIGN streams of
 `tests/cases/monitor_windows.hex` and checks every output at every clock against the window counts and lock states
-that the generator takes from the loop model's own window counter. Its windows lie one count inside and outside each
-edge of the band (1404, 1405, 1609 and 1610), and lock is acquired, held, lost above and below the band and acquired
-again. The reset test (`benches/logic/agc_monitor_reset_tb.sv`) starts from power-up with unknown inputs during reset
+that the generator takes from the loop model's own window counter and lock rule. Its windows lie one count inside and
+outside each edge of the band (1404, 1405, 1609 and 1610) and of the hold band (1302, 1303, 1712 and 1713), and lock is
+acquired, held outside the band, lost outside the hold band and at the fourth window in a row outside the band, and
+acquired again. The reset test (`benches/logic/agc_monitor_reset_tb.sv`) starts from power-up with unknown inputs during reset
 and counts the outputs that are unknown at any clock over three window ends of its own stream (`unknowns`; the unknown
 bit-clocks are printed as `unknown_bits`). `flow/run.sh` synthesises, places and routes the monitor with the stock
 flow at the slow and fast corners, times the routed design in one OpenROAD session per corner with the kit's

@@ -48,29 +48,39 @@ The AGC monitor's logic bench and its reset test read their own streams, and sha
 
 | File | Contents | Read by | Command |
 |---|---|---|---|
-| `monitor_windows.hex` | SIGN and MAG, 34 blocks of 1,024 samples and 64 more, 34,880 samples | `benches/logic/agc_monitor_tb.sv` | `python3 tools/make_cases.py tests/cases --only monitor_windows` |
-| `monitor_windows_expected.txt` | stream length, then end, count, in_band and lock of each of its 31 windows | `benches/logic/agc_monitor_tb.sv` | written with the stream, by the same command |
+| `monitor_windows.hex` | SIGN and MAG, 51 blocks of 1,024 samples and 64 more, 52,288 samples | `benches/logic/agc_monitor_tb.sv` | `python3 tools/make_cases.py tests/cases --only monitor_windows` |
+| `monitor_windows_expected.txt` | stream length, then end, count, in_band and lock of each of its 48 windows | `benches/logic/agc_monitor_tb.sv` | written with the stream, by the same command |
 | `monitor_reset.hex` | SIGN and MAG, 6 blocks of 1,024 samples and 64 more, 6,208 samples | `benches/logic/agc_monitor_reset_tb.sv` | `python3 tools/make_cases.py tests/cases --only monitor_reset` |
 
 A stream holds one sample a line for `$readmemh`, as the hex digit {SIGN, MAG} (0 to 3), after `//` comment lines that give the command, the MAG-high count of each block and the seed names. The high samples of each block are placed by a generator seeded by the CRC-32 of the MAG seed name, and SIGN is drawn by a second generator from the SIGN seed name. MAG is low in the 64 samples after the last block, so that the last window ends inside the stream.
 
 Sample 0 is on the inputs at the first rising clock edge at which `rst` is low. The benches hold `rst` high for a few clocks and then change the inputs once a clock, at the falling edge. The monitor registers sample k at edge k and counts it at edge k + 1, so the window that ends with sample 4,095 + 1,024 j sets `valid` at edge 4,096 + 1,024 j, the edge at which that stream index is on the inputs. The expected file calls that index the window's end.
 
-The expected file is written from the stream with the loop model's own window counter, `model.loop.window_duty`, which counts 4,096-sample windows stepped by 1,024 as the monitor does. A window is in band when its duty lies within 36.8 +/- 2.5 %, which holds exactly the counts 1405 to 1609, and it is locked when it and the window before it are both in band. After its `//` comments the file has the line `samples N` (the stream's length) and then one line `end count in_band lock` a window, in decimal. The logic bench fails to run (a non-zero exit from `$fatal`) on a file that can't be opened, an unparsed line, or a stream whose length differs from N.
+The expected file is written from the stream with the loop model's own window counter, `model.loop.window_duty`, which counts 4,096-sample windows stepped by 1,024 as the monitor does, and its lock rule, `model.loop.lock_states`. A window is in band when its duty lies within 36.8 +/- 2.5 %, which holds exactly the counts 1405 to 1609. Lock is acquired at a window in band when the window before it was in band too. It is then held while each window lies within the hold band of 36.8 +/- 5 % (the counts 1303 to 1712) and fewer than four windows in a row lie outside the band, so it falls at a window outside the hold band or at the fourth window in a row outside the band. After its `//` comments the file has the line `samples N` (the stream's length) and then one line `end count in_band lock` a window, in decimal. The logic bench fails to run (a non-zero exit from `$fatal`) on a file that can't be opened, an unparsed line, or a stream whose length differs from N.
 
 Window j of `monitor_windows` covers blocks j to j + 3. The block counts are chosen so that the windows hit these cases:
 
 | Case | Windows |
 |---|---|
-| count 1404, one below the band | 1, 10 |
-| count 1405, the lower edge | 2, 5, 11, 15 |
-| count 1609, the upper edge | 4, 7, 8, 16 |
-| count 1610, one above the band | 6 |
-| lock acquired | 3 |
-| lock held | 4, 5, 9, 30 |
-| lock lost, above and below the band | 6, 10, 17 |
-| lock acquired again | 8, 16, 29 |
-| in band after a window out of it, no lock | 2, 7, 11, 13, 15, 28 |
-| full (4096) and empty (0) window | 20, 24 |
+| count 1404, one below the band | 1, 5, 10, 20 |
+| count 1405, the lower edge | 2, 11, 15, 19 |
+| count 1609, the upper edge | 7, 16, 18, 29 |
+| count 1610, one above the band | 4, 9, 30 |
+| count 1302, one below the hold band | 12 |
+| count 1303, the hold band's lower edge | 8, 13, 22 |
+| count 1712, the hold band's upper edge | 6, 14, 32 |
+| count 1713, one above the hold band | 17 |
+| lock acquired | 3, 16, 19, 25, 45 |
+| lock held in the band | 7, 11, 29, 46, 47 |
+| lock held outside the band, within the hold band | 4 to 6, 8 to 10, 20 to 22, 26 to 28, 30 to 32 |
+| lock held at the third window in a row outside the band | 6, 10, 22, 28, 32 |
+| lock lost below and above the hold band | 12, 17 |
+| lock lost at the fourth window in a row outside the band, below and above it | 23, 33 |
+| in band after a window out of it, no lock | 2, 15, 18, 24, 44 |
+| within the hold band without lock, no lock | 13, 14 |
+| full (4096) and empty (0) window | 37, 41 |
+
+Windows 4 to 6 and 8 to 10 are two runs of three windows outside the band with window 7 in band between them, so the
+run count starts again at a window in band.
 
 The reset stream's blocks hold 377, 377, 376, 377, 380 and 370 high samples, so its three windows (1507, 1510 and 1503) are in band and `lock` rises at the second. The reset test needs at least two window ends in its stretch and fails to run with fewer.
