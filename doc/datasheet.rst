@@ -579,9 +579,8 @@ flat IF and its gain at 10 MHz for the narrow ones.
 
 The loop follows the slow part of the IF's power, so a locked loop scatters a fifth to a quarter as much as a fixed
 gain. Its mean sits 0.5 to 0.7 point below 36.8 %, where the model's loop settles at this level with the nominal
-offset. On a 2 MHz IF 1.2 %
-of the loop's windows still fall outside the band, and under the band's rule alone (RELEASE = 1) each of them cleared
-LOCK for at least two windows. The hold band and the release count keep LOCK through them.
+offset. On a 2 MHz IF 1.2 % of the loop's windows still fall outside the band, and under the band's rule alone
+(RELEASE = 1) each of them cleared LOCK for at least two windows. The hold band and the release count keep LOCK through them.
 
 .. list-table:: LOCK under the band's rule alone and under the default hold rule, 1,000 windows, loop model, tt,
                 -15 dBm (run narrowband)

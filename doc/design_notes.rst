@@ -1140,3 +1140,74 @@ search needs its eleven 17 ns steps at a 20 ps step limit, because one pass read
 by half the memory (offset search after one history, above) and a 50 ps limit moved a trip point by 0.8 mV (offset
 bench search, above). A shorter channel lead, fewer offset steps, a coarser step limit and fewer mismatch samples were
 each weighed and left out, because each would loosen what a row judges.
+Shared ladder of the array
+--------------------------
+
+The array's four slices take their thresholds from one res_high_po string, so that the twelve comparators compare
+against the same taps. The string carries the four slices' ladder currents (one 9 x 5 uA sink a slice, 172 uA in
+all) through units of a quarter of the single ladder's resistance (w = 8 um against 2 um), so its taps sit where
+the single ladder's do and the current is that of four single ladders. A first sketch with one slice's IBL feeding
+the whole string would have hung every channel's thresholds on one bias input. With the sum, a slice whose bias
+current is missing lowers the string current by a quarter: the span falls from 90.9 to 68.4 mV and RM rises by
+64 mV at tt (``array_ladder_bias``, operating point), and the other three loops then lock at a sigma about a
+quarter lower.
+
+Each slice's RH, RM and RL come from a branch of its own: a res_high_po from the string's tap, a 4 pF MIM
+capacitor across RH and RL and 2 pF from each tap to VDD, the same capacitors as the single ladder's, with the
+star's wire load. A slice's sampling charge and regeneration kicks then land on its own capacitors, and the branch
+resistors keep them from the other slices for the nanoseconds of a decision. With 525 ohm branches everywhere,
+``array_decisions`` at ff_hot read a droop of 1.60 mV, span crosstalk of 0.04 mV and rm crosstalk of 0.43 mV
+(``signoff sim`` of ``signoff/array.toml``, drawn cores extracted, this machine). RM's branch carries almost no mean
+current (rm moved by 0.6 mV when the resistor was raised), so it now takes 2.1 kohm, which brought rm crosstalk at
+ff_hot to 0.15 mV with the droop and span crosstalk unchanged. RH and RL carry each slice's mean sampling and kick
+current and keep 525 ohm.
+
+The array ladder holds 25,485 um2 of MIM capacitance, against 20,388 um2 for four single ladders: each branch has a
+single ladder's capacitors, and the string keeps a set of its own (2 pF on each tap and 4 pF across the span).
+
+Array bench
+-----------
+
+``array_decisions`` runs four drawn, extracted cores, each with its own clock generator, bias and integrator load,
+on the array ladder, from one clock. The three aggressor channels step together through +45, +200, -45 and
+-200 mV, one level a sample, and the victim (slice 3, on the longest branch) takes six levels, 6 mV either side of
+each threshold, each held for five samples (``tests/cases/array_samples.sp``). The victim's levels are multiples of
+its own span: the deck stops the transient after the lead-in, sets the span and common mode from the victim's taps
+at four of its strobes, and resumes. The step limit is 1 ns with breakpoints at every clock and input edge, as in
+the quantizer bench.
+
+A first control block measured ``par('v(rh3)-v(rl3)')``, which ngspice's control-section ``meas`` does not take.
+Each failed measure kept its preset value of -1, so the victim's levels were set from a span of -1 V and the run
+went on. The deck now measures each tap apart and sets the levels only when all four strobes gave a value.
+
+With an 8-sample lead-in the taps were still settling from the operating point when the victim's first level
+came: at ff_hot rm fell by 40 mV over the first 15 samples with a time constant of about 3 periods, and the span at
+the victim's decisions lay 1.8 mV above the lead-in's mean, so the victim's samples sat 4.2 mV from their
+thresholds instead of 6 mV. The lead-in is now 14 samples, and the bench prints the smallest distance
+(``victim_distance_mv``, 5.65 to 5.90 mV at the three corners).
+
+Crosstalk against the victim's own settling
+-------------------------------------------
+
+Crosstalk was first read as the spread of the victim's taps across the four judged samples of each victim level,
+at every point of the 1.5 ns after STROBE. At ff_hot that read 1.29 mV on rm (0.80 mV at tt), but the waveforms
+showed the spread to be the victim's own settling: each change of the victim's level moves its rm by about 3 mV
+over a few periods, through its own sign comparator's kicks, while the aggressors' levels changed rm by a few
+tenths of a millivolt. Each judged sample is now compared with the mean of its neighbours at the same level,
+which removes a linear drift and keeps a step of the aggressors between inside and full scale at its full size,
+because their levels alternate between inside and full scale from one sample to the next. The same waveforms read
+0.29, 0.25 and 0.43 mV on rm and 0.08, 0.05 and 0.04 mV on the span at tt, ss_cold and ff_hot.
+
+Lock on a narrowband IF
+-----------------------
+
+A GPS L1 C/A IF is often 2 to 4 MHz wide. On the loop model (``make narrowband``, tt, -15 dBm, 1,000 windows) the
+windows of a 2 MHz IF centred at 10 MHz scatter by 3.20 points rms at a fixed gain of exactly 0.9 sigma (0.78 on
+the flat IF), and 44.7 % of them fall outside 36.8 +/- 2.5 %. The loop follows the slow part of the IF's power and
+cuts the scatter to 0.74 points, but 1.2 % of the windows still fall outside the band, and under the band's rule
+alone LOCK fell 12 times in 1,000 windows. LOCK is now held within 36.8 +/- 5 points (``HOLD_LO``, ``HOLD_HI``)
+until four windows in a row lie outside the band (``RELEASE``). With it LOCK did not fall in the same windows. A
+loop moved 7.2 points below or 6.5 points above the target by an integrator offset lost LOCK 41 and 51 us after the
+step, against 31 and 21 us under the old rule. At a fixed gain a 2 MHz IF still drops LOCK under either rule. The
+routed monitor with the new rule has 0.511 ns of setup slack at the slow corner and 0.285 ns of hold slack at the
+fast corner, in 619 cells (``signoff sim``, ``logic_flow``, this machine).

@@ -377,3 +377,71 @@ below with its failing case, its severity, the fix and the test or run that cove
      - The monitor is clocked on the fall of CLK, and its SDC gives SIGN and MAG an input delay of 6.0 to 8.5 ns
        against that edge, from the MAG edges of the channel runs at every corner.
      - Rows logic_setup and logic_hold. Covered now.
+   * - A1
+     - Aggressors swung between minus and plus full scale would read zero crosstalk for any ladder, because RH
+       feeds the P side of the +90 mV comparator and the N side of the -90 mV one, so a sign change only
+       exchanges their roles on the same taps. The disturbance that matters depends on MAG: at an inside sample
+       both losing regeneration kicks land on RH and both winning kicks on RL.
+     - serious
+     - The three aggressors of ``array_decisions`` step together through +45, +200, -45 and -200 mV, so every
+       step between inside and full scale occurs in both directions, and the droop is judged on every branch over
+       every sample.
+     - Rows array_droop_mv and array_crosstalk_mv at tt, ss_cold and ff_hot. Covered now.
+   * - A2
+     - A fault that exchanged one slice's taps in ``array`` would leave ``array_decisions``, which wires its cores
+       to the ladder in its own deck, unchanged, and an exchanged aggressor at full scale still reads MAG high.
+     - serious
+     - ``array_ladder`` has one RH/RM/RL branch triple per slice, used by both the bench and ``array``. The fault
+       exchanges slice 1's RH and RL branches inside ``array_ladder``, and every channel's SIGN and MAG are judged
+       on every sample.
+     - The faults check of ``signoff/array.toml``: 22 wrong outputs, the aggressor's inside samples, at every
+       corner. Covered now.
+   * - A3
+     - The array's CI cost was counted on the faster machine and without its fault reruns, and a whole-array
+       quantization run would cost four quantizer circuits, while the whole run already stood at 140 to 220
+       core-minutes against 200.
+     - serious
+     - ``.options klu`` in the transient decks pays for the array bench and its fault reruns, both measured side by
+       side on one machine. The array's closed loop and its power per channel run outside CI (``make
+       array-loop``).
+     - Design notes, CPU budget; row cpu-budget in ``signoff/pending``.
+   * - A4
+     - Every slice of the array's closed loop started by the channel bench's rule would place the -10 dBm slice at
+       about 32.6 % duty, the band's lower edge, so a stalled integrator there would pass.
+     - serious
+     - The -10 dBm slice starts from its lock gain plus 4 dB (about 57 %), the others from 2 dB or 1 dB (at least 8
+       points below the band), and each slice's starting duty is printed and judged.
+     - ``make array-loop``: rows array_loop_start_0 to array_loop_start_3 of ``signoff/array_loop.toml``.
+   * - A5
+     - Victim samples at fixed voltages would sit at the wrong distance from thresholds that move with the corner
+       (span about 99 mV at ss_cold and 82 mV at ff_hot), and one slice's IBL feeding the whole ladder would hang
+       every channel's thresholds on one bias input.
+     - moderate
+     - The victim's levels are multiples of its own span, measured after the lead-in of the same run, and the
+       bench prints their smallest distance from the thresholds at the decisions (``victim_distance_mv``). The
+       string current is the sum of the four slices' shares, and the datasheet gives the taps with one share
+       missing (``array_ladder_bias``).
+     - ``victim_distance_mv`` in every ``array_decisions`` run; ``make array-loop``. Covered now.
+   * - DR44
+     - On a 2 MHz IF centred at 10 MHz the 4,096-sample window counts scatter by 3.20 points rms at a fixed gain
+       of exactly 0.9 sigma (0.78 on the flat IF), and 44.7 % of the windows lie outside 36.8 +/- 2.5 %. In the
+       loop the scatter falls to 0.74 points, but 1.2 % of the windows still fall outside, and LOCK fell 12 times
+       in 1,000 windows while the loop stayed locked (loop model at tt, ``make narrowband``).
+     - moderate
+     - LOCK is acquired as before and then held while every window lies within 36.8 +/- 5 points (``HOLD_LO``,
+       ``HOLD_HI``) and fewer than four windows in a row (``RELEASE``) lie outside the band. On the same records
+       LOCK did not fall, and a loop moved 7 points off the target still lost it within 51 us.
+     - ``make narrowband``; row logic_bench on the extended ``monitor_windows`` cases, one count either side of
+       each hold edge and at the third and fourth windows outside; the fault monitor_window_4095. Covered now.
+   * - DR46
+     - The first ``array_decisions`` runs read crosstalk as the spread of the victim's taps across the samples of
+       one victim level. That spread held the taps' settling from the operating point (rm still moving 20 to
+       30 mV after an 8-sample lead-in at ff_hot) and the victim's own settling after each change of its level
+       (about 3 mV on rm over a few periods), so the row read 0.80 mV at tt and 1.29 mV at ff_hot, mostly
+       from the victim itself, and the victim's samples lay 4.2 mV instead of 6 mV from the thresholds.
+     - moderate
+     - The lead-in is 14 samples, and each judged sample's tap values are compared with the mean of its two
+       neighbours at the same victim level, which removes a linear drift and keeps every step of the aggressors
+       between inside and full scale at full size. The same waveforms then read 0.29 and 0.43 mV.
+     - ``tests/test_array.py`` (a drift alone reads no crosstalk, a kick on one aggressor level reads its size);
+       row array_crosstalk_mv. Covered now.

@@ -4,7 +4,9 @@ A SKY130 analog macro that digitizes a differential 2 to 40 MHz GNSS IF at 100 M
 magnitude bit (MAG), and holds the MAG duty cycle at 36.8%, the Gaussian probability that |x| exceeds 0.9 sigma.
 The duty target is set by a ratio of two res_high_po resistors (R2/R1 = 7/12) in a current-steering OR of the two
 outer comparators, and a Gm-C integrator on MIM capacitance closes the gain loop. No charge pump and no off-chip
-capacitor is needed. An AGC monitor in SystemVerilog counts MAG over 4,096-sample windows and reports lock. The
+capacitor is needed. An AGC monitor in SystemVerilog counts MAG over 4,096-sample windows and reports lock. Four
+channels can be built as an array on one shared threshold ladder, so that all twelve comparators compare against the
+same string, while each slice keeps its own bias, VGA, clock generator, core and integrator, and so its own loop. The
 datasheet is `doc/datasheet.rst`.
 
 ```
@@ -19,6 +21,18 @@ datasheet is `doc/datasheet.rst`.
               |                                 | VCP, VCN      | RH RM RL
      VREG <---+--- integrator (OTA + MIM C) <---+           ladder (res_high_po)
  CLK -> clockgen -> PH1, PH1E, PH2, STROBE      bias <- IBIAS (10 uA from the bench)
+```
+
+The array (`cells/array.spice`) places four slices, each the channel above without its ladder, on one ladder:
+
+```
+ INP0/INN0 -> slice 0 -> SIGN0 MAG0 VREG0        ...        INP3/INN3 -> slice 3 -> SIGN3 MAG3 VREG3
+                 ^  |                                                      ^  |
+        RH0 RM0 RL0  IBL0                                         RH3 RM3 RL3  IBL3
+                 |  v                                                      |  v
+        branch 0 (525 ohm, 2.1 kohm, 4 pF across, 2 pF to VDD) ... branch 3 (the longest)
+                 \______________ one res_high_po string on IBL0 + IBL1 + IBL2 + IBL3 ______________/
+ CLK -> all four slices' clock generators
 ```
 
 ## Key parameters
@@ -150,7 +164,7 @@ the pending list.
 |---|---|
 | `make quick` | after `make layout`, the short benches at tt on nominal devices: the monitor's bench and reset test, `vga`, `integrator`, `converter`, `comparator_offset`, `comparator_speed`, `quantizer` and `loop_model` (about 6 minutes) |
 | `make run` | after `make layout`, the main job: the whole channel at tt, closed loop at -15 dBm from below the band; prints MAG duty (`duty_pct`), VREG (`vreg_end`) and power (`power_mw`) |
-| `make test` | the tests: pytest, then `make layout` and `signoff run` of `signoff/digitizer.toml`, `signoff/crossings.toml` and `signoff/core.toml`, after printing `signoff/pending` |
+| `make test` | the tests: pytest, then `make layout` and `signoff run` of `signoff/digitizer.toml`, `signoff/crossings.toml`, `signoff/core.toml` and `signoff/array.toml`, after printing `signoff/pending` |
 | `make layout` | draws the core with `layout/core.py` into `build/gds/` (core, comparator and converter), writes the netlist that LVS compares with the core under `build/lvs/`, and reduces Magic's extraction of the comparator into `build/reduced/`; needs `PYTHON_EXE`, a Python with the klayout module |
 | `make flow` | the AGC monitor through the stock OpenROAD flow into `build/flow/`, as the `logic_flow` bench runs it |
 | `make cases` | rewrites every test input under `tests/cases/` |
@@ -161,6 +175,8 @@ the pending list.
 | `make channel-30us` | the channel bench at tt for 30 us without device bypass, with the integrator's inputs written out, outside CI |
 | `make loop-check` | after a whole sign-off run, the loop model on the channel bench's record and start at each corner against the channel runs (last 1,000 samples' duty within 1 point, final VREG within 20 mV) |
 | `make loop-long` | after a whole sign-off run, the loop model on 2 ms records at each corner: input steps from -20 to -10 dBm and back, and starts from VREG at 0 V |
+| `make array-loop` | the array's closed loop for 15 us at tt, the slices at -20, -17, -13 and -10 dBm, with each slice's starting duty, MAG duty and the power per channel judged by `signoff/array_loop.toml`, and the shared taps with one slice's bias missing; `ARRAY_CORNERS=ss_cold,ff_hot` runs the other corners in parallel, outside CI |
+| `make array-correlation` | after a whole sign-off run of `signoff/array.toml`, the spurious MAG correlation between two channels on the model, from the span crosstalk at each corner |
 | `make narrowband` | after `signoff sim signoff/digitizer.toml loop_model --corner tt`, the loop model's window scatter and the monitor's LOCK on IFs 2 to 16 MHz wide and on the flat IF, at a fixed gain and in the loop (about 2 minutes) |
 | `make plots RUN="..."` | the datasheet's plots in `doc/` from the last whole sign-off run, `make loop-check` and `make layout` (`doc/plots.py`, matplotlib), naming the run under each title |
 | `signoff sim signoff/digitizer.toml BENCH --corner tt` | one bench at one corner while designing |
@@ -238,7 +254,10 @@ the channel's configurations include, and `core` and `channel` are included by t
 | `converter` | current-steering OR of A and BB into R1 (12 units) and NOR into R2 (7 units), shared common-mode resistor, self-cascoded tail, RC load |
 | `core` | three comparators on +90, 0 and -90 mV, the converter, MAG and SIGN gates and buffers |
 | `integrator` | NMOS-input balanced OTA with low-threshold PMOS mirrors and a 22.5 pF MIM integrating capacitor |
-| `channel` | the top level |
+| `slice` | the channel without its ladder: bias, VGA, clock generator, core, integrator and the wire loads between them, with the ladder's taps and this slice's ladder current on its ports |
+| `channel` | the top level: one `slice` on one `ladder`, fed from that slice's IBL |
+| `array_ladder` | the array's shared res_high_po string on the sum of four slices' ladder currents, with a star of RC branches, one RH/RM/RL triple a slice |
+| `array` | four `slice` on one `array_ladder` and one CLK |
 
 The drawn core (`make layout`, `doc/core_layout.png`) passes DRC in KLayout and Magic and LVS in `signoff/core.toml`,
 in 41,191 um2 (CI run of 431ef8a). Each comparator is drawn in five rows about one axis, 80 by 88 um, and the three
