@@ -1158,9 +1158,13 @@ star's wire load. A slice's sampling charge and regeneration kicks then land on 
 resistors keep them from the other slices for the nanoseconds of a decision. With 525 ohm branches everywhere,
 ``array_decisions`` at ff_hot read a droop of 1.60 mV, span crosstalk of 0.04 mV and rm crosstalk of 0.43 mV
 (``signoff sim`` of ``signoff/array.toml``, drawn cores extracted, this machine). RM's branch carries almost no mean
-current (rm moved by 0.6 mV when the resistor was raised), so it now takes 2.1 kohm, which brought rm crosstalk at
-ff_hot to 0.15 mV with the droop and span crosstalk unchanged. RH and RL carry each slice's mean sampling and kick
-current and keep 525 ohm.
+current (rm moved by 0.6 mV when the resistor was raised), so it now takes 2.1 kohm. That brought rm crosstalk at
+ff_hot to 0.15 mV, left it at 0.25 mV at ss_cold and raised it from 0.29 to 0.36 mV at tt, with the droop and span
+crosstalk unchanged. RH and RL carry each slice's mean sampling and kick current and keep 525 ohm. The crosstalk
+goal of 0.2 mV is met on the span at every corner (0.04 to 0.07 mV) and missed on rm at tt and ss_cold, which
+stands in ``signoff/pending``. At tt the largest rm change is one block's (victim 6 mV short of the upper
+threshold), where rm at the strobe read 0.36 mV lower with the aggressors at -45 mV than with its neighbours. The
+sign comparator takes both its references from rm, so rm reaches SIGN only through mismatch.
 
 The array ladder holds 25,485 um2 of MIM capacitance, against 20,388 um2 for four single ladders: each branch has a
 single ladder's capacitors, and the string keeps a set of its own (2 pF on each tap and 4 pF across the span).
