@@ -16,6 +16,9 @@ An AGC monitor in synthesisable SystemVerilog counts MAG over 4,096-sample windo
 consecutive windows lie in the duty band, then holds it while the windows stay within a wider band. It observes the
 loop and does not act on it.
 
+Four channels can be built as an array on one shared threshold ladder, each with its own gain loop (Four-channel
+array, below).
+
 Block diagram
 -------------
 
@@ -395,6 +398,106 @@ input, or a driver whose common mode sits near VCMI (1.19 V), removes the delay.
    * - MAG duty over the last 1,000 of 3,000 samples after the handover
      - 34.9 %
 
+Four-channel array
+------------------
+
+The array (cell ``array``) places four slices on one threshold ladder, so that its twelve comparators compare against
+the same res_high_po string. A slice is the channel without its ladder, and each slice keeps its own bias, VGA,
+clock generator, core and integrator, so each channel's gain loop is its own. The four slices share one CLK. A
+multi-antenna or multi-band receiver feeds the four inputs, and the outputs may be correlated downstream.
+
+.. list-table:: Array pins (cell ``array``)
+   :header-rows: 1
+   :widths: 24 10 66
+
+   * - Pin
+     - Direction
+     - Description
+   * - INP0 to INP3, INN0 to INN3
+     - input
+     - one IF a slice, as INP and INN of the channel
+   * - CLK
+     - input
+     - 100 MHz sample clock of all four slices
+   * - IBIAS0 to IBIAS3
+     - input
+     - 10 uA a slice. Each slice's bias also supplies a quarter of the ladder's current
+   * - SIGN0 to SIGN3, MAG0 to MAG3
+     - output
+     - as SIGN and MAG of the channel
+   * - VREG0 to VREG3
+     - output
+     - each slice's gain control voltage, for observation only
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+
+The shared ladder (``array_ladder``) is one string on the sum of the four slices' ladder currents, with the single
+ladder's tap voltages, and a star of branches to the slices. Each branch has its own capacitors, 4 pF across RH and
+RL and 2 pF from each tap to VDD, behind 525 ohm in RH and RL and 2.1 kohm in RM. A slice's sampling charge and its
+comparators' kicks therefore land on its own branch, and the branch resistors keep them from the other slices during
+a decision.
+
+.. list-table:: Shared ladder against four single ladders (schematic)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Shared ladder
+     - Four single ladders
+   * - string current, tt
+     - 172 uA (4 x 43 uA)
+     - 4 x 43 uA
+   * - supply power, tt
+     - 0.31 mW (0.077 mW a slice)
+     - 4 x 0.077 mW
+   * - MIM area
+     - 25,485 um2
+     - 20,388 um2
+
+A slice whose bias current is missing takes its quarter of the string current with it. The span of the other three
+slices then falls from 90.9 to 68.4 mV and RM rises by 64 mV at tt (87.0 to 65.5 mV at ff_hot, 93.2 to 70.2 mV at
+ss_cold, run array-ladder-bias). Their loops hold the MAG duty, because the target is set by the converter's
+resistor ratio, and lock at a signal about a quarter smaller, 2.5 dB less gain. Every slice must be biased for the
+specified thresholds.
+
+.. list-table:: Array decisions, four drawn cores on the shared ladder (run array)
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - wrong SIGN and MAG outputs of 352, victim 6 mV either side of each threshold
+     - 0
+     - 0
+     - 0
+   * - droop of rh - rl during a decision, worst branch (limit 2.0 mV)
+     - 1.67 mV
+     - 1.42 mV
+     - 1.60 mV
+   * - crosstalk on the victim's rh - rl (limit 1.0 mV, goal 0.2 mV)
+     - 0.068 mV
+     - 0.038 mV
+     - 0.045 mV
+   * - crosstalk on the victim's rm (limit 1.0 mV, goal 0.2 mV)
+     - 0.355 mV
+     - 0.248 mV
+     - 0.152 mV
+   * - victim's smallest distance from a threshold at its decisions
+     - 5.84 mV
+     - 5.91 mV
+     - 5.64 mV
+
+Crosstalk is the change of the victim's taps during its decisions when the other three channels step together
+between inside samples (+/-45 mV) and full-scale samples (+/-200 mV). An outer threshold is +/-(rh - rl), so a span
+that moves by d while another channel's MAG is high gives the two channels' MAG a spurious correlation of
+2 phi(0.9) d / sigma, -0.53 % per mV at 100 mV rms. On the loop model with two independent flat IFs of 4,194,304
+samples each (``make array-correlation``), the span crosstalk above, a third of it for each aggressor, gives a
+spurious MAG correlation of -1.2e-4 at tt, -6.8e-5 at ss_cold and -7.5e-5 at ff_hot. The sign comparator takes both
+references from RM, so rm moves its common mode and reaches SIGN only through the comparators' mismatch.
+
 AGC monitor
 -----------
 
@@ -688,6 +791,12 @@ Runs
        block's supply, VREG preset to the CI channel run's final 1.307 V, 3 us at -15 dBm
    * - cold power-on
      - ``make cold-power-on`` at tt on the cells of revision 431ef8a
+   * - array
+     - the whole ``signoff run`` of ``signoff/array.toml`` on this machine on revision 8180d2e, the drawn cores
+       extracted, the array ladder, bias, clock generators and integrators schematic
+   * - array-ladder-bias
+     - ``signoff sim signoff/array_loop.toml array_ladder_bias`` at each corner on revision 8180d2e, operating points
+       of the array ladder with four bias cells, then with one slice's bias current removed
    * - narrowband
      - ``make narrowband`` on revision 7d377ac, with the block parameters of ``signoff sim signoff/digitizer.toml
        loop_model --corner tt -j 1`` on the same revision (comparator and converter extracted, the other blocks
