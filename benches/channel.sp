@@ -8,6 +8,7 @@ channel closed loop at -15 dBm, starting below the band
 * device bypass for run time; the converter and quantizer benches run without it,
 * because it moves the null by half a point
 .options bypass=1
+.options klu
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u

@@ -1,5 +1,7 @@
 comparator trip points against the ladder thresholds
 
+.options klu
+
 vdd vdd 0 {vdd}
 
 * clock through 50 ohm, high at the operating point so that the top plates start at vcmc

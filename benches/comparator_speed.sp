@@ -1,5 +1,7 @@
 comparator decision time at 1 mV beyond each trip point, after a full-scale decision of the other sign
 
+.options klu
+
 vdd vdd 0 {vdd}
 
 * clock through 50 ohm, high at the operating point so that the top plates start at vcmc

@@ -2,6 +2,8 @@ converter null from flip-flop patterns of two duties bracketing the target
 .include cells/core.spice
 .include tests/cases/conv_patterns.sp
 
+.options klu
+
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 xbias vdd 0 ibias ibv ibl ibc ibo vcmi vcmc bias

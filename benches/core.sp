@@ -4,6 +4,8 @@ core decisions: eight samples through the three comparators to SIGN and MAG
 .include cells/clockgen.spice
 .include cells/integrator.spice
 
+.options klu
+
 vdd vdd 0 {vdd}
 
 * clock from a 50 ohm source with 200 ps edges, rising at 1 ns

@@ -8,6 +8,7 @@ channel from a supply ramp, vreg held above the band by the integrating capacito
 * device bypass for run time; the converter and quantizer benches run without it,
 * because it moves the null by half a point
 .options bypass=1
+.options klu
 
 * supply interruption: a dip to 1.0 V for 0.5 us and a 1 us ramp back. a dip to 0 V forward-biases
 * the integrator's output pmos drain and leaves vreg near 0.8 V, below the band, the channel bench's case

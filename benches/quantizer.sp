@@ -2,6 +2,8 @@ quantizer against ideal four-level quantization, vreg held
 .include cells/core.spice
 .include tests/cases/quantizer_probe.sp
 
+.options klu
+
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 xbias vdd 0 ibias ibv ibl ibc ibo vcmi vcmc bias
