@@ -1140,3 +1140,108 @@ search needs its eleven 17 ns steps at a 20 ps step limit, because one pass read
 by half the memory (offset search after one history, above) and a 50 ps limit moved a trip point by 0.8 mV (offset
 bench search, above). A shorter channel lead, fewer offset steps, a coarser step limit and fewer mismatch samples were
 each weighed and left out, because each would loosen what a row judges.
+
+The transient decks that CI runs set ``.options klu``, so that ngspice-45 solves them with KLU instead of its default
+SPARSE 1.3. The log names the solver of each analysis (``Using KLU as Direct Linear Solver``). The loop model's
+``.noise`` deck (``benches/loop_model/comparator_noise.sp``) stays on SPARSE, because KLU breaks ``.noise``. The deck's
+line follows the ``[spice]`` options that signoff writes into each run's header, and both apply. Every run of
+``signoff/digitizer.toml`` below carries ``rshunt=1e12`` ahead of ``klu`` (``signoff/core.toml`` sets no options), and a
+bare ngspice deck whose node hangs on two capacitors fails its operating point under KLU alone but solves with the
+two lines in that order. The copies of the channel bench that
+``make bypass`` and ``make channel-30us`` write drop the line and stay on SPARSE, in which their figures were made.
+Note that the first run of ``make bypass`` is the channel bench itself, which now runs with KLU.
+
+.. list-table:: SPARSE and KLU, ``signoff sim`` on this 8-core machine, 22 December 2026
+   :header-rows: 1
+
+   * - Bench
+     - Corners, view
+     - SPARSE
+     - KLU
+     - SPARSE CPU
+     - KLU CPU
+     - Saving
+   * - ``channel``
+     - tt, schematic with extracted comparator and converter
+     - duty_pct 34.7, start_duty_pct 11, vreg_end 1.3067 V, power_mw 1.768
+     - duty_pct 34.9, start_duty_pct 11, vreg_end 1.3041 V, power_mw 1.768
+     - 525 s, 532 s
+     - 417 s, 449 s
+     - 21 %, 16 %
+   * - ``powerup``
+     - tt, as ``channel``
+     - duty_pct 36.6, start_duty_pct 71
+     - duty_pct 36.5, start_duty_pct 71
+     - 586 s
+     - 460 s
+     - 21 %
+   * - ``core``
+     - tt, ss_cold, ff_hot, extracted core
+     - errors 0, 0, 0
+     - errors 0, 0, 0
+     - 120 s
+     - 84 s
+     - 30 %
+   * - ``quantizer``
+     - tt, ss_cold, ff_hot, schematic with extracted comparator and converter
+     - errors 0, 0, 0, judged 90, 91, 91
+     - the same
+     - 264 s
+     - 227 s
+     - 14 %
+   * - ``comparator_offset``
+     - tt, nominal devices, extracted comparator
+     - offsets -3.475, -0.475, +2.725 mV
+     - the same
+     - 27.1 s
+     - 24.3 s
+     - 10 %
+   * - ``comparator_offset``
+     - tt, samples 1 to 3, extracted comparator
+     - nine offsets from -7.475 to +5.525 mV
+     - the same, sample for sample
+     - 78.6 s
+     - 71.3 s
+     - 9 %
+   * - ``comparator_speed``
+     - tt, ss_cold, ff_hot at 1.62 V and -40 C, extracted comparator
+     - slowest resolve_ns 1.0077, 1.1180, 0.9544
+     - the same, all 18 values
+     - 151 s
+     - 123 s
+     - 18 %
+   * - ``converter``
+     - tt, ss_cold, ff_hot, nominal devices, extracted converter
+     - null_pct 36.773, 36.827, 36.730
+     - the same
+     - 30.8 s
+     - 28.4 s
+     - 8 %
+   * - ``loop_model``
+     - tt, nominal devices, as ``channel``
+     - settle_us 81.92, phase_margin_deg 69.17, null_agreement_pts 0.175
+     - the same, every figure
+     - 40.5 s for the converter and offset decks
+     - 36.1 s for the same decks
+     - 11 %
+
+Each SPARSE run is the committed deck of revision 24d680b, copied under ``build/`` and run through a scratch
+configuration that includes the bench's own, beside its KLU run on one thread each while other runs shared the
+machine. The SPARSE ``loop_model`` run was made in a checkout of 24d680b. A CPU time is the time
+from each run's deck to its log in the run folder, summed over corners or samples. Where ``ps`` read the CPU time of
+the ngspice process (every run but the first ``channel`` pair), it lay up to 2 % (8 s) below that time in the
+closed-loop runs and up to 3 s below it in the others. The ``channel`` bench was run twice with each solver.
+
+Both solvers give the same starting duty, and a rerun of the same deck is bit-identical (the ``channel.txt`` of the
+two SPARSE runs and of the two KLU runs match byte for byte). The closed-loop duty is therefore judged against its
+own scatter over the 1,000 samples that it counts. The binomial standard deviation, the square root of p (1 - p) /
+1000, is 1.5 points for both benches. The standard error from ten blocks of 100 samples is 0.8 point for ``channel``
+and 2.5 points for ``powerup``, whose blocks still drift. KLU moves the duty by 0.2 point in ``channel`` (4 of the
+last 1,000 MAG decisions differ) and by 0.1 point in ``powerup`` (3 differ), and the sampling instants of the two
+solvers agree within 21 ps. ``channel`` and ``powerup`` were compared at tt alone, while CI also runs ``channel`` at
+ss_cold and ff_hot.
+
+If the other corners and samples save as these runs do, the four closed-loop runs of the CI run of 431ef8a would
+take about 8 run-minutes less than their 43.2, and its comparator offset and converter runs about 2 less than their
+25.3. That is about a tenth of the whole run, or some 20 core-minutes on the slower machine. This is an estimate from
+the table and no whole run with KLU has been made.
