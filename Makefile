@@ -64,28 +64,25 @@ cold-power-on: layout
 	signoff sim signoff/cold_power_on.toml cold_power_on --corner tt
 
 # the channel bench at tt as it stands, with device bypass, and again with bypass off, outside ci.
-# the copies drop the bench's klu option and stay on sparse, in which their figures were made.
-# grep stops the second run if the copy still carries the bench's own options
+# grep stops the second run if the copy still carries the bench's own option
 bypass: layout
 	signoff sim $(CONFIG) channel --corner tt
 	mkdir -p build/bypass
-	sed -e 's/^\.options bypass=1$$/.options bypass=0/' -e '/^\.options klu$$/d' benches/channel.sp > build/bypass/channel.sp
+	sed -e 's/^\.options bypass=1$$/.options bypass=0/' benches/channel.sp > build/bypass/channel.sp
 	grep -qx '\.options bypass=0' build/bypass/channel.sp
-	! grep -q '^\.options klu' build/bypass/channel.sp
 	signoff sim signoff/bypass.toml channel_no_bypass --corner tt
 
 # the channel bench at tt for 30 us without device bypass, saving the integrator's inputs, outside ci.
 # grep stops the run if a substitution missed
 channel-30us: layout
 	mkdir -p build/bypass
-	sed -e 's/^\.options bypass=1$$/.options bypass=0/' -e '/^\.options klu$$/d' -e 's/^tran 1n 15u$$/tran 1n 30u/' \
+	sed -e 's/^\.options bypass=1$$/.options bypass=0/' -e 's/^tran 1n 15u$$/tran 1n 30u/' \
 	    -e 's/from=5u to=15u/from=15u to=30u/' -e 's/at=15u$$/at=30u/' \
 	    -e 's/^save v(mag) v(xdut.xslice.ph1e) v(vreg)/save v(xdut.xslice.vcp) v(xdut.xslice.vcn) v(mag) v(xdut.xslice.ph1e) v(vreg)/' \
 	    -e 's/^wrdata channel.txt v(xdut.xslice.ph1e) v(mag) v(vreg)$$/wrdata channel.txt v(xdut.xslice.ph1e) v(mag) v(vreg) v(xdut.xslice.vcp) v(xdut.xslice.vcn)/' \
 	    benches/channel.sp > build/bypass/channel_30us.sp
 	for line in '^\.options bypass=0$$' '^tran 1n 30u$$' 'avg i(vdd) from=15u to=30u$$' 'at=30u$$' \
 	    '^save v(xdut.xslice.vcp)' 'v(xdut.xslice.vcn)$$'; do grep -q -e "$$line" build/bypass/channel_30us.sp || exit 1; done
-	! grep -q '^\.options klu' build/bypass/channel_30us.sp
 	signoff sim signoff/bypass.toml channel_30us --corner tt
 
 # the array's closed loop for 15 us, outside ci: at tt, or ARRAY_CORNERS=ss_cold,ff_hot for the others in parallel

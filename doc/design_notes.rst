@@ -1148,8 +1148,9 @@ line follows the ``[spice]`` options that signoff writes into each run's header,
 ``signoff/digitizer.toml`` below carries ``rshunt=1e12`` ahead of ``klu`` (``signoff/core.toml`` sets no options), and a
 bare ngspice deck whose node hangs on two capacitors fails its operating point under KLU alone but solves with the
 two lines in that order. The copies of the channel bench that
-``make bypass`` and ``make channel-30us`` write drop the line and stay on SPARSE, in which their figures were made.
-Note that the first run of ``make bypass`` is the channel bench itself, which now runs with KLU.
+``make bypass`` and ``make channel-30us`` write keep the line, so that both runs of ``make bypass`` use one solver and
+differ in device bypass alone. Their recorded figures (device bypass in the closed-loop runs, above) were made on
+SPARSE, and neither target has been run with KLU.
 
 .. list-table:: SPARSE and KLU, ``signoff sim`` on this 8-core machine, 22 December 2026
    :header-rows: 1
