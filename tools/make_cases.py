@@ -252,18 +252,36 @@ def flop_inputs(levels):
     return {"a": upper, "ab": ~upper, "b": above_lower, "bb": ~above_lower}
 
 
+def held_pwl(values, change, edge):
+    """Corner times and values of a level held for each sample: sample k from change into period k - 1 to change
+    into period k, with edges of the given length."""
+    time, points = [0.0], [values[0]]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            at = (k - 1) * PERIOD + change
+            time += [at, at + edge]
+            points += [values[k - 1], values[k]]
+    time.append(len(values) * PERIOD)
+    points.append(values[-1])
+    return np.array(time), np.array(points)
+
+
 def digital_pwl(bits):
-    """Corner times and logic values (0 or 1) of a pattern that changes CHANGE into each period, bit k held
-    from CHANGE in period k - 1 to CHANGE in period k."""
-    time, values = [0.0], [int(bits[0])]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            change = (k - 1) * PERIOD + CHANGE
-            time += [change, change + EDGE]
-            values += [int(bits[k - 1]), int(bits[k])]
-    time.append(len(bits) * PERIOD)
-    values.append(int(bits[-1]))
-    return np.array(time), np.array(values)
+    """Corner times and logic values (0 or 1) of a pattern that changes CHANGE into each period."""
+    return held_pwl([int(bit) for bit in bits], CHANGE, EDGE)
+
+
+def write_sources(path, name, comments, sources):
+    """An include of one subcircuit with a PWL source to ground on each port, from (time, text) corners."""
+    lines = [f"* {line}" for line in comments]
+    lines.append(f".subckt {name} {' '.join(sources)}")
+    for node, corners in sources.items():
+        lines.append(f"v{node} {node} 0 pwl(")
+        lines += [f"+ {nanoseconds(t)} {text}" for t, text in corners]
+        lines.append("+ )")
+    lines.append(f".ends {name}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 def number(value):
@@ -344,17 +362,12 @@ def write_patterns(folder, name, lead, windows):
                         f"high {high}, toggles {toggles}, jumps {jumps}")
     comments.append("levels " + "".join("+0-"[1 - level] for level in levels))
 
-    lines = [f"* {line}" for line in comments]
-    lines.append(f".subckt {name} a ab b bb")
+    sources = {}
     for node, bits in flop_inputs(levels).items():
         time, values = digital_pwl(bits)
-        lines.append(f"v{node} {node} 0 pwl(")
-        lines += [f"+ {nanoseconds(t)} {'{vdd}' if v else '0'}" for t, v in zip(time, values)]
-        lines.append("+ )")
-    lines.append(f".ends {name}")
+        sources[node] = [(t, "{vdd}" if v else "0") for t, v in zip(time, values)]
     path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    write_sources(path, name, comments, sources)
     return path
 
 
@@ -376,19 +389,6 @@ def aggressor_value(token, inside, full):
     return (inside if token[0] == "I" else full) * (1 if token[1] == "+" else -1)
 
 
-def level_pwl(values):
-    """Corner times and values of a level held for each sample, sample k from ARRAY_CHANGE in period k - 1."""
-    time, points = [0.0], [values[0]]
-    for k in range(1, len(values)):
-        if values[k] != values[k - 1]:
-            change = (k - 1) * PERIOD + ARRAY_CHANGE
-            time += [change, change + ARRAY_EDGE]
-            points += [values[k - 1], values[k]]
-    time.append(len(values) * PERIOD)
-    points.append(values[-1])
-    return time, points
-
-
 def write_array(folder, name, lead, victim, block, cycle, inside, full, distance):
     levels, aggressors = array_schedule(lead, victim, block, cycle)
     comments = [
@@ -400,22 +400,17 @@ def write_array(folder, name, lead, victim, block, cycle, inside, full, distance
         "victim " + " ".join(levels),
         "aggressors " + " ".join(aggressors),
     ]
-    sources = {
+    levels_by_node = {
         "factor": [victim_value(token, 1.0, 0.0) for token in levels],
         "offset": [victim_value(token, 0.0, distance) for token in levels],
         "aggressor": [aggressor_value(token, inside, full) for token in aggressors],
     }
-    lines = [f"* {line}" for line in comments]
-    lines.append(f".subckt {name} {' '.join(sources)}")
-    for node, values in sources.items():
-        time, points = level_pwl(values)
-        lines.append(f"v{node} {node} 0 pwl(")
-        lines += [f"+ {nanoseconds(t)} {number(v)}" for t, v in zip(time, points)]
-        lines.append("+ )")
-    lines.append(f".ends {name}")
+    sources = {}
+    for node, values in levels_by_node.items():
+        time, points = held_pwl(values, ARRAY_CHANGE, ARRAY_EDGE)
+        sources[node] = [(t, number(v)) for t, v in zip(time, points)]
     path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    write_sources(path, name, comments, sources)
     return path
 
 
