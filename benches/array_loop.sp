@@ -83,13 +83,14 @@ xdut vdd 0 inp0 inp1 inp2 inp3 inn0 inn1 inn2 inn3 clk ibias0 ibias1 ibias2 ibia
 .control
 set num_threads=1
 
-* starting gains: slices 0 to 2 well below the band, as the channel bench starts, and slice 3 at its lock
-* gain plus 4 dB, about 57 % duty at -10 dBm
+* starting gains: slices 0 to 2 well below the band, as the channel bench starts, and slice 3 about 6 dB above
+* its lock gain. the first microsecond of slice 3's record runs low, and from 6 dB, 2.6 dB above its lock, it
+* started at 40 % instead of the 50 % expected
 let targets = vector(4)
 let targets[0] = 2
 let targets[1] = 2
 let targets[2] = 1
-let targets[3] = 6
+let targets[3] = 9
 set gain_ok = 1
 foreach k 0 1 2 3
   let target = targets[$k]

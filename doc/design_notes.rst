@@ -1322,3 +1322,15 @@ loop moved 7.2 points below or 6.5 points above the target by an integrator offs
 step, against 31 and 21 us under the old rule. At a fixed gain a 2 MHz IF still drops LOCK under either rule. The
 routed monitor with the new rule has 0.511 ns of setup slack at the slow corner and 0.285 ns of hold slack at the
 fast corner, in 619 cells (``signoff sim``, ``logic_flow``, this machine).
+
+Array closed loop
+-----------------
+
+``make array-loop`` runs the four slices on the array ladder in closed loop for 15 us at tt, each slice from its own
+gain search, with the slices at -20, -17, -13 and -10 dBm on records of their own. The first run started slice 3
+(-10 dBm) from 6 dB of VGA gain, taken as its lock gain plus 4 dB by scaling the channel bench's start. Its loop
+locked at VREG 1.234 V, only 2.6 dB below the start, and the first 100 samples after 0.1 us read 40 % against the
+48.8 % that the row array_loop_start_3 asks. The -10 dBm record's first microsecond also runs low (the first 25
+samples read 56 %, the next 25 read 36 %). Every loop locked: MAG duty over the last 1,000 samples read 34.9, 35.9,
+36.0 and 35.2 %, and the power per channel 1.769 mW (``signoff sim signoff/array_loop.toml array_loop`` at tt on
+revision 08f1887, 53.6 minutes of CPU). Slice 3 now starts from 9 dB.
