@@ -18,7 +18,7 @@ xsrnn tn PH2 REFN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xsrnp tn PH2B REFN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the references sit near vdd, where this half conducts; at 2 um tp was 4 mV short of its reference at the decision at ss_cold
 
 * sampling capacitors, comparator side on the top plate
-xcsp xp tp sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ four times the input gate
+xcsp xp tp sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ 169 fF, about the input gate's 155 fF
 xcsn xn tn sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 
 * precharge to vcmc, sample taken on the fall of ph1e

@@ -23,5 +23,5 @@ xcl RL VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * span decoupling
 * the sampling charge leaves RH and enters RL on the same edge, so a capacitor across the span holds
 * rh - rl four times better for its area than capacitors to VDD
-xcx RH RL sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, droop of rh - rl under 1 mV during the decision
+xcx RH RL sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, droop of rh - rl 1.4 to 1.9 mV during the decision
 .ends ladder

@@ -115,7 +115,9 @@ comparators' last decisions reach it through the shared ladder taps. The old sea
 history, which no IF sample produces. The 30-sample run at tt (``signoff sim``, extracted comparator) reads 3.49, 2.55
 and 3.95 mV against the 4.0 mV limit, with a memory of 0.6 to 1.4 mV in every sample and mean trip points of -3.41,
 -0.04 and +2.22 mV, and the CI run of revision 732d52e read the same sigmas. In that run the 30 runs added up to 18.6
-minutes, against 12.7 minutes for the old search in the CI run of e10fa14 (wall times of single-threaded runs).
+minutes, against 12.7 minutes for the old search in the CI run of e10fa14 (wall times of single-threaded runs). A later run with
+the taps replaced by ideal sources (offset of the outer comparators, below) showed that the taps move the outer trip
+points by about 1 mV, a shift of the mean only.
 
 Comparator offset
 -----------------
@@ -1334,3 +1336,69 @@ locked at VREG 1.234 V, only 2.6 dB below the start, and the first 100 samples a
 samples read 56 %, the next 25 read 36 %). Every loop locked: MAG duty over the last 1,000 samples read 34.9, 35.9,
 36.0 and 35.2 %, and the power per channel 1.769 mW (``signoff sim signoff/array_loop.toml array_loop`` at tt on
 revision 08f1887, 53.6 minutes of CPU). Slice 3 now starts from 9 dB.
+
+Offset of the outer comparators
+-------------------------------
+
+The 30-sample offset run at tt on the extracted comparator read 3.49, 2.55 and 3.95 mV for the +90 mV, sign and
+-90 mV comparators, against the 3.2 mV that the design aims at so that a 30-sample estimate passes the 4.0 mV limit
+with 95 % confidence. With the ladder's taps replaced by ideal sources in a copy of the bench, the same samples read
+3.43, 2.52 and 3.83 mV. Each outer trip point moved about 1 mV outward, so the taps shift the mean and not the
+spread, and no ladder change can lower it.
+
+Each matched group's share was measured on all three comparators by the method of the comparator offset section
+(extracted, tt). The three tables agree within the search's resolution:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - device sigma (mV)
+     - S, share (mV), each comparator
+   * - input pair, 18/1
+     - 0.82
+     - 1.96, 2.27
+   * - clock NMOS, 40/0.15
+     - 1.90
+     - 0.42 to 0.44, 1.13 to 1.18
+   * - latch NMOS, 40/0.25
+     - 1.29
+     - 0.56 to 0.58, 1.02 to 1.06
+   * - latch PMOS, low-Vt 40/0.5
+     - 2.44
+     - 0.24 to 0.26, 0.83 to 0.90
+   * - reset NMOS and low-Vt PMOS
+     - 3.99 and 5.82
+     - 0.06 to 0.07, 0.36 to 0.49
+   * - reference switch PMOS, 4/0.15
+     - 7.56
+     - 0.02, 0.21 to 0.26
+   * - root sum of squares
+     -
+     - 2.93 to 2.97
+
+At its trip point an outer comparator's sampled nodes return to VCMC as the sign comparator's do, so its sampler
+gain is the same, and the rows differ by the draw of the 30 seeds. The schematic's devices are ordered differently
+from Magic's and read 2.30, 2.98 and 2.32 mV, and any redraw renumbers the extracted devices and draws again, so
+sizes are compared on the schematic, where a change of size keeps each device's draw.
+
+Every share scales with the sampler's gain, Cs/(Cs + Cgate + Cpar), about 0.5. Three attempts were recorded
+(``signoff sim`` of ``comparator_offset``, 30 samples, tt):
+
+- Sampling capacitors twice as large, alone or with their switches, left more than 3.2 mV of memory after a
+  full-scale decision even at tt, and the offset search's second pass ran to its edge in every sample.
+- A lower input pair W/L lowers the latch's referred share: 12/1.5 read 1.94, 2.63 and 2.17 mV, and with sampling
+  capacitors 1.5 times larger 9/2 read 1.70, 2.23 and 1.98 mV (schematic). Both fail the core bench's decisions at
+  ff_hot, 1 to 9 wrong outputs of 16, drawn and schematic. A wider pair (27/1) raised every sigma by 1.3 to 1.6
+  times.
+- Sampling capacitors 1.5 times larger (11.3 x 11.3 um) with every sampling, reference and reset switch 1.5 times
+  wider, drawn, with the ladder's span capacitor at 6 pF to hold the droop within 2 mV: 2.40, 2.43 and 2.45 mV
+  extracted, resolve 0.95 to 1.11 ns, no quantization error, 1.80 mW at tt, and ``signoff/core.toml`` passed.
+  Its memory at 1.62 V and -40 C rose from 1.4 to 6.2 mV at ss_cold, where the ``loop_model`` bench's offset deck
+  then found no trip point, which voids rows loop_settle, loop_stability and model_agreement there. The change was
+  reverted.
+
+The outer comparators therefore stay at 3.49 and 3.95 mV, within the 4.0 mV limit and above the 3.2 mV design
+target, which stands in ``signoff/pending``. The memory that the larger sampler leaves at ss_cold comes with the
+bench's 2.5 kohm sources that stand for the VGA output, and a remedy needs a stiffer VGA output, at a cost in
+power, or another precharge level VCMC, neither of which was tried.

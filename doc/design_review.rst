@@ -445,3 +445,14 @@ below with its failing case, its severity, the fix and the test or run that cove
        between inside and full scale at full size. The same waveforms then read 0.29 and 0.43 mV.
      - ``tests/test_array.py`` (a drift alone reads no crosstalk, a kick on one aggressor level reads its size);
        row array_crosstalk_mv. Covered now.
+   * - DR45
+     - The outer comparators' offset sigma read 3.49 and 3.95 mV against the 4.0 mV limit (sign comparator 2.55),
+       30 samples, extracted, tt. A 30-sample estimate of 3.95 mV leaves the true sigma up to about 5.3 mV at 95 %
+       confidence, against the 3.2 mV that DR12 designs for.
+     - serious
+     - Open. With ideal taps the same samples read 3.43, 2.52 and 3.83 mV, so the taps shift the mean only, and
+       every group's share is the same on all three comparators (root sum 2.93 to 2.97 mV). A 1.5 times larger
+       sampler with its switches read 2.40 to 2.45 mV drawn, but its memory at ss_cold (6.2 mV) voided the loop
+       model's offset deck there, and it was reverted. Three attempts are recorded in the design notes.
+     - Rows offset_pos, offset_zero and offset_neg (met against 4.0 mV); the design target stands in
+       ``signoff/pending`` as offset-margin.
