@@ -129,7 +129,9 @@ power-blocks: layout
 	! grep -v '^xslice ' build/power/channel_blocks.spice | grep -q '^x[a-z]* VDD '
 	signoff sim signoff/power.toml power_blocks --corner tt
 
-# datasheet plots from the last whole sign-off run, make loop-check and make layout; RUN names the run
+# datasheet plots from the last whole sign-off run, make loop-check, make array-loop and make layout; RUN and
+# ARRAY_RUN name the runs
 RUN ?= the last whole sign-off run
+ARRAY_RUN ?= $(RUN)
 plots:
-	python3 doc/plots.py --run "$(RUN)"
+	python3 doc/plots.py --run "$(RUN)" --array-run "$(ARRAY_RUN)"

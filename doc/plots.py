@@ -15,6 +15,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from measure.waveforms import WaveformError, read_wrdata  # noqa: E402
 from model import bench, loop, spice  # noqa: E402
 from tools.make_cases import emf_rms  # noqa: E402
 
@@ -161,6 +162,20 @@ def comparator_offsets(runs, path, run):
     finish(figure, axes, path, f"Comparator offsets, {len(folders)} mismatch samples at tt, extracted layout", run)
 
 
+def array_loop(folder, path, run):
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for slice_index, level in enumerate((-20, -17, -13, -10)):
+        try:
+            time, vectors = read_wrdata(os.path.join(folder, f"array_loop_{slice_index}.txt"), [f"vreg{slice_index}"])
+        except WaveformError as error:
+            raise PlotError(f"{error}: run make array-loop first") from None
+        axes.plot(time * 1e6, vectors[f"vreg{slice_index}"], label=f"slice {slice_index}, {level} dBm")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VREG (V)")
+    axes.legend(fontsize=7, loc="lower right")
+    finish(figure, axes, path, "Array closed loop at tt, four slices on the shared ladder", run)
+
+
 def layout(gds, path):
     import klayout.lay as lay
 
@@ -188,6 +203,9 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run's name, printed under each title")
     parser.add_argument("--loop-check", default=os.path.join(ROOT, "build/loop_check"))
     parser.add_argument("--gds", default=os.path.join(ROOT, "build/gds/core.gds"))
+    parser.add_argument("--array-loop", default=os.path.join(ROOT, "build/signoff/array_loop.sim.array_loop/spec/"
+                                                                   "array_loop/tt"))
+    parser.add_argument("--array-run", help="the array loop run's name, printed under its title")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
     args = parser.parse_args(argv)
 
@@ -198,6 +216,7 @@ def main(argv=None):
         converter_null(args.runs, os.path.join(args.out, "converter_null.png"), args.run)
         comparator_offsets(args.runs, os.path.join(args.out, "comparator_offsets.png"), args.run)
         layout(args.gds, os.path.join(args.out, "core_layout.png"))
+        array_loop(args.array_loop, os.path.join(args.out, "array_loop.png"), args.array_run or args.run)
     except PlotError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
