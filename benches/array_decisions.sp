@@ -76,8 +76,8 @@ cw_rl3 rl3 0 20f
 
 vreg_hold vreg_h 0 0.9
 
-* inputs about the victim's rm at the operating point, from 1 kohm
-* the victim's span and common mode are set after the lead-in, from its own taps during the decisions
+* inputs about the victim's rm at the operating point, where the vgas' output common mode sits, from 1 kohm
+* the victim's span is set before its first level on the span, from its own taps during the decisions
 xsamples factor offset aggressor array_samples
 vspan span 0 dc 0
 vcm cm 0 dc 0
@@ -109,29 +109,25 @@ alter vcm dc = $&cm0
 
 save v(ph1e_3) v(strobe_3) v(rh3) v(rm3) v(rl3) v(rh0) v(rl0) v(rh1) v(rl1) v(rh2) v(rl2) v(sign0) v(mag0) v(sign1) v(mag1) v(sign2) v(mag2) v(sign3) v(mag3) v(vdd) v(span) v(cm)
 
-* lead-in with the victim at +6 mV, stopped before its first level on the span
-stop when time > 136.5n
-tran 1n 450n
+* lead-in and the victim's zero blocks, stopped in the sample before its first level on the span
+stop when time > 150n
+tran 1n 330n
 
-* span and rm at the victim's strobes of four late lead-in samples, one at each aggressor level
+* span at four of the victim's strobes, two at each aggressor magnitude
 let half = v(vdd)[0]/2
 let span_sum = 0
-let cm_sum = 0
 let found = 0
-let k = 10
+let k = 11
 repeat 4
   let ts = -1
   meas tran ts when v(strobe_3)=half rise=$&k
-  if ts > 90n
+  if ts > 100n
     let rhk = -1
     let rlk = -1
-    let rmk = -1
     meas tran rhk find v(rh3) at=ts
     meas tran rlk find v(rl3) at=ts
-    meas tran rmk find v(rm3) at=ts
-    if rhk > 0 & rlk > 0 & rmk > 0
+    if rhk > 0 & rlk > 0
       let span_sum = span_sum + rhk - rlk
-      let cm_sum = cm_sum + rmk
       let found = found + 1
     end
   end
@@ -140,9 +136,7 @@ end
 
 if found = 4
   let span_set = span_sum/4
-  let cm_set = cm_sum/4
   alter vspan dc = $&span_set
-  alter vcm dc = $&cm_set
   delete all
   resume
   set wr_singlescale
@@ -151,7 +145,7 @@ if found = 4
   let span_mv = span_set*1e3
   echo "span_mv = $&span_mv"
 else
-  echo "error: $&found of the lead-in's four strobes found"
+  echo "error: $&found of the four strobes found"
 end
 .endc
 .end

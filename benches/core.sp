@@ -45,7 +45,7 @@ rreg vreg vreg_h 1k
 .control
 set num_threads=1
 save v(ph2) v(mag) v(sign) v(vdd)
-tran 10p 92n
+tran 1n 92n
 
 * decision k is retimed at the (k+1)-th fall of ph2 and read 5 ns later, half way through its hold
 let half = v(vdd)[0]/2

@@ -1282,22 +1282,31 @@ Array bench
 -----------
 
 ``array_decisions`` runs four drawn, extracted cores, each with its own clock generator, bias and integrator load,
-on the array ladder, from one clock. The three aggressor channels step together through +45, +200, -45 and
--200 mV, one level a sample, and the victim (slice 3, on the longest branch) takes six levels, 6 mV either side of
-each threshold, each held for five samples (``tests/cases/array_samples.sp``). The victim's levels are multiples of
-its own span: the deck stops the transient after the lead-in, sets the span and common mode from the victim's taps
-at four of its strobes, and resumes. The step limit is 1 ns with breakpoints at every clock and input edge, as in
-the quantizer bench.
+on the array ladder, from one clock (``tests/cases/array_samples.sp``). After an 8-sample lead-in the victim (slice
+3, on the longest branch) takes six levels, 6 mV either side of zero and of each outer threshold, each held for four
+samples, the two levels about zero first. In every block the three aggressor channels step together between inside
+(+/-45 mV) and full-scale (+/-200 mV) samples at each sample, and the middle of the three judged samples takes
++45, +200, -45 and -200 mV in turn from block to block, between neighbours of the other magnitude and both signs.
+The victim's outer levels are multiples of its own span: the deck stops the transient in the sample before the
+first of them, sets the span from the victim's taps at four of its strobes in the zero blocks, and resumes, and the
+measurement checks that the span was set in that sample. The inputs' common mode is the victim's RM at the
+operating point, where the VGAs' output common mode sits. The step limit is 1 ns with breakpoints at every clock and
+input edge, as in the quantizer bench.
 
 A first control block measured ``par('v(rh3)-v(rl3)')``, which ngspice's control-section ``meas`` does not take.
 Each failed measure kept its preset value of -1, so the victim's levels were set from a span of -1 V and the run
 went on. The deck now measures each tap apart and sets the levels only when all four strobes gave a value.
 
-With an 8-sample lead-in the taps were still settling from the operating point when the victim's first level
-came: at ff_hot rm fell by 40 mV over the first 15 samples with a time constant of about 3 periods, and the span at
+With an 8-sample lead-in before the victim's first outer level the taps were still settling from the operating
+point: at ff_hot rm fell by 40 mV over the first 15 samples with a time constant of about 3 periods, and the span at
 the victim's decisions lay 1.8 mV above the lead-in's mean, so the victim's samples sat 4.2 mV from their
-thresholds instead of 6 mV. The lead-in is now 14 samples, and the bench prints the smallest distance
-(``victim_distance_mv``, 5.65 to 5.90 mV at the three corners).
+thresholds instead of 6 mV. A 14-sample lead-in and five samples a level (44 samples) fixed that, but the six runs
+of the bench then took 19.0 run-minutes in the clean-clone run of eaad0c5, more than KLU saved. The zero levels need
+no span, so they now come first and serve as the settling time, and each level has three judged samples, 32 samples
+in all. The bench prints the smallest distance of the victim's samples from their thresholds
+(``victim_distance_mv``). That layout first reset the inputs' common mode to the victim's rm when the span was set,
+inside the second zero block, and the step moved rm by 1.2 mV at the next decision (0.76 mV of rm crosstalk at
+ff_hot). The common mode now stays at the operating point's RM.
 
 Crosstalk against the victim's own settling
 -------------------------------------------

@@ -16,6 +16,7 @@ AGGRESSOR_LEVELS = {"I+": (0, 1), "F+": (1, 1), "I-": (0, 0), "F-": (1, 0)}
 FACTORS = {"P": 1, "Z": 0, "N": -1}
 
 LAYOUT = re.compile(r"lead (\d+), block (\d+), inside ([\d.]+) mV, full scale ([\d.]+) mV, distance ([\d.]+) mV$")
+SPAN_SET = re.compile(r"span set before sample (\d+)$")
 
 # points of each decision window at which the victim's taps are compared across aggressor levels
 WINDOW_POINTS = 31
@@ -25,11 +26,11 @@ MIN_SPAN = 0.03
 
 
 def read_case(path):
-    """Lead-in, block length, distance and the victim and aggressor levels of each sample of an array case
-    written by tools/make_cases.py."""
+    """Lead-in, block length, distance, the sample before which the span is set, and the victim and aggressor levels
+    of each sample of an array case written by tools/make_cases.py."""
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: array case not found")
-    layout, victim, aggressors = None, None, None
+    layout, span_set, victim, aggressors = None, None, None, None
     with open(path) as handle:
         for line in handle:
             if not line.startswith("*"):
@@ -40,12 +41,17 @@ def read_case(path):
                 if not found:
                     raise WaveformError(f"{path}: unreadable layout line: {text[:80]!r}")
                 layout = found.groups()
+            elif text.startswith("span set "):
+                found = SPAN_SET.match(text)
+                if not found:
+                    raise WaveformError(f"{path}: unreadable span line: {text[:80]!r}")
+                span_set = int(found.group(1))
             elif text.startswith("victim "):
                 victim = text.split()[1:]
             elif text.startswith("aggressors "):
                 aggressors = text.split()[1:]
-    if layout is None or victim is None or aggressors is None:
-        raise WaveformError(f"{path}: the lead, victim or aggressors line is missing")
+    if layout is None or span_set is None or victim is None or aggressors is None:
+        raise WaveformError(f"{path}: the lead, span, victim or aggressors line is missing")
     unknown = sorted(set(victim) - set(VICTIM_LEVELS)) + sorted(set(aggressors) - set(AGGRESSOR_LEVELS))
     if unknown:
         raise WaveformError(f"{path}: unknown levels {' '.join(unknown)}")
@@ -54,7 +60,10 @@ def read_case(path):
     lead, block = int(layout[0]), int(layout[1])
     if block < 4 or lead < 1 or (len(victim) - lead) % block or len(victim) <= lead:
         raise WaveformError(f"{path}: {len(victim)} samples are not a lead-in of {lead} and whole blocks of {block}")
-    return lead, block, float(layout[4]) * 1e-3, victim, aggressors
+    if not 0 < span_set < len(victim) or any(token[0] != "Z" for token in victim[:span_set]) or \
+            victim[span_set][0] == "Z":
+        raise WaveformError(f"{path}: sample {span_set} is not the first whose level rests on the span")
+    return lead, block, float(layout[4]) * 1e-3, span_set, victim, aggressors
 
 
 def expected(victim, aggressors):
@@ -102,7 +111,7 @@ def measure(argv=None):
     parser.add_argument("--file", default="array_decisions.txt", help="wrdata file in $SIGNOFF_DIR")
     parser.add_argument("--case", required=True, help="the array case written by tools/make_cases.py")
     args = parser.parse_args(argv)
-    lead, block, distance, victim, aggressors = read_case(args.case)
+    lead, block, distance, span_sample, victim, aggressors = read_case(args.case)
 
     vdd = supply()
     taps = [f"rh{channel}" for channel in range(CHANNELS)] + [f"rl{channel}" for channel in range(CHANNELS)]
@@ -134,6 +143,10 @@ def measure(argv=None):
     span_set = float(v["span"][-1])
     if span_set < MIN_SPAN:
         raise WaveformError(f"victim span set to {span_set * 1e3:.3g} mV, the lead-in did not measure it")
+    # the deck sets the span during the sample before the first level that rests on it
+    before, after = sample(time, v["span"], instants[[span_sample - 2, span_sample - 1]])
+    if before != 0.0 or after != span_set:
+        raise WaveformError(f"victim span not set between samples {span_sample - 2} and {span_sample - 1}")
     span_rows = window_values(time, victim_span, strobes)
     rm_rows = window_values(time, v[f"rm{VICTIM}"], strobes)
     crosstalk_span = crosstalk(span_rows, lead, block)

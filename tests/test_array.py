@@ -36,14 +36,14 @@ def bumps(count, starts, sizes, width=0.6e-9):
 
 
 def array_file(folder, victim=None, aggressors=None, flips=(), droops=None, kicks=None, rm_kicks=None,
-               span_set=SPAN, drop=(), drift=0.0):
+               span_set=SPAN, drop=(), drift=0.0, span_late=False):
     """An array run with correct decisions, except the (channel, output, sample) in flips.
 
     droops[channel] lowers that branch's span during every decision, kicks[token] moves the victim's span and
     rm_kicks[token] its rm during decisions made while the aggressors sit at that level. drift moves the
     victim's span and rm by that much a period, as its own settling does.
     """
-    _, _, _, case_victim, case_aggressors = array.read_case(CASE)
+    _, _, _, span_sample, case_victim, case_aggressors = array.read_case(CASE)
     victim = case_victim if victim is None else victim
     aggressors = case_aggressors if aggressors is None else aggressors
     count = len(victim)
@@ -82,7 +82,8 @@ def array_file(folder, victim=None, aggressors=None, flips=(), droops=None, kick
     rm = bumps(count, decide, [rm_kicks.get(token, 0.0) for token in aggressors])
     rm_grid = np.union1d(rm[0], np.linspace(0, (count + 2) * PERIOD, 4 * count))
     waves["rm3"] = (rm_grid, RM + np.interp(rm_grid, *rm) + drift * rm_grid / PERIOD)
-    waves["span"] = (np.array([0.0, 70e-9, 70.2e-9]), np.array([0.0, 0.0, span_set]))
+    span_at = (span_sample - (1 if span_late else 2)) * PERIOD + 7e-9
+    waves["span"] = (np.array([0.0, span_at, span_at + 0.2e-9]), np.array([0.0, 0.0, span_set]))
     for name in drop:
         del waves[name]
 
@@ -101,12 +102,12 @@ def test_correct_decisions_read_no_error(tmp_path, monkeypatch):
     array_file(tmp_path)
     result = figures(monkeypatch, tmp_path)
     assert result["errors"] == 0
-    assert result["judged"] == 8 * 44
+    assert result["judged"] == 8 * 32
     assert result["droop_mv"] == pytest.approx(0.0, abs=1e-6)
     assert result["crosstalk_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("flips", [[(3, "mag", 9)], [(0, "sign", 20), (2, "mag", 37)], [(1, "mag", 0)]])
+@pytest.mark.parametrize("flips", [[(3, "mag", 9)], [(0, "sign", 20), (2, "mag", 31)], [(1, "mag", 0)]])
 def test_each_wrong_output_counts(tmp_path, monkeypatch, flips):
     array_file(tmp_path, flips=flips)
     assert figures(monkeypatch, tmp_path)["errors"] == len(flips)
@@ -161,7 +162,7 @@ def test_the_victims_own_drift_is_no_crosstalk(tmp_path, monkeypatch):
 
 def test_crosstalk_block_needs_three_judged_samples(tmp_path):
     case = tmp_path / "case.sp"
-    case.write_text(CASE.read_text().replace("block 5,", "block 3,"))
+    case.write_text(CASE.read_text().replace("block 4,", "block 3,"))
     with pytest.raises(WaveformError, match="whole blocks"):
         array.read_case(case)
 
@@ -177,11 +178,17 @@ def test_generated_case_matches_its_table(tmp_path):
     path = make_cases.write_array(tmp_path, *make_cases.ARRAY[0])
     assert path.endswith("array_samples.sp")
     assert Path(path).read_text() == CASE.read_text()
-    lead, block, distance, victim, aggressors = array.read_case(path)
-    assert (lead, block, distance) == (14, 5, pytest.approx(6e-3))
-    assert victim[lead:lead + block] == ["P+"] * block
+    lead, block, distance, span_sample, victim, aggressors = array.read_case(path)
+    assert (lead, block, distance, span_sample) == (8, 4, pytest.approx(6e-3), 16)
+    assert victim[span_sample:span_sample + block] == ["P+"] * block
+    middles = []
     for start in range(lead, len(victim), block):
-        assert sorted(aggressors[start + 1:start + block]) == ["F+", "F-", "I+", "I-"]
+        first, middle, last = aggressors[start + 1:start + block]
+        assert first[0] == last[0] != middle[0]
+        assert (first[1], last[1]) == ("+", "-")
+        assert aggressors[start][0] == middle[0]
+        middles.append(middle)
+    assert sorted(set(middles)) == ["F+", "F-", "I+", "I-"]
 
 
 def test_victim_levels_are_placed_on_the_span():
@@ -201,12 +208,17 @@ def test_missing_vector_fails(tmp_path):
 
 def test_short_run_fails(tmp_path):
     array_file(tmp_path, victim=["Z+"] * 30, aggressors=["I+"] * 30)
-    assert_fails(run("array", tmp_path, "--case", str(CASE))[0], "45 needed")
+    assert_fails(run("array", tmp_path, "--case", str(CASE))[0], "33 needed")
 
 
 def test_unset_span_fails(tmp_path):
     array_file(tmp_path, span_set=0.0)
     assert_fails(run("array", tmp_path, "--case", str(CASE))[0], "did not measure it")
+
+
+def test_span_set_late_fails(tmp_path, monkeypatch):
+    array_file(tmp_path, span_late=True)
+    assert_fails(run("array", tmp_path, "--case", str(CASE))[0], "not set between samples 14 and 15")
 
 
 def test_garbled_data_fails(tmp_path):
@@ -221,7 +233,9 @@ def test_garbled_data_fails(tmp_path):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("* aggressors ", "* others "), "missing"),
     (lambda text: text.replace("* victim Z+", "* victim Q+"), "unknown levels"),
-    (lambda text: text.replace("block 5,", "block 4,"), "whole blocks"),
+    (lambda text: text.replace("block 4,", "block 5,"), "whole blocks"),
+    (lambda text: text.replace("span set before sample 16", "span set before sample 15"), "first whose level"),
+    (lambda text: text.replace("span set before sample 16", "span set at sample 16"), "unreadable span"),
     (lambda text: text.replace("distance 6 mV", "distance six mV"), "unreadable"),
 ])
 def test_garbled_case_fails(tmp_path, edit, message):

@@ -60,14 +60,15 @@ PROBES = [
 ]
 RAMP_HALF = 3e-9
 
-# name, lead-in samples, victim levels (each held for a block), block length, aggressor cycle, inside and full-scale
+# name, lead-in samples, victim levels (each held for a block), block length, aggressor levels, inside and full-scale
 # aggressor levels, victim distance from each threshold
-# victim levels are multiples of the ladder span that the bench measures after the lead-in, plus or minus the
+# victim levels are multiples of the ladder span that the bench measures during the Z blocks, plus or minus the
 # distance: P+ lies beyond the upper threshold and P- short of it, Z+ and Z- either side of zero, N+ short of the
-# lower threshold and N- beyond it. The aggressors step together through the cycle, so every block's judged
-# samples meet each aggressor level once, reached from inside and from full scale of both signs
+# lower threshold and N- beyond it. In each block the aggressors step together between inside and full scale at
+# every sample, and the middle one of the three judged samples takes each aggressor level in turn, with
+# neighbours of the other magnitude and both signs
 ARRAY = [
-    ("array_samples", 14, ["P+", "P-", "Z+", "Z-", "N+", "N-"], 5, ["I+", "F+", "I-", "F-"], 45e-3, 0.2, 6e-3),
+    ("array_samples", 8, ["Z+", "Z-", "P+", "P-", "N+", "N-"], 4, ["I+", "F+", "I-", "F-"], 45e-3, 0.2, 6e-3),
 ]
 
 # array inputs change this far into the period, while the clock is low and after the sample
@@ -372,11 +373,23 @@ def write_patterns(folder, name, lead, windows):
 
 
 def array_schedule(lead, victim, block, cycle):
-    """Victim and aggressor tokens, one a sample: the lead-in holds the victim at Z+, then each victim level is held
-    for a block whose first sample is a lead-in of its own."""
+    """Victim and aggressor tokens, one a sample. The lead-in holds the victim at Z+ with the aggressors stepping
+    through the cycle. Each victim level is then held for a block: a first sample after the victim's change, and
+    judged samples whose middle one takes the cycle's levels in turn between two of the other magnitude, + then -."""
     levels = ["Z+"] * lead + [level for level in victim for _ in range(block)]
-    aggressors = [cycle[k % len(cycle)] for k in range(len(levels))]
+    aggressors = [cycle[k % len(cycle)] for k in range(lead)]
+    for index in range(len(victim)):
+        middle = cycle[index % len(cycle)]
+        other = "F" if middle[0] == "I" else "I"
+        flipped = middle[0] + ("-" if middle[1] == "+" else "+")
+        judged = [other + "+"] + [middle, other + "-"] * ((block - 2) // 2)
+        aggressors += [flipped] + judged[:block - 1]
     return levels, aggressors
+
+
+def span_sample(levels):
+    """The first sample whose victim level rests on the span, before which the bench measures it."""
+    return next(index for index, token in enumerate(levels) if token[0] != "Z")
 
 
 def victim_value(token, span, distance):
@@ -397,6 +410,7 @@ def write_array(folder, name, lead, victim, block, cycle, inside, full, distance
         f"sample k held from {ARRAY_CHANGE * 1e9:g} ns into period k - 1 with {ARRAY_EDGE * 1e12:g} ps edges",
         f"lead {lead}, block {block}, inside {inside * 1e3:g} mV, full scale {full * 1e3:g} mV, "
         f"distance {distance * 1e3:g} mV",
+        f"span set before sample {span_sample(levels)}",
         "victim " + " ".join(levels),
         "aggressors " + " ".join(aggressors),
     ]

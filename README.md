@@ -152,7 +152,7 @@ model the loop agrees with the transistor channel runs within 0.7 to 0.9 point o
 | `logic_flow` | the stock OpenROAD flow on sky130hd, then one timing session per corner (ss_100C_1v60 with max RC, ff_n40C_1v95 with min RC) | `setup_slack_ns`, `hold_slack_ns`, `route_violations`, cells, area | logic_setup, logic_hold, logic_route |
 | `converter` (`signoff/crossings.toml`) | the converter bench at the two crossings | `null_pct` | null_crossings |
 | `core` (`signoff/core.toml`) | the extracted core, eight samples through the three comparators to SIGN and MAG | `errors` | decisions |
-| `array_decisions` (`signoff/array.toml`) | four extracted cores with their clock generators, biases and integrator loads on the array ladder, ideal sources at the cores' inputs: a 14-sample lead-in, then the victim (slice 3, longest branch) 6 mV either side of each threshold, set from its own span measured in the lead-in, while the other three step together through +45, +200, -45 and -200 mV, 44 samples | `errors` (every channel's SIGN and MAG on every sample), `droop_mv` (worst branch), `crosstalk_mv` (rh - rl or rm), `victim_distance_mv` | array_decisions, array_droop_mv, array_crosstalk_mv |
+| `array_decisions` (`signoff/array.toml`) | four extracted cores with their clock generators, biases and integrator loads on the array ladder, ideal sources at the cores' inputs: an 8-sample lead-in, then the victim (slice 3, longest branch) 6 mV either side of zero and of each outer threshold, set from its own span measured during the zero levels, four samples a level, while the other three step together between inside (+/-45 mV) and full-scale (+/-200 mV) samples, 32 samples | `errors` (every channel's SIGN and MAG on every sample), `droop_mv` (worst branch), `crosstalk_mv` (rh - rl or rm), `victim_distance_mv` | array_decisions, array_droop_mv, array_crosstalk_mv |
 | `array_loop` (`signoff/array_loop.toml`, outside CI) | the array's four slices in closed loop for 15 us at -20, -17, -13 and -10 dBm, each from its own gain search | `start_duty_pct_N`, `duty_pct_N`, `power_mw` (a quarter of the array) | the array_loop rows of its configuration |
 
 ## Commands

@@ -54,13 +54,15 @@ array bench drives its victim channel's cores with the differential input factor
 victim's own rh - rl measured during the lead-in of the same run, and the three aggressor channels together with the
 aggressor input in volts. Sample k is held from 7 ns into period k - 1, while the clock is low, with 200 ps edges.
 
-The case starts with a lead-in of 14 samples with the victim at Z+, during which the taps settle from the operating
-point and the span is measured. Each victim level is then held for a block of 5 samples. P+ lies 6 mV beyond the
-upper threshold and P- 6 mV short of it, Z+ and Z- lie 6 mV either side of zero, and N+ and N- lie 6 mV short of and
-beyond the lower threshold. The aggressors step through I+, F+, I- and F- (+45 mV, +200 mV, -45 mV and -200 mV), one
-level a sample, so each block's last four samples meet every aggressor level once and each step between inside and
-full scale occurs in both directions. The comment lines `victim` and `aggressors` give every sample's level, and the
-measurement reads them with the `lead` line.
+The case starts with a lead-in of 8 samples with the victim at Z+ and the aggressors stepping through I+, F+, I- and
+F- (+45 mV, +200 mV, -45 mV and -200 mV). Each victim level is then held for a block of 4 samples, first Z+ and Z-,
+during which the taps settle from the operating point and the bench measures the span, then P+, P-, N+ and N-. P+
+lies 6 mV beyond the upper threshold and P- 6 mV short of it, Z+ and Z- lie 6 mV either side of zero, and N+ and N-
+lie 6 mV short of and beyond the lower threshold. In each block the aggressors step between inside and full scale at
+every sample. The first sample follows the victim's change of level, and the middle one of the other three takes
+I+, F+, I- and F- in turn from block to block, between a + and a - level of the other magnitude. The comment lines
+`victim` and `aggressors` give every sample's level, and the measurement reads them with the `lead` line and the
+`span set before sample` line, which names the first sample whose level rests on the span.
 
 ## Monitor streams
 
