@@ -469,34 +469,76 @@ specified thresholds.
      - tt
      - ss_cold
      - ff_hot
-   * - wrong SIGN and MAG outputs of 352, victim 6 mV either side of each threshold
+   * - wrong SIGN and MAG outputs of 256, victim 6 mV either side of each threshold
      - 0
      - 0
      - 0
    * - droop of rh - rl during a decision, worst branch (limit 2.0 mV)
-     - 1.67 mV
+     - 1.65 mV
      - 1.42 mV
-     - 1.60 mV
+     - 1.61 mV
    * - crosstalk on the victim's rh - rl (limit 1.0 mV, goal 0.2 mV)
-     - 0.068 mV
-     - 0.038 mV
-     - 0.045 mV
+     - 0.043 mV
+     - 0.051 mV
+     - 0.062 mV
    * - crosstalk on the victim's rm (limit 1.0 mV, goal 0.2 mV)
-     - 0.355 mV
-     - 0.248 mV
-     - 0.152 mV
+     - 0.340 mV
+     - 0.320 mV
+     - 0.129 mV
    * - victim's smallest distance from a threshold at its decisions
-     - 5.84 mV
-     - 5.91 mV
-     - 5.64 mV
+     - 5.75 mV
+     - 5.85 mV
+     - 5.32 mV
 
 Crosstalk is the change of the victim's taps during its decisions when the other three channels step together
 between inside samples (+/-45 mV) and full-scale samples (+/-200 mV). An outer threshold is +/-(rh - rl), so a span
 that moves by d while another channel's MAG is high gives the two channels' MAG a spurious correlation of
 2 phi(0.9) d / sigma, -0.53 % per mV at 100 mV rms. On the loop model with two independent flat IFs of 4,194,304
 samples each (``make array-correlation``), the span crosstalk above, a third of it for each aggressor, gives a
-spurious MAG correlation of -1.2e-4 at tt, -6.8e-5 at ss_cold and -7.5e-5 at ff_hot. The sign comparator takes both
+spurious MAG correlation of -7.3e-5 at tt, -8.4e-5 at ss_cold and -1.0e-4 at ff_hot. The sign comparator takes both
 references from RM, so rm moves its common mode and reaches SIGN only through the comparators' mismatch.
+
+In closed loop the four slices lock independently on the shared ladder. Each starts from its own gain search, three
+of them well below the band and the -10 dBm slice above it, and each is judged over the last 1,000 of 1,500
+samples. The power is the array's supply power over four, with the bias currents, from 5 to 15 us.
+
+.. list-table:: Array closed loop, 15 us, schematic with the cores extracted (run array-loop)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - starting MAG duty, slices at -20, -17, -13 dBm (limit 24.8 % or less)
+     - 0, 0, 7 %
+     - 0, 0, 5 %
+     - 2, 1, 8 %
+   * - starting MAG duty, slice at -10 dBm (limit 48.8 % or more)
+     - 53 %
+     - 52 %
+     - 57 %
+   * - MAG duty, last 1,000 samples, -20, -17, -13, -10 dBm (limit 32.8 to 40.8 %)
+     - 34.9, 36.0, 36.1, 35.2 %
+     - 34.7, 35.9, 36.2, 35.4 %
+     - 32.6, 35.2, 35.0, 34.7 %
+   * - VREG at 15 us, -20, -17, -13, -10 dBm
+     - 1.371, 1.325, 1.270, 1.234 V
+     - 1.119, 1.081, 1.023, 0.986 V
+     - 1.684, 1.608, 1.536, 1.487 V
+   * - power per channel (limit 2.0 mW at tt)
+     - 1.77 mW
+     - 1.40 mW
+     - 2.33 mW
+
+At ff_hot the -20 dBm slice reads 32.6 %, 0.2 point under the band. It locks at VREG 1.68 V, near the top of the
+integrator's reach, where the loop model puts the static error of the OTA's finite gain at about -1.3 points, and
+device bypass in the transistor runs takes about 0.8 point more (design notes). The single channel is judged at
+-15 dBm, where it reads 33.9 % at ff_hot.
+
+.. figure:: array_loop.png
+
+   VREG of the four slices of the array's closed loop at tt, each from its own gain search (run array-loop).
 
 AGC monitor
 -----------
@@ -792,8 +834,12 @@ Runs
    * - cold power-on
      - ``make cold-power-on`` at tt on the cells of revision 431ef8a
    * - array
-     - the whole ``signoff run`` of ``signoff/array.toml`` on this machine on revision 8180d2e, the drawn cores
+     - the whole ``signoff run`` of ``signoff/array.toml`` on this machine on revision ca5e871, the drawn cores
        extracted, the array ladder, bias, clock generators and integrators schematic
+   * - array-loop
+     - ``signoff sim signoff/array_loop.toml array_loop --corner tt,ss_cold,ff_hot`` (``make array-loop`` with
+       ``ARRAY_CORNERS=tt,ss_cold,ff_hot``) on revision 488c0a5, 62, 68 and 56 minutes of CPU at tt, ss_cold and
+       ff_hot
    * - array-ladder-bias
      - ``signoff sim signoff/array_loop.toml array_ladder_bias`` at each corner on revision 8180d2e, operating points
        of the array ladder with four bias cells, then with one slice's bias current removed

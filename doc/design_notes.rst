@@ -1346,6 +1346,37 @@ samples read 56 %, the next 25 read 36 %). Every loop locked: MAG duty over the 
 36.0 and 35.2 %, and the power per channel 1.769 mW (``signoff sim signoff/array_loop.toml array_loop`` at tt on
 revision 08f1887, 53.6 minutes of CPU). Slice 3 now starts from 9 dB.
 
+.. list-table:: Array closed loop, ``signoff sim signoff/array_loop.toml array_loop`` on revision 488c0a5, this machine
+   :header-rows: 1
+
+   * - Corner
+     - starting duty, -20, -17, -13, -10 dBm (%)
+     - duty, last 1,000 samples (%)
+     - power per channel (mW)
+     - CPU (min)
+   * - tt
+     - 0, 0, 7, 53
+     - 34.9, 36.0, 36.1, 35.2
+     - 1.77
+     - 62
+   * - ss_cold
+     - 0, 0, 5, 52
+     - 34.7, 35.9, 36.2, 35.4
+     - 1.40
+     - 68
+   * - ff_hot
+     - 2, 1, 8, 57
+     - 32.6, 35.2, 35.0, 34.7
+     - 2.33
+     - 56
+
+Every starting duty meets its row, and every loop locks. At ff_hot the -20 dBm slice reads 32.6 %, 0.2 point below
+the band, and the row array_loop_function_0 of ``signoff/array_loop.toml`` misses there. That slice locks at VREG
+1.68 V, near the top of the integrator's reach, where the loop model's static error at -20 dBm and ff_hot is -1.3
+points (loop phase margin, integrator output near the top of its reach, above), and the transistor runs read about
+0.8 point below the model through device bypass. The miss is listed as it stands. The 2.33 mW at ff_hot is beyond
+the power limit, which the specification states at tt alone (1.77 mW there).
+
 Offset of the outer comparators
 -------------------------------
 
