@@ -835,7 +835,8 @@ Runs
      - ``make cold-power-on`` at tt on the cells of revision 431ef8a
    * - array
      - the whole ``signoff run`` of ``signoff/array.toml`` on this machine on revision ca5e871, the drawn cores
-       extracted, the array ladder, bias, clock generators and integrators schematic
+       extracted, the array ladder, bias, clock generators and integrators schematic; the clean-clone CI run of the
+       same revision gave the same figures
    * - array-loop
      - ``signoff sim signoff/array_loop.toml array_loop --corner tt,ss_cold,ff_hot`` (``make array-loop`` with
        ``ARRAY_CORNERS=tt,ss_cold,ff_hot``) on revision 488c0a5, 62, 68 and 56 minutes of CPU at tt, ss_cold and

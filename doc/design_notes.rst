@@ -1249,6 +1249,70 @@ take about 8 run-minutes less than their 43.2, and its comparator offset and con
 25.3. That is about a tenth of the whole run, or some 20 core-minutes on the slower machine. This is an estimate from
 the table and no whole run with KLU has been made.
 
+The whole run with KLU and the array was measured side by side with the run before the array: clean clones of
+revisions 24d680b and ca5e871, each ``.ci/run`` with an empty HOME, pinned to four cores of this machine each
+(``taskset``), the second started 20 s after the first. Run-minutes are counted as above, with command benches from
+their command line to their log.
+
+.. list-table:: Side-by-side clean-clone runs on this machine, 22 December 2026
+   :header-rows: 1
+
+   * - Bench
+     - 24d680b
+     - ca5e871
+   * - channel (3 runs)
+     - 25.4
+     - 21.3
+   * - comparator_offset (30)
+     - 13.1
+     - 11.8
+   * - loop_model (6)
+     - 9.0
+     - 8.0
+   * - powerup (1)
+     - 8.9
+     - 7.2
+   * - converter (36)
+     - 7.5
+     - 7.0
+   * - quantizer (3)
+     - 3.9
+     - 3.3
+   * - core (6)
+     - 3.4
+     - 0.7
+   * - comparator_speed (3)
+     - 2.7
+     - 2.2
+   * - logic_flow (1)
+     - 2.1
+     - 2.8
+   * - integrator, vga, crossings, logic benches
+     - 1.9
+     - 2.3
+   * - array_decisions (6)
+     -
+     - 13.3
+   * - total
+     - 77.7
+     - 79.8
+
+The work both runs share took 11.2 run-minutes less, from KLU and from the core bench's step limit, which was 10 ps
+and is now the quantizer bench's 1 ns with breakpoints (the decisions row reads 0 wrong outputs of 16 and the ladder
+fault 2 at every corner, as before, and each run takes 5 to 8 s instead of 31 to 37 s). The array bench adds 13.3, so
+the whole run is 2.1 run-minutes (3 %) longer than before the array, and the row cpu-budget stays open. Three
+savings were made for the array and measured:
+
+- ``.options klu`` in the seven transient decks that CI runs (table above).
+- The array bench in 32 samples instead of 44, with its zero levels first as the settling time and three judged
+  samples a level (array bench, above): 13.3 run-minutes for its six runs, against 19.0 in the clean-clone run of
+  eaad0c5, where the whole run read 92.3 against 83.9 for 24d680b, started together on two cores each.
+- The core bench at a 1 ns step limit: 0.7 against 3.4 run-minutes.
+
+The logic flow took 0.7 minute longer with the larger monitor, and the rest of the difference lies within the
+scatter of repeated runs. A shorter closed-loop lead, fewer offset steps, a coarser step limit in the comparator
+benches and fewer mismatch samples were weighed again and left out, because each would loosen what a row judges.
+
 Shared ladder of the array
 --------------------------
 

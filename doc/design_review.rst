@@ -404,14 +404,18 @@ below with its failing case, its severity, the fix and the test or run that cove
      - ``.options klu`` in the transient decks pays for the array bench and its fault reruns, both measured side by
        side on one machine. The array's closed loop and its power per channel run outside CI (``make
        array-loop``).
-     - Design notes, CPU budget; row cpu-budget in ``signoff/pending``.
+     - Side-by-side clean-clone runs of 24d680b and ca5e871: 77.7 and 79.8 run-minutes, KLU and the core bench's
+       step limit saving 11.2 and the array bench costing 13.3 (design notes, CPU budget). Still open: row
+       cpu-budget in ``signoff/pending``.
    * - A4
      - Every slice of the array's closed loop started by the channel bench's rule would place the -10 dBm slice at
        about 32.6 % duty, the band's lower edge, so a stalled integrator there would pass.
      - serious
      - The -10 dBm slice starts from its lock gain plus 4 dB (about 57 %), the others from 2 dB or 1 dB (at least 8
        points below the band), and each slice's starting duty is printed and judged.
-     - ``make array-loop``: rows array_loop_start_0 to array_loop_start_3 of ``signoff/array_loop.toml``.
+     - ``make array-loop``: rows array_loop_start_0 to array_loop_start_3 of ``signoff/array_loop.toml``. The first
+       run started the -10 dBm slice from 6 dB, only 2.6 dB above its lock, at 40 %. From 9 dB it read 53, 52 and
+       57 % at tt, ss_cold and ff_hot, and the other slices 0 to 8 %. Covered outside CI.
    * - A5
      - Victim samples at fixed voltages would sit at the wrong distance from thresholds that move with the corner
        (span about 99 mV at ss_cold and 82 mV at ff_hot), and one slice's IBL feeding the whole ladder would hang

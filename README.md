@@ -43,12 +43,12 @@ The array (`cells/array.spice`) places four slices, each the channel above witho
 | Temperature | -40 to 125 C |
 | Input | differential IF, flat 2 to 40 MHz, -20 to -10 dBm into the on-chip 50 ohm termination, AC coupled |
 | Sample rate | 100 MS/s from CLK |
-| MAG duty | 36.8 % target (7/19 = 36.84 % by the resistor ratio), 33.9 to 34.7 % closed loop at -15 dBm on transistors |
+| MAG duty | 36.8 % target (7/19 = 36.84 % by the resistor ratio), 33.9 to 34.8 % closed loop at -15 dBm on transistors |
 | Power | 1.77 mW at tt (limit 2.0 mW), 1.40 mW at ss_cold and 2.33 mW at ff_hot |
 | Bias | 10 uA into IBIAS |
 
 The MAG duty and power above are figures of the whole channel on transistors, comparator and converter extracted,
-from the CI run of revision 431ef8a (Results).
+from the clean-clone CI run of revision ca5e871 (Results).
 
 ## Ports
 
@@ -67,16 +67,18 @@ count (13 bits), valid, in_band and lock. Its ports, parameters, registers and t
 ## Results
 
 Every figure below is from the whole `signoff run` of each configuration that `.ci/run` made on a fresh clone of
-revision 431ef8a, at the corner of its column. The View column names what a row's figure rests on. *Extracted* means
+revision ca5e871 with an empty HOME, on four cores of this 8-core machine, at the corner of its column. The View column names what a row's figure rests on. *Extracted* means
 that the comparator and the converter are simulated as drawn in the core and extracted by Magic (the comparator's
 extraction reduced by `tools/reduce_netlist.py`, which signoff checks against the schematic and Magic's capacitance),
 with the VGA, ladder, bias, clock generator and integrator simulated from their schematics with junction areas and
 estimated wire loads. *Model* means the loop model, whose parameters the `loop_model` bench simulates at the same
 corner. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ff_hot (1.98 V, 125 C, res and cap
 low); the row resolve is taken at 1.62 V and -40 C at each process corner. Status is pass, fail or open, and an open
-row stands in `signoff/pending` with its reason. That run ended SIGNOFF PASS for `signoff/digitizer.toml`,
-`signoff/crossings.toml` and `signoff/core.toml`, with every planted fault caught, and the project's own row
-cpu-budget stands open.
+row stands in `signoff/pending` with its reason. In the array's rows *extracted cores* means the four drawn cores
+extracted, with the array ladder, bias, clock generators and integrator loads from their schematics. That run ended
+SIGNOFF PASS for `signoff/digitizer.toml`, `signoff/crossings.toml` and `signoff/core.toml` and SIGNOFF OPEN for
+`signoff/array.toml` (its crosstalk goal), with every planted fault caught. The project's own rows cpu-budget and
+offset-margin stand open.
 
 | Row | View | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -94,28 +96,35 @@ cpu-budget stands open.
 | loop_stability | model | 60 deg or more | 69.2 | 66.5 | 74.1 | pass |
 | model_agreement | model, extracted | 0.3 points or less | 0.17 | 0.20 | 0.19 | pass |
 | power | extracted | 2.0 mW or less at tt | 1.77 | | | pass |
-| function_typical | extracted | 32.8 to 40.8 % at tt | 36.6 | | | pass |
-| function | extracted | 32.8 to 40.8 % | 34.7 | 34.7 | 33.9 | pass |
+| function_typical | extracted | 32.8 to 40.8 % at tt | 36.5 | | | pass |
+| function | extracted | 32.8 to 40.8 % | 34.8 | 34.7 | 33.9 | pass |
 | logic_bench | RTL | 0 failures | 0 | | | pass |
 | logic_reset | RTL | 0 unknown outputs | 0 | | | pass |
-| logic_setup | routed monitor, slow and fast corners | 0 ns or more | 0.297 (slow) | | | pass |
-| logic_hold | routed monitor, slow and fast corners | 0 ns or more | 0.288 (fast) | | | pass |
+| logic_setup | routed monitor, slow and fast corners | 0 ns or more | 0.511 (slow) | | | pass |
+| logic_hold | routed monitor, slow and fast corners | 0 ns or more | 0.285 (fast) | | | pass |
 | logic_route | routed monitor | 0 violations | 0 | | | pass |
 | integrator_offset (project row) | schematic | sigma 1.0 mV or less, 30 samples at every corner | 0.70 | 0.76 | 0.70 | pass |
 | channel_start (project row) | extracted | 24.8 % or less | 11 | 8 | 13 | pass |
 | powerup_start (project row) | extracted | 48.8 % or more at tt | 71 | | | pass |
 | null_crossings (project row, `signoff/crossings.toml`) | extracted | 35.8 to 37.8 % at the two crossings | 36.83 (ss_cold_reslow) | | 36.80 (ff_hot_lowvdd) | pass |
 | decisions (project row, `signoff/core.toml`) | extracted core | 0 wrong outputs of 16 | 0 | 0 | 0 | pass |
-| cpu-budget (project row) | whole sign-off run | 200 core-minutes on the slower machine | 95 run-minutes here (71 to 109 in other runs), about 140 to 220 on the slower | | | open |
+| array_decisions (project row, `signoff/array.toml`) | extracted cores | 0 wrong outputs of 256 | 0 | 0 | 0 | pass |
+| array_droop_mv (project row) | extracted cores | 2.0 mV or less | 1.65 | 1.42 | 1.61 | pass |
+| array_crosstalk_mv (project row) | extracted cores | 1.0 mV or less | 0.34 | 0.32 | 0.13 | pass |
+| array_crosstalk_mv goal | extracted cores | 0.2 mV or less | 0.34 | 0.32 | 0.13 | open (rm alone; rh - rl reads 0.04 to 0.06 mV) |
+| offset-margin (project row) | extracted | design target: sigma 3.2 mV or less | 3.49 and 3.95 (outer), 2.55 (sign) | | | open |
+| cpu-budget (project row) | whole sign-off run | no more than the run before the array, and 200 core-minutes on the slower machine | 79.8 run-minutes against 77.7 for revision 24d680b, side by side; about 160 to 225 core-minutes on the slower | | | open |
 
 The logic rows stand at one corner: the monitor's RTL has no process corner, and its flow script times the slow
-(ss_100C_1v60, max RC) and fast (ff_n40C_1v95, min RC) corners itself. Setup slack at the fast corner is 1.155 ns and
-hold slack at the slow corner 0.786 ns; the routed monitor holds 591 cells in 5,727 um2 of a 9,774 um2 core (58.6 %).
+(ss_100C_1v60, max RC) and fast (ff_n40C_1v95, min RC) corners itself. Setup slack at the fast corner is 1.189 ns and
+hold slack at the slow corner 0.847 ns; the routed monitor holds 619 cells in 5,914 um2 of a 9,774 um2 core (60.5 %).
 
 Under the planted faults, the R1/R2 exchange in the schematic and the layout script gave a null of 62.48 to 62.58 %
 and held the model's loop near 63 % (`settle_us` 400 us, the record's length, at every corner), the ladder's taps
 exchanged gave 2 wrong MAG outputs of 16 in the drawn core's decisions at every corner, one R1 unit wired to R2's net
-in the layout script failed LVS, and the monitor with a 4,095-sample window gave 10 failures in its bench. In the same
+in the layout script failed LVS, the monitor with a 4,095-sample window gave 2,069 failures in its bench, and slice
+1's RH and RL branches exchanged in the array ladder gave 16 wrong outputs of 256, its MAG on every inside sample, at
+every corner. In the same
 run the quantizer bench measured the sampler's aperture at -0.51, -0.94 and -0.23 ns from PH1E's fall through VDD/2,
 the droop of rh - rl during the decision at 1.85, 1.42 and 1.88 mV, and the largest error of a sampled value against
 the ideal at 0.74, 1.69 and 0.47 mV at tt, ss_cold and ff_hot, judging 90, 91 and 91 of its 100 samples. Each
@@ -198,35 +207,36 @@ then calls `make test`.
 
 ## Run times
 
-The times below are the wall times of each run in the clean-clone CI run of revision 431ef8a on an 8-core machine,
-where no more runs than cores shared the machine, so they stand for CPU time. That `.ci/run` took 20 minutes, and
-its runs add up to 94.5 minutes, plus about 0.7 minute for the flow's second thread. These figures depend on the
-machine and vary on one machine too. On the same machine the CI run of revision 732d52e, an hour earlier, added up
-to 112.6 run-minutes, 109 for the same work, and the CI run of revision 25c7bd7, half an hour later, to 70.7 for the
-same work (16 minutes of wall time). On two other 8-core machines of the same kind the work before the loop model
-took 88 and 174 run-minutes, so a machine of the slower kind would need about 140 to 220 core-minutes for the whole
-run, around the budget of 200, which stands open in `signoff/pending` (design notes, CPU budget). The whole channel
-costs about 0.42 s of CPU per period in the run of 431ef8a.
+The times below are the wall times of each run in the clean-clone CI run of revision ca5e871, pinned to four cores of
+this 8-core machine (`taskset`), where no more runs than cores shared them, so they stand for CPU time. That `.ci/run`
+took 26 minutes, and its runs add up to 79.8 minutes, plus about 0.7 minute for the flow's second thread. It was
+started beside a clean-clone run of revision 24d680b, the design before the array, pinned to the other four cores,
+whose runs added up to 77.7 minutes. The transient decks' `.options klu` took 11.2 run-minutes off the work that both
+runs share, and the array bench adds 13.3 (design notes, CPU budget). These figures vary from run to run on one
+machine (71 to 113 run-minutes for the same work before the array), and the slower machine of this kind takes about
+twice as long, so the whole run needs about 160 to 225 core-minutes there, around the budget of 200, which stands
+open in `signoff/pending`.
 
 | Bench | Simulated | One run | Runs in CI | Run-minutes |
 |---|---|---|---|---|
-| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 597 to 659 s | 3 | 31.8 |
-| `comparator_offset` | eleven steps of 17 ns, each a full-scale decision and a probe | 28 to 40 s | 30 (mismatch samples at tt) | 17.0 |
-| `powerup` | whole channel, AC search, supply dip and ramp, then 16 us | 683 s | 1 | 11.4 |
-| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.09 us (208 samples) | 11 to 19 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 9.7 |
-| `loop_model` | converter (to 2.84 us), comparator offset, VGA, integrator and noise decks at the corner, then the model | 50 to 101 s | 6 (3 corners, 3 under the R1/R2 fault) | 7.3 |
-| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 103 to 119 s | 3 | 5.4 |
-| `comparator_speed` | two eight-step searches after full-scale decisions, then two timed decisions | 61 to 80 s | 3 | 3.5 |
-| `core` (`signoff/core.toml`) | three comparators and the converter, extracted, eight decisions | 28 to 36 s | 6 (3 corners, 3 under the ladder fault), after DRC, LVS and extraction | 3.2 |
-| `logic_flow` | the stock flow on two threads, then two timing sessions | 161 s | 1 | 2.7 |
-| `integrator` | DC and AC | 1 to 3 s | 90 (30 mismatch samples at each corner) | 2.2 |
-| `converter` (`signoff/crossings.toml`) | as above, at the two crossings | 9 to 10 s | 2 | 0.3 |
-| `vga` | DC and AC | 2 s | 3 | 0.1 |
-| `logic_bench`, `logic_reset` | Icarus | about 1 s | 3 (1 under the monitor fault) | 0.0 |
+| `channel` | whole channel, AC search, then 15 us (1,500 samples) | 399 to 457 s | 3 | 21.3 |
+| `array_decisions` (`signoff/array.toml`) | four extracted cores with their clock generators on the array ladder, 330 ns (32 samples) | 124 to 144 s | 6 (3 corners, 3 under the branch fault) | 13.3 |
+| `comparator_offset` | eleven steps of 17 ns, each a full-scale decision and a probe | 21 to 27 s | 30 (mismatch samples at tt) | 11.8 |
+| `loop_model` | converter (to 2.84 us), comparator offset, VGA, integrator and noise decks at the corner, then the model | 52 to 136 s | 6 (3 corners, 3 under the R1/R2 fault) | 8.0 |
+| `powerup` | whole channel, AC search, supply dip and ramp, then 16 us | 432 s | 1 | 7.2 |
+| `converter` | extracted converter, retiming flip-flops and MAG gate, 2.09 us (208 samples) | 9 to 21 s | 36 (3 corners, 30 mismatch samples, 3 under the R1/R2 fault) | 7.0 |
+| `quantizer` | VGA, ladder, clock generator and core, AC search, then 1.37 us | 61 to 71 s | 3 | 3.3 |
+| `logic_flow` | the stock flow on two threads, then two timing sessions | 165 s | 1 | 2.8 |
+| `comparator_speed` | two eight-step searches after full-scale decisions, then two timed decisions | 42 to 47 s | 3 | 2.2 |
+| `integrator` | DC and AC | 0 to 4 s | 90 (30 mismatch samples at each corner) | 1.7 |
+| `core` (`signoff/core.toml`) | three comparators and the converter, extracted, eight decisions | 5 to 8 s | 6 (3 corners, 3 under the ladder fault), after DRC, LVS and extraction | 0.7 |
+| `converter` (`signoff/crossings.toml`) | as above, at the two crossings | 11 to 16 s | 2 | 0.5 |
+| `vga` | DC and AC | 1 to 2 s | 3 | 0.1 |
+| `logic_bench`, `logic_reset` | Icarus | under 1 s | 3 (1 under the monitor fault) | 0.0 |
 
-The closed-loop runs start last. On a 2-core machine of the slower kind the other work would take about 45 minutes,
-the four closed-loop runs two rounds of about 22 minutes each, and the fault reruns, crossings and core about 7
-minutes more, so such a run would take about 100 of CI's 120 minutes.
+On a 2-core machine of the slower kind the runs would take about 80 minutes of wall time (twice 79.8 run-minutes over
+two cores), plus a few minutes of installation, layout and checks, within CI's 120 minutes. Outside CI, `make array-loop` took 56 to 68
+minutes of CPU a corner.
 
 ## Power-on
 
