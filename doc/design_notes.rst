@@ -1506,3 +1506,13 @@ The outer comparators therefore stay at 3.49 and 3.95 mV, within the 4.0 mV limi
 target, which stands in ``signoff/pending``. The memory that the larger sampler leaves at ss_cold comes with the
 bench's 2.5 kohm sources that stand for the VGA output, and a remedy needs a stiffer VGA output, at a cost in
 power, or another precharge level VCMC, neither of which was tried.
+
+Channel split into a slice and a ladder
+---------------------------------------
+
+The channel is now one ``slice`` (bias, VGA, clock generator, core, integrator and the wire loads between them) on
+one ``ladder``, with the same devices, so that the array can reuse the slice. The split reorders the simulator's
+nodes and moves the closed-loop results by a few decisions: with SPARSE the channel bench at tt read 34.9 % after the
+split against 34.7 % before, and the powerup bench 36.6 % both times (``signoff sim`` at tt, this machine). With KLU as
+well, the clean-clone run of ca5e871 reads 34.8, 34.7 and 33.9 % for row function and 36.5 % for function_typical,
+against 34.7, 34.7, 33.9 and 36.6 % in the run of 24d680b, and every other single-channel figure is the same.
