@@ -495,7 +495,7 @@ between inside samples (+/-45 mV) and full-scale samples (+/-200 mV). An outer t
 that moves by d while another channel's MAG is high gives the two channels' MAG a spurious correlation of
 2 phi(0.9) d / sigma, -0.53 % per mV at 100 mV rms. On the loop model with two independent flat IFs of 4,194,304
 samples each (``make array-correlation``), the span crosstalk above, a third of it for each aggressor, gives a
-spurious MAG correlation of -7.3e-5 at tt, -8.4e-5 at ss_cold and -1.0e-4 at ff_hot. The sign comparator takes both
+spurious MAG correlation of -6.9e-5 at tt, -8.6e-5 at ss_cold and -1.1e-4 at ff_hot. The sign comparator takes both
 references from RM, so rm moves its common mode and reaches SIGN only through the comparators' mismatch.
 
 In closed loop the four slices lock independently on the shared ladder. Each starts from its own gain search, three

@@ -6,20 +6,14 @@ import numpy as np
 from scipy.stats import norm
 
 from measure.waveforms import WaveformError
-from tools.make_cases import BAND, band_limited, seed
 
-from . import loop, spice
+from . import bench, spice
 
 SIGMA = 0.1
 THRESHOLD = 0.09
 SAMPLES = 2 ** 22
 AGGRESSORS = 3
 CORNERS = ("tt", "ss_cold", "ff_hot")
-
-
-def unit_record(name, samples=SAMPLES):
-    values = band_limited(samples, loop.PERIOD, BAND, np.random.default_rng(seed(name)))
-    return values / np.sqrt(np.mean(values ** 2))
 
 
 def correlation(a, b):
@@ -34,8 +28,7 @@ def spurious_correlation(shift, sigma=SIGMA, threshold=THRESHOLD, samples=SAMPLE
 
     Both records are the same with and without the shift, so their own chance correlation drops out of the
     difference."""
-    victim = sigma * unit_record("crosstalk-victim", samples)
-    aggressor = sigma * unit_record("crosstalk-aggressor", samples)
+    victim, aggressor = sigma * bench.records(2, samples, name="crosstalk").T
     aggressor_mag = np.abs(aggressor) > threshold
     moved = np.abs(victim) > threshold + shift * aggressor_mag
     still = np.abs(victim) > threshold
