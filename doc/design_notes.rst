@@ -1372,6 +1372,13 @@ in all. The bench prints the smallest distance of the victim's samples from thei
 inside the second zero block, and the step moved rm by 1.2 mV at the next decision (0.76 mV of rm crosstalk at
 ff_hot). The common mode now stays at the operating point's RM.
 
+The measurement's first check that the span was set in time read ``v(span)`` at the sampling instants either side of
+the first outer level's change and voided every run, because the sample before that change is taken at 156.3 to
+156.5 ns, where the deck's stop at 156.5 ns fell. The deck now stops at 150 ns, in the sample before, and the check
+reads the two instants that bracket that stop. The first form of the crosstalk goal named the bench's figure
+(``array_decisions.crosstalk_mv``), which signoff's goals do not see, and the goals check failed with no figure; the
+goal now bounds the row's figure ``spec.array_crosstalk_mv``.
+
 Crosstalk against the victim's own settling
 -------------------------------------------
 
